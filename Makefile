@@ -1,0 +1,39 @@
+# Dual-rate track-and-hold
+SIGNOFF ?= signoff
+CONFIG := signoff/trackhold.toml
+CORNER ?= tt
+WHOLE := step sfdr function power
+
+.PHONY: all rtl unit sim bench signoff test sequencer clean
+
+all: rtl
+
+rtl: build/rtl/th_sequencer.vvp
+
+build/rtl/th_sequencer.vvp: rtl/th_sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s th_sequencer -o $@ $<
+
+unit:
+	python3 tests/run.py
+
+sequencer: rtl
+	bash benches/sequencer.sh
+
+# whole circuit at one corner, printing its figures
+sim: rtl
+	@for bench in $(WHOLE); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# one bench at one corner: make bench BENCH=loop CORNER=ss_cold
+bench: rtl
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+test: rtl unit
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,18 @@
+* th_sequencer RTL in d_cosim (Icarus), bridged to the analog nodes
+* The including deck defines vddd. $ROOT is the project's root, which signoff fills in.
+* A missing vvp file is only a message (Unable to open input file) and ngspice runs on with
+* dead outputs, so every bench that includes this must see the sequencer's edges.
+
+* inputs
+aseq_adc [clk rst_n slow] [seq_clk_d seq_rst_n_d seq_slow_d] seq_adc
+.model seq_adc adc_bridge (in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
+
+* sequencer, ports in module order
+aseq [seq_clk_d seq_rst_n_d seq_slow_d]
++ [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d] null seq_rtl
+.model seq_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/th_sequencer.vvp"] delay=100p)
+
+* outputs
+aseq_dac [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d]
++ [seq_track seq_track_early seq_hold seq_ota_on seq_sample] seq_dac
+.model seq_dac dac_bridge (out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)

@@ -1,0 +1,50 @@
+* Whole-circuit harness: supplies, references, clock, sequencer, core and SAR input
+
+* Defaults; a bench or a corner may override them. th1 is the clock edge of the first hold
+* after reset is released at trel: two synchroniser cycles, then a whole track from k = 8.
+.param slow=0 period=6.25n trel=101.5n tstop=1 ramp_from=1 tramp=1n tslow=1 slow_after={slow}
+.param cycles={slow > 0.5 ? 128 : 16}
+.param frame={cycles*period}
+.param th1={(ceil(trel/period) + cycles - 7)*period}
+
+* supplies, ramping from ramp_from times their level
+vdda vdda 0 pwl(0 {ramp_from*vdd} {tramp} {vdd})
+vddd vddd 0 pwl(0 {ramp_from*vddd} {tramp} {vddd})
+
+* references, 50 ohm and 10 pF
+vcm_src vcm_s 0 0.6
+rcm vcm_s vcm 50
+ccm vcm 0 10p
+vcmi_src vcmi_s 0 0.25
+rcmi vcmi_s vcmi 50
+ccmi vcmi 0 10p
+
+* 160 MHz clock with 100 ps edges, held high from tstop
+vclk clk_free 0 pulse(0 {vddd} 0 100p 100p 3.025n {period})
+bclk clk_s 0 v = time < {tstop} ? v(clk_free) : {vddd}
+rclk clk_s clk 50
+
+* reset and rate pins
+vrst rst_s 0 pwl(0 0 {trel} 0 {trel+100p} {vddd})
+rrst rst_s rst_n 50
+vslow slow_s 0 pwl(0 {slow*vddd} {tslow} {slow*vddd} {tslow+100p} {slow_after*vddd})
+rslow slow_s slow 50
+
+.include cosim.inc
+
+* input pins behind 50 ohm; the bench drives vinp_s and vinn_s
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+xcore vinp vinn voutp voutn vcm vcmi seq_track seq_track_early seq_hold seq_ota_on vdda 0 th_core
+
+* SAR input on the logic supply, so it stays out of the analog power. Its sampling gate is long enough to conduct at mid-rail at ss_cold. The capacitors
+* keep their charge while sample is low, as a SAR's DAC does.
+xsarinvp sample_b seq_sample vddd vddd sg13_lv_pmos w=2u l=0.13u
+xsarinvn sample_b seq_sample 0 0 sg13_lv_nmos w=1u l=0.13u
+xsarnp voutp seq_sample sar_p 0 sg13_lv_nmos w=12u l=0.5u ng=2
+xsarpp voutp sample_b sar_p vddd sg13_lv_pmos w=24u l=0.5u ng=4
+xsarnn voutn seq_sample sar_n 0 sg13_lv_nmos w=12u l=0.5u ng=2
+xsarpn voutn sample_b sar_n vddd sg13_lv_pmos w=24u l=0.5u ng=4
+csarp sar_p 0 1p
+csarn sar_n 0 1p

@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Figures of the transistor benches, read from the waveforms that each deck writes with wrdata."""
+
+import cmath
+import math
+import os
+import sys
+
+CLOCK_NS = 6.25
+FAST_CYCLES = 16
+SLOW_CYCLES = 128
+RECORD = 32
+TONE_BIN = 13
+LEAD_FRAMES = 2
+STRETCH_NS = 200.0
+LEVELS = 5
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = lines[0]
+    if names[0] != "time":
+        raise MeasureError(f"{path} does not start with a time column")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    if any(not math.isfinite(value) for values in columns.values() for value in values):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return columns
+
+
+def column(waves, name):
+    if name not in waves:
+        raise MeasureError(f"the waveform has no column {name}")
+    return waves[name]
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def edges(waves, name, rising):
+    """Edges of a logic waveform, at half of its highest level."""
+    values = column(waves, name)
+    high = max(values)
+    if high - min(values) < 0.5:
+        raise MeasureError(f"{name} never switches")
+    return crossings(waves["time"], values, high / 2, rising)
+
+
+def value_at(waves, name, when):
+    time, values = waves["time"], column(waves, name)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{name} is not recorded at {when * 1e9:.3f} ns")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    share = (when - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def average(waves, name, start, stop):
+    """Mean of a column over [start, stop] by the trapezoid rule."""
+    time, values = waves["time"], column(waves, name)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{name} is not recorded over {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    points = [(start, value_at(waves, name, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(waves, name, stop)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def held_values(waves, signal="outd"):
+    """The SAR capacitors' differential voltage at each fall of sample."""
+    return [value_at(waves, signal, when) for when in edges(waves, "sample", rising=False)]
+
+
+def step(waves):
+    """Zero sample, then -0.5 V, then +0.5 V whose hold is stretched because the clock stops before sample falls."""
+    period = CLOCK_NS * 1e-9
+    holds = edges(waves, "hold", rising=True)
+    falls = edges(waves, "sample", rising=False)
+    if len(holds) != 3:
+        raise MeasureError(f"expected 3 holds, found {len(holds)}")
+    if len(falls) != 2 or not holds[0] < falls[0] < holds[1] < falls[1] < holds[2]:
+        raise MeasureError("sample must fall once in each of the first two holds and never in the third")
+    judged = holds[2] + 7.5 * period
+    offset = value_at(waves, "outd", falls[0])
+    return {
+        "settle_mv": abs(value_at(waves, "outd", judged) - value_at(waves, "outd", judged + STRETCH_NS * 1e-9)) * 1e3,
+        "offset_mv": offset * 1e3,
+        "start_mv": value_at(waves, "outd_core", holds[2]) * 1e3,
+        "negative_mv": value_at(waves, "outd", falls[1]) * 1e3,
+    }
+
+
+def spectrum(samples):
+    """Power of each bin from 0 to half the record, of a coherent record with no window."""
+    count = len(samples)
+    mean = sum(samples) / count
+    return [abs(sum((x - mean) * cmath.exp(-2j * math.pi * k * n / count) for n, x in enumerate(samples))) ** 2
+            for k in range(count // 2 + 1)]
+
+
+def sfdr_db(samples, tone=TONE_BIN):
+    if len(samples) != RECORD:
+        raise MeasureError(f"the record holds {len(samples)} samples, not {RECORD}")
+    power = spectrum(samples)
+    spur = max(value for k, value in enumerate(power) if k not in (0, tone))
+    if power[tone] <= 0:
+        raise MeasureError(f"bin {tone} holds no tone")
+    return 10 * math.log10(power[tone] / max(spur, power[tone] * 1e-30))
+
+
+def sfdr(waves):
+    held = held_values(waves)
+    if len(held) < LEAD_FRAMES + RECORD:
+        raise MeasureError(f"expected {LEAD_FRAMES + RECORD} samples, found {len(held)}")
+    record = held[LEAD_FRAMES:LEAD_FRAMES + RECORD]
+    start = edges(waves, "hold", rising=True)[0]
+    lowest = min(value for name in ("sum_p", "sum_n") for t, value in zip(waves["time"], column(waves, name)) if t >= start)
+    return {"sfdr_db": sfdr_db(record), "sum_min_v": lowest}
+
+
+def function(waves):
+    """Largest difference of the held value from the input of the same frame."""
+    falls = edges(waves, "sample", rising=False)
+    if len(falls) < LEVELS:
+        raise MeasureError(f"expected {LEVELS} samples, found {len(falls)}")
+    errors = [abs(value_at(waves, "outd", when) - value_at(waves, "vind", when)) for when in falls[:LEVELS]]
+    return {"error_mv": max(errors) * 1e3}
+
+
+def frames(holds, cycles):
+    """Pairs of hold rises one frame of the given length apart."""
+    length = cycles * CLOCK_NS * 1e-9
+    return [(start, stop) for start, stop in zip(holds, holds[1:]) if abs(stop - start - length) < 0.1 * CLOCK_NS * 1e-9]
+
+
+def supply_power(waves, start, stop):
+    """Average power from vdda and the two references, each counted as delivered power."""
+    total = -average(waves, "pdd", start, stop)
+    for name in ("pcm", "pcmi"):
+        total += abs(average(waves, name, start, stop))
+    return total
+
+
+def ota_current(waves, hold):
+    """Supply current just before a hold less that of a quiet cycle with the OTA off, in the same frame."""
+    period = CLOCK_NS * 1e-9
+    on = -average(waves, "idd", hold - 0.35 * period, hold - 0.05 * period)
+    off = -average(waves, "idd", hold - 4 * period, hold - 3 * period)
+    return on - off
+
+
+def power(waves):
+    """Slow frames first, then fast ones: the first whole slow frame after 1 us, and the last four fast frames."""
+    holds = edges(waves, "hold", rising=True)
+    slow = [frame for frame in frames(holds, SLOW_CYCLES) if frame[0] >= 1e-6]
+    fast = frames(holds, FAST_CYCLES)
+    if not slow or len(fast) < 4:
+        raise MeasureError(f"found {len(slow)} slow and {len(fast)} fast frames; one and four are needed")
+    fast = fast[-4:]
+    if fast[0][0] < slow[0][1]:
+        raise MeasureError("the fast frames must come after the slow one")
+    slow_w = supply_power(waves, *slow[0])
+    fast_w = supply_power(waves, fast[0][0], fast[-1][1])
+    return {
+        "fast_mw": fast_w * 1e3,
+        "slow_mw": slow_w * 1e3,
+        "ratio": slow_w / fast_w,
+        "ota_fast_ua": ota_current(waves, fast[-1][0]) * 1e6,
+        "ota_slow_ua": ota_current(waves, slow[0][1]) * 1e6,
+    }
+
+
+BENCHES = {"step": step, "sfdr": sfdr, "function": function, "power": power}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}  (reads BENCH.dat in $SIGNOFF_DIR or the current folder)", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.dat")
+    try:
+        figures = BENCHES[bench](read_waves(path))
+    except MeasureError as error:
+        print(f"measure.py {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

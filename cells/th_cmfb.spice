@@ -1,0 +1,22 @@
+* th_cmfb: switched-capacitor common-mode feedback
+.subckt th_cmfb outp outn cmfb vcm vbcm track track_b vdda vssa
+
+* sense capacitors, bottom plates on the outputs
+xc_sp cmfb outp cap_cmim w=8.2u l=8.2u $ 0.1 pF
+xc_sn cmfb outn cap_cmim w=8.2u l=8.2u $ 0.1 pF
+cp_sp outp vssa 10f $ plate to substrate
+cp_sn outn vssa 10f $ plate to substrate
+
+* cmfb reset to vbcm in track
+xrs_n cmfb track vbcm vssa sg13_lv_nmos w=4u l=0.5u $ long channel, vbcm sits mid-rail
+xrs_p cmfb track_b vbcm vdda sg13_lv_pmos w=8u l=0.5u $ long channel, vbcm sits mid-rail
+
+* output-side plates refreshed to vcm in track
+xrf_np outp track vcm vssa sg13_lv_nmos w=1u l=0.5u
+xrf_pp outp track_b vcm vdda sg13_lv_pmos w=2u l=0.5u
+xrf_nn outn track vcm vssa sg13_lv_nmos w=1u l=0.5u
+xrf_pn outn track_b vcm vdda sg13_lv_pmos w=2u l=0.5u
+
+* wire
+cw_cmfb cmfb vssa 20f
+.ends

@@ -1,0 +1,77 @@
+* th_ota: gated two-stage Miller OTA with PMOS input and preset first stage
+.subckt th_ota inp inn outp outn cmfb on on_b hold hold_b vbn vbp vpre vdda vssa
+
+* tail
+xsw_tail tail_s on_b vdda vdda sg13_lv_pmos w=8u l=0.13u ng=10 $ about 10 mV at the tail current
+xm_tail tail vbp tail_s vdda sg13_lv_pmos w=40u l=1u ng=10 $ 10 times the bias unit, 42 uA at tt, 0.35 V left at ss_cold
+
+* input pair, n-well on the common source
+xm_inp d1p inp tail tail sg13_lv_pmos w=48u l=0.7u ng=8 $ W L 34 um2 for offset, gm/Id 17 at tt
+xm_inn d1n inn tail tail sg13_lv_pmos w=48u l=0.7u ng=8 $ W L 34 um2 for offset, gm/Id 17 at tt
+
+* first-stage loads
+* Three 0.8 um devices in series act as one long load of W L 58 um2, yet keep the threshold of
+* the 0.8 um second-stage devices, so the second-stage current tracks the load current at every corner.
+xm_ldp1 d1p g1 stp1 vssa sg13_lv_nmos w=24u l=0.8u ng=10
+xm_ldp2 stp1 g1 stp2 vssa sg13_lv_nmos w=24u l=0.8u ng=10
+xm_ldp3 stp2 g1 ld_sp vssa sg13_lv_nmos w=24u l=0.8u ng=10
+xm_ldn1 d1n g1 stn1 vssa sg13_lv_nmos w=24u l=0.8u ng=10
+xm_ldn2 stn1 g1 stn2 vssa sg13_lv_nmos w=24u l=0.8u ng=10
+xm_ldn3 stn2 g1 ld_sn vssa sg13_lv_nmos w=24u l=0.8u ng=10
+xsw_ldp ld_sp on vssa vssa sg13_lv_nmos w=2u l=0.13u ng=5 $ 21 uA at under 10 mV
+xsw_ldn ld_sn on vssa vssa sg13_lv_nmos w=2u l=0.13u ng=5 $ 21 uA at under 10 mV
+
+* cross-coupled pair
+xm_xp d1p d1n ld_sp vssa sg13_lv_nmos w=0.36u l=3u $ gm cancels part of the first-stage output conductance, about 1 uA
+xm_xn d1n d1p ld_sn vssa sg13_lv_nmos w=0.36u l=3u $ gm cancels part of the first-stage output conductance, about 1 uA
+
+* first-stage common-mode sense
+xr_cmp d1p g1 vssa rppd w=0.5u l=640u b=0 $ 330 kOhm, common mode settles inside the hold, costs about 3 dB of gain
+xr_cmn d1n g1 vssa rppd w=0.5u l=640u b=0 $ 330 kOhm, common mode settles inside the hold, costs about 3 dB of gain
+xc_cmp d1p g1 cap_cmim w=7.1u l=7.1u $ 76 fF bypass of the resistor
+xc_cmn d1n g1 cap_cmim w=7.1u l=7.1u $ 76 fF bypass of the resistor
+cw_cmp d1p vssa 45f $ resistor body to substrate
+cw_cmn d1n vssa 45f $ resistor body to substrate
+cw_g1 g1 vssa 110f $ wire, resistor bodies and the bypass caps bottom plates
+
+* second stage
+xm_2p outp d1p s2_sp vssa sg13_lv_nmos w=53.2u l=0.8u ng=20 $ 160 uA at tt, gm/Id 13, same length as the load segments
+xm_2n outn d1n s2_sn vssa sg13_lv_nmos w=53.2u l=0.8u ng=20 $ 160 uA at tt, gm/Id 13, same length as the load segments
+xsw_2p s2_sp on vssa vssa sg13_lv_nmos w=9.6u l=0.13u ng=20 $ about 10 mV at 160 uA
+xsw_2n s2_sn on vssa vssa sg13_lv_nmos w=9.6u l=0.13u ng=20 $ about 10 mV at 160 uA
+xm_lp outp cmfb lp_s vdda sg13_lv_pmos w=48u l=0.4u ng=20 $ Vdsat below 0.15 V at ss_cold, small gate keeps the cmfb divider near 0.25
+xm_ln outn cmfb ln_s vdda sg13_lv_pmos w=48u l=0.4u ng=20 $ Vdsat below 0.15 V at ss_cold, small gate keeps the cmfb divider near 0.25
+xsw_lp lp_s on_b vdda vdda sg13_lv_pmos w=24u l=0.13u ng=20 $ about 12 mV at 160 uA
+xsw_ln ln_s on_b vdda vdda sg13_lv_pmos w=24u l=0.13u ng=20 $ about 12 mV at 160 uA
+
+* Miller compensation
+xr_zp d1p cz_p vssa rppd w=1u l=18u b=0 $ 4.7 kOhm, zero just above the loop crossover
+xr_zn d1n cz_n vssa rppd w=1u l=18u b=0 $ 4.7 kOhm, zero just above the loop crossover
+xc_cp cz_p outp cap_cmim w=18.3u l=18.3u $ 0.5 pF
+xc_cn cz_n outn cap_cmim w=18.3u l=18.3u $ 0.5 pF
+cp_cp outp vssa 49f $ plate to substrate
+cp_cn outn vssa 49f $ plate to substrate
+
+* preset of the first stage to vpre while hold is low
+xpr_np d1p hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u
+xpr_pp d1p hold vpre vdda sg13_lv_pmos w=4u l=0.5u
+xpr_nn d1n hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u
+xpr_pn d1n hold vpre vdda sg13_lv_pmos w=4u l=0.5u
+xpr_g1 g1 hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u
+
+* gate-line charge compensation
+* Each on edge moves the source nodes of the gated devices and pushes charge into vbp, vpre and
+* cmfb. These caps return the opposite charge from on and on_b. They are exact at tt only.
+xck_bp vbp on_b cap_cmim w=4.5u l=4.5u $ 30 fF
+xck_pre vpre on cap_cmim w=8.6u l=8.6u $ 110 fF
+xck_cm cmfb on_b cap_cmim w=5u l=5u $ 37 fF
+cp_ck_onb on_b vssa 7f $ plate to substrate
+cp_ck_on on vssa 11f $ plate to substrate
+
+* wire
+cw_d1p d1p vssa 10f
+cw_d1n d1n vssa 10f
+cw_outp outp vssa 20f
+cw_outn outn vssa 20f
+cw_tail tail vssa 10f
+.ends

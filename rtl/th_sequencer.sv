@@ -1,0 +1,102 @@
+`timescale 1ns / 1ps
+
+// Phase sequencer for the dual-rate track-and-hold. A frame counter runs 16 cycles (fast) or
+// 128 cycles (slow) of the 160 MHz clock, and the rate pin is synchronised and taken only at
+// the frame start. Every phase is a register, hold and ota_on on the rising edge and the track
+// phases on the falling edge, which gives a half-cycle non-overlap. Reset opens every switch and
+// turns the OTA off, and the first frame after release begins at k = 8 with a whole track.
+module th_sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic slow,
+    output logic track,
+    output logic track_early,
+    output logic hold,
+    output logic ota_on,
+    output logic sample
+);
+
+    localparam logic [6:0] HOLD_CYCLES = 7'd8;
+    localparam logic [6:0] FAST_LAST = 7'd15;
+    localparam logic [6:0] SLOW_LAST = 7'd127;
+
+    logic reset_meta_n, reset_sync_n;
+    logic slow_meta, slow_sync;
+    logic frame_slow;
+    logic [6:0] count, count_next, frame_last;
+    logic last;
+    logic sample_cut, sample_clear_n;
+
+    // reset synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta_n <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta_n <= 1'b1;
+            reset_sync_n <= reset_meta_n;
+        end
+    end
+
+    // rate synchroniser
+    always_ff @(posedge clk) begin
+        slow_meta <= slow;
+        slow_sync <= slow_meta;
+    end
+
+    // The rate is loaded on every edge in reset as well as at the frame end, so the first frame
+    // runs at the rate selected at release. This needs one clock edge while rst_n is low.
+    always_ff @(posedge clk) begin
+        if (!reset_sync_n || last)
+            frame_slow <= slow_sync;
+    end
+
+    // frame counter
+    assign frame_last = frame_slow ? SLOW_LAST : FAST_LAST;
+    assign last = (count == frame_last);
+    assign count_next = last ? 7'd0 : count + 7'd1;
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            count <= HOLD_CYCLES;
+        else
+            count <= count_next;
+    end
+
+    // rising-edge phases
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            hold <= 1'b0;
+            ota_on <= 1'b0;
+        end else begin
+            hold <= (count_next < HOLD_CYCLES);
+            ota_on <= (count_next < HOLD_CYCLES) || (count_next >= frame_last - 7'd1);
+        end
+    end
+
+    // falling-edge phases
+    always_ff @(negedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            track <= 1'b0;
+            track_early <= 1'b0;
+            sample_cut <= 1'b0;
+        end else begin
+            track <= (count >= HOLD_CYCLES) && !last;
+            track_early <= (count >= HOLD_CYCLES) && (count < frame_last - 7'd1);
+            sample_cut <= (count == HOLD_CYCLES - 7'd1);
+        end
+    end
+
+    // sample must rise on a rising edge and fall on a falling edge. We set it with hold and clear
+    // it asynchronously from sample_cut (k = 7.5 to 8.5) rather than gating its output, so the
+    // SAR still sees a flop. The clear is released at k = 8.5, far from the next set at k = 0.
+    assign sample_clear_n = reset_sync_n & ~sample_cut;
+
+    always_ff @(posedge clk or negedge sample_clear_n) begin
+        if (!sample_clear_n)
+            sample <= 1'b0;
+        else
+            sample <= (count_next < HOLD_CYCLES);
+    end
+
+endmodule

@@ -1,0 +1,278 @@
+"""Known-answer tests of benches/measure.py on synthetic waveforms."""
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+T = measure.CLOCK_NS * 1e-9
+EDGE = 0.1e-9
+VDDD = 1.2
+
+
+def pulse(starts_stops):
+    """A logic level that is high over each (start, stop), with 100 ps edges."""
+    def level(t):
+        for start, stop in starts_stops:
+            if start <= t < start + EDGE:
+                return VDDD * (t - start) / EDGE
+            if start + EDGE <= t < stop:
+                return VDDD
+            if stop <= t < stop + EDGE:
+                return VDDD * (1 - (t - stop) / EDGE)
+        return 0.0
+    return level
+
+
+def waves(stop, step, **signals):
+    count = int(round(stop / step)) + 1
+    time = [index * step for index in range(count)]
+    columns = {"time": time}
+    for name, function in signals.items():
+        columns[name] = [function(t) for t in time]
+    return columns
+
+
+def frame_pulses(first_hold, frames, cycles, stretch_last=0.0):
+    holds, samples = [], []
+    for index in range(frames):
+        start = first_hold + index * cycles * T
+        last = index == frames - 1 and stretch_last
+        holds.append((start, start + (stretch_last if last else 8 * T)))
+        samples.append((start, start + (stretch_last if last else 7.5 * T)))
+    return holds, samples
+
+
+def write(text):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+    handle.write(text)
+    handle.close()
+    return handle.name
+
+
+class ReadWaves(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waves(os.path.join(CASES, "no_such_file.dat"))
+
+    def test_garbled_value_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "not a number"):
+            measure.read_waves(os.path.join(CASES, "garbled.dat"))
+
+    def test_short_row_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "columns"):
+            measure.read_waves(os.path.join(CASES, "short_row.dat"))
+
+    def test_no_time_column_fails(self):
+        path = write(" v(a) outd\n 0 1\n 1 2\n 2 3\n")
+        with self.assertRaisesRegex(measure.MeasureError, "time"):
+            measure.read_waves(path)
+
+    def test_nan_fails(self):
+        path = write(" time outd\n 0 1\n 1e-9 nan\n 2e-9 3\n")
+        with self.assertRaisesRegex(measure.MeasureError, "finite"):
+            measure.read_waves(path)
+
+    def test_reads_columns(self):
+        path = write(" time            v(a)            outd\n 0.0e+00 1.0e+00 2.0e+00\n 1.0e-09 3.0e+00 4.0e+00\n 2.0e-09 5.0e+00 6.0e+00\n")
+        data = measure.read_waves(path)
+        self.assertEqual(data["outd"], [2.0, 4.0, 6.0])
+        self.assertEqual(data["v(a)"][1], 3.0)
+
+
+class Edges(unittest.TestCase):
+    def test_rising_and_falling_are_told_apart(self):
+        data = waves(20e-9, 0.01e-9, sample=pulse([(5e-9, 12e-9)]))
+        self.assertAlmostEqual(measure.edges(data, "sample", rising=True)[0], 5e-9 + EDGE / 2, delta=2e-12)
+        self.assertAlmostEqual(measure.edges(data, "sample", rising=False)[0], 12e-9 + EDGE / 2, delta=2e-12)
+
+    def test_flat_signal_fails(self):
+        data = waves(20e-9, 1e-9, sample=lambda t: 0.0)
+        with self.assertRaisesRegex(measure.MeasureError, "never switches"):
+            measure.edges(data, "sample", rising=True)
+
+    def test_average_of_a_ramp(self):
+        data = waves(10e-9, 0.1e-9, idd=lambda t: t * 1e9)
+        self.assertAlmostEqual(measure.average(data, "idd", 2e-9, 6e-9), 4.0, places=9)
+
+
+def step_waves(offset, negative, settled, error, first_hold=40e-9, cycles=16):
+    holds, samples = frame_pulses(first_hold, 3, cycles, stretch_last=260e-9)
+    judged = holds[2][0] + EDGE / 2 + 7.5 * T
+
+    def outd(t):
+        if t < holds[1][0]:
+            return offset
+        if t < holds[2][0]:
+            return negative
+        return settled + (error if t < judged + 1e-9 else 0.0)
+
+    return waves(holds[2][0] + 250e-9, 0.05e-9, hold=pulse(holds), sample=pulse(samples), outd=outd,
+                 outd_core=lambda t: 0.25 if t >= holds[2][0] else 0.0)
+
+
+class Step(unittest.TestCase):
+    def test_settle_offset_and_start(self):
+        figures = measure.step(step_waves(offset=1.5e-3, negative=-0.499, settled=0.5, error=-0.3e-3))
+        self.assertAlmostEqual(figures["settle_mv"], 0.3, places=6)
+        self.assertAlmostEqual(figures["offset_mv"], 1.5, places=6)
+        self.assertAlmostEqual(figures["negative_mv"], -499.0, places=6)
+        self.assertAlmostEqual(figures["start_mv"], 250.0, delta=1.0)
+
+    def test_offset_keeps_its_sign(self):
+        figures = measure.step(step_waves(offset=-2.0e-3, negative=-0.5, settled=0.5, error=0.7e-3))
+        self.assertAlmostEqual(figures["offset_mv"], -2.0, places=6)
+        self.assertAlmostEqual(figures["settle_mv"], 0.7, places=6)
+
+    def test_sample_falling_in_the_stretched_hold_fails(self):
+        holds, samples = frame_pulses(40e-9, 3, 16)
+        data = waves(holds[2][0] + 250e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples),
+                     outd=lambda t: 0.0, outd_core=lambda t: 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.step(data)
+
+    def test_short_record_fails(self):
+        data = step_waves(offset=0.0, negative=-0.5, settled=0.5, error=0.0)
+        cut = len([t for t in data["time"] if t < data["time"][-1] - 100e-9])
+        for name in data:
+            data[name] = data[name][:cut]
+        with self.assertRaisesRegex(measure.MeasureError, "not recorded"):
+            measure.step(data)
+
+
+def tone_record(second_db, third_db, amplitude=0.45):
+    """32 samples of bin 13 with its second and third harmonics (which fold to bins 6 and 7)."""
+    second, third = (amplitude * 10 ** (level / 20) for level in (second_db, third_db))
+    phase = 0.3
+    return [0.002 + amplitude * math.sin(2 * math.pi * 13 * n / 32 + phase)
+            + second * math.cos(2 * math.pi * 26 * n / 32) + third * math.sin(2 * math.pi * 39 * n / 32)
+            for n in range(32)]
+
+
+class Sfdr(unittest.TestCase):
+    def test_known_spur(self):
+        self.assertAlmostEqual(measure.sfdr_db(tone_record(-70, -90)), 70.0, places=6)
+
+    def test_worst_spur_in_both_orders(self):
+        self.assertAlmostEqual(measure.sfdr_db(tone_record(-65, -72)), 65.0, places=6)
+        self.assertAlmostEqual(measure.sfdr_db(tone_record(-72, -65)), 65.0, places=6)
+
+    def test_wrong_length_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.sfdr_db(tone_record(-70, -90)[:31])
+
+    def test_held_values_from_waveforms(self):
+        record = tone_record(-63, -80)
+        lead = [0.1, -0.1]
+        values = lead + record
+        holds, samples = frame_pulses(60e-9, len(values), 16)
+        falls = [stop for start, stop in samples]
+
+        def outd(t):
+            for index, fall in enumerate(falls):
+                if t < fall + 1e-9:
+                    return values[index]
+            return values[-1]
+
+        data = waves(falls[-1] + 5e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples), outd=outd,
+                     sum_p=lambda t: 0.25 - (0.04 if 500e-9 < t < 501e-9 else 0.0), sum_n=lambda t: 0.26)
+        figures = measure.sfdr(data)
+        self.assertAlmostEqual(figures["sfdr_db"], 63.0, places=4)
+        self.assertAlmostEqual(figures["sum_min_v"], 0.21, places=6)
+
+    def test_too_few_samples_fail(self):
+        holds, samples = frame_pulses(60e-9, 20, 16)
+        data = waves(samples[-1][1] + 5e-9, 0.5e-9, hold=pulse(holds), sample=pulse(samples), outd=lambda t: 0.0,
+                     sum_p=lambda t: 0.25, sum_n=lambda t: 0.25)
+        with self.assertRaisesRegex(measure.MeasureError, "samples"):
+            measure.sfdr(data)
+
+
+class Function(unittest.TestCase):
+    def run_levels(self, errors):
+        levels = [-0.45, -0.2, 0.0, 0.2, 0.45]
+        holds, samples = frame_pulses(60e-9, 5, 16)
+        bounds = [start + 9 * T for start, stop in holds]
+
+        def index(t):
+            return min(sum(t >= bound for bound in bounds), 4)
+
+        data = waves(holds[-1][1] + 5e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples),
+                     vind=lambda t: levels[index(t)], outd=lambda t: levels[index(t)] + errors[index(t)])
+        return measure.function(data)["error_mv"]
+
+    def test_largest_error_in_both_orders(self):
+        self.assertAlmostEqual(self.run_levels([0.5e-3, -2.0e-3, 1.0e-3, 0.1e-3, 0.3e-3]), 2.0, places=6)
+        self.assertAlmostEqual(self.run_levels([0.3e-3, 0.1e-3, 1.0e-3, -2.0e-3, 0.5e-3]), 2.0, places=6)
+        self.assertAlmostEqual(self.run_levels([2.0e-3, 0.1e-3, 1.0e-3, 0.0, 0.5e-3]), 2.0, places=6)
+
+
+class Power(unittest.TestCase):
+    def power_waves(self, slow_amps, fast_amps, vdd=1.2, cm_amps=0.0):
+        slow_holds, _ = frame_pulses(770e-9, 3, 128)
+        fast_start = slow_holds[-1][0] + 128 * T
+        fast_holds, _ = frame_pulses(fast_start, 6, 16)
+        holds = slow_holds + fast_holds
+
+        def idd(t):
+            amps = slow_amps if t < fast_start else fast_amps
+            inside = any(start - 2 * T <= t < start + 8 * T for start, stop in holds)
+            return -(amps[0] + (amps[1] if inside else 0.0))
+
+        data = waves(fast_holds[-1][0] + 20e-9, 0.1e-9, hold=pulse(holds), idd=idd)
+        data["pdd"] = [vdd * value for value in data["idd"]]
+        data["pcm"] = [-0.6 * cm_amps for value in data["idd"]]
+        data["pcmi"] = [0.0 for value in data["idd"]]
+        return measure.power(data)
+
+    def test_known_power_and_ratio(self):
+        figures = self.power_waves(slow_amps=(30e-6, 350e-6), fast_amps=(30e-6, 350e-6))
+        self.assertAlmostEqual(figures["fast_mw"], 1.2 * (30e-6 + 350e-6 * 10 / 16) * 1e3, delta=1e-3)
+        self.assertAlmostEqual(figures["slow_mw"], 1.2 * (30e-6 + 350e-6 * 10 / 128) * 1e3, delta=1e-3)
+        self.assertAlmostEqual(figures["ratio"], figures["slow_mw"] / figures["fast_mw"], places=9)
+        self.assertAlmostEqual(figures["ota_fast_ua"], 350.0, delta=0.5)
+        self.assertAlmostEqual(figures["ota_slow_ua"], 350.0, delta=0.5)
+
+    def test_rates_are_not_swapped(self):
+        figures = self.power_waves(slow_amps=(30e-6, 200e-6), fast_amps=(30e-6, 400e-6))
+        self.assertAlmostEqual(figures["ota_fast_ua"], 400.0, delta=0.5)
+        self.assertAlmostEqual(figures["ota_slow_ua"], 200.0, delta=0.5)
+        self.assertLess(figures["ratio"], 0.35)
+
+    def test_reference_power_counts(self):
+        plain = self.power_waves(slow_amps=(30e-6, 350e-6), fast_amps=(30e-6, 350e-6))
+        loaded = self.power_waves(slow_amps=(30e-6, 350e-6), fast_amps=(30e-6, 350e-6), cm_amps=100e-6)
+        self.assertAlmostEqual(loaded["fast_mw"] - plain["fast_mw"], 0.06, delta=1e-4)
+
+    def test_missing_fast_frames_fail(self):
+        slow_holds, _ = frame_pulses(770e-9, 3, 128)
+        data = waves(slow_holds[-1][1] + 10e-9, 0.5e-9, hold=pulse(slow_holds), idd=lambda t: -1e-4)
+        data["pdd"] = data["pcm"] = data["pcmi"] = data["idd"]
+        with self.assertRaisesRegex(measure.MeasureError, "frames"):
+            measure.power(data)
+
+
+class Command(unittest.TestCase):
+    def test_unknown_bench_is_refused(self):
+        self.assertEqual(measure.main(["measure.py", "nobench"]), 2)
+
+    def test_missing_data_fails(self):
+        folder = tempfile.mkdtemp()
+        old = os.environ.get("SIGNOFF_DIR")
+        os.environ["SIGNOFF_DIR"] = folder
+        try:
+            self.assertEqual(measure.main(["measure.py", "sfdr"]), 1)
+        finally:
+            if old is None:
+                del os.environ["SIGNOFF_DIR"]
+            else:
+                os.environ["SIGNOFF_DIR"] = old
+
+
+if __name__ == "__main__":
+    unittest.main()
