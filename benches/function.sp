@@ -17,7 +17,7 @@ vinn vinn_s 0 pwl(0 {0.6-l1/2} {levelstep} {0.6-l1/2} {levelstep+1n} {0.6-l2/2}
 + {levelstep+3*frame} {0.6-l4/2} {levelstep+3*frame+1n} {0.6-l5/2})
 
 .save v(sar_p) v(sar_n) v(vinp) v(vinn) v(seq_sample) v(seq_hold)
-.tran 20p {th1 + 4*frame + 7.5*period + 5n}
+.tran 100p {th1 + 4*frame + 7.5*period + 5n}
 
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ vinp vinp_s 0 sin(0.6 0.225 {tone} 0 0 0)
 vinn vinn_s 0 sin(0.6 0.225 {tone} 0 0 180)
 
 .save v(seq_hold) v(vdda) i(vdda) i(vcm_src) i(vcmi_src)
-.tran 20p {th1 + 2*frame + 5*16*period + 10n}
+.tran 100p {th1 + 2*frame + 5*16*period + 10n}
 
 .control
 set wr_singlescale

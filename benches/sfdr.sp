@@ -7,7 +7,7 @@ vinp vinp_s 0 sin(0.6 0.225 {tone} 0 0 0)
 vinn vinn_s 0 sin(0.6 0.225 {tone} 0 0 180)
 
 .save v(sar_p) v(sar_n) v(seq_sample) v(seq_hold) v(xcore.sum_p) v(xcore.sum_n)
-.tran 20p {th1 + 33*frame + 7.5*period + 3n}
+.tran 100p {th1 + 33*frame + 7.5*period + 3n}
 
 .control
 set wr_singlescale

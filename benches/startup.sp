@@ -9,7 +9,7 @@ xbias vbn vbp vbcm vpre vdda vssa th_bias
 * gate loads of th_ota and th_cmfb in the off state, estimates
 * vbp: tail gate and its compensation cap
 cl_bp vbp vssa 330f
-* vpre: both first-stage outputs, the Miller caps and the load gates, all tied on through the preset
+* vpre: first-stage outputs, Miller caps and load gates, tied to vpre by the preset
 cl_pre vpre vssa 2.7p
 * vbcm: PMOS load gates, sense caps and cmfb wiring through the cmfb reset switch
 cl_cm vbcm vssa 450f

@@ -12,7 +12,7 @@ vinp vinp_s 0 pwl(0 0.6 {tin2} 0.6 {tin2+1n} 0.35 {tin3} 0.35 {tin3+1n} 0.85)
 vinn vinn_s 0 pwl(0 0.6 {tin2} 0.6 {tin2+1n} 0.85 {tin3} 0.85 {tin3+1n} 0.35)
 
 .save v(sar_p) v(sar_n) v(voutp) v(voutn) v(seq_sample) v(seq_hold)
-.tran 20p {th3 + 7.5*period + 210n}
+.tran 100p {th3 + 7.5*period + 210n}
 
 .control
 set wr_singlescale

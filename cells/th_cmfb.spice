@@ -12,11 +12,11 @@ xrs_n cmfb track vbcm vssa sg13_lv_nmos w=4u l=0.5u $ long channel, vbcm sits mi
 xrs_p cmfb track_b vbcm vdda sg13_lv_pmos w=8u l=0.5u $ long channel, vbcm sits mid-rail
 
 * output-side plates refreshed to vcm in track
-xrf_np outp track vcm vssa sg13_lv_nmos w=1u l=0.5u
-xrf_pp outp track_b vcm vdda sg13_lv_pmos w=2u l=0.5u
-xrf_nn outn track vcm vssa sg13_lv_nmos w=1u l=0.5u
-xrf_pn outn track_b vcm vdda sg13_lv_pmos w=2u l=0.5u
+xrf_np outp track vcm vssa sg13_lv_nmos w=1u l=0.5u $ 0.5 um channel, mid-rail at ss_cold
+xrf_pp outp track_b vcm vdda sg13_lv_pmos w=2u l=0.5u $ 0.5 um channel, mid-rail at ss_cold
+xrf_nn outn track vcm vssa sg13_lv_nmos w=1u l=0.5u $ 0.5 um channel, mid-rail at ss_cold
+xrf_pn outn track_b vcm vdda sg13_lv_pmos w=2u l=0.5u $ 0.5 um channel, mid-rail at ss_cold
 
 * wire
-cw_cmfb cmfb vssa 20f
+cw_cmfb cmfb vssa 20f $ runs to both PMOS loads
 .ends

@@ -12,12 +12,12 @@ xm_inn d1n inn tail tail sg13_lv_pmos w=48u l=0.7u ng=8 $ W L 34 um2 for offset,
 * first-stage loads
 * Three 0.8 um devices in series act as one long load of W L 58 um2, yet keep the threshold of
 * the 0.8 um second-stage devices, so the second-stage current tracks the load current at every corner.
-xm_ldp1 d1p g1 stp1 vssa sg13_lv_nmos w=24u l=0.8u ng=10
-xm_ldp2 stp1 g1 stp2 vssa sg13_lv_nmos w=24u l=0.8u ng=10
-xm_ldp3 stp2 g1 ld_sp vssa sg13_lv_nmos w=24u l=0.8u ng=10
-xm_ldn1 d1n g1 stn1 vssa sg13_lv_nmos w=24u l=0.8u ng=10
-xm_ldn2 stn1 g1 stn2 vssa sg13_lv_nmos w=24u l=0.8u ng=10
-xm_ldn3 stn2 g1 ld_sn vssa sg13_lv_nmos w=24u l=0.8u ng=10
+xm_ldp1 d1p g1 stp1 vssa sg13_lv_nmos w=24u l=0.8u ng=10 $ upper segment, 21 uA, gm ratio to the pair near 0.6
+xm_ldp2 stp1 g1 stp2 vssa sg13_lv_nmos w=24u l=0.8u ng=10 $ middle segment
+xm_ldp3 stp2 g1 ld_sp vssa sg13_lv_nmos w=24u l=0.8u ng=10 $ lower segment
+xm_ldn1 d1n g1 stn1 vssa sg13_lv_nmos w=24u l=0.8u ng=10 $ upper segment, 21 uA, gm ratio to the pair near 0.6
+xm_ldn2 stn1 g1 stn2 vssa sg13_lv_nmos w=24u l=0.8u ng=10 $ middle segment
+xm_ldn3 stn2 g1 ld_sn vssa sg13_lv_nmos w=24u l=0.8u ng=10 $ lower segment
 xsw_ldp ld_sp on vssa vssa sg13_lv_nmos w=2u l=0.13u ng=5 $ 21 uA at under 10 mV
 xsw_ldn ld_sn on vssa vssa sg13_lv_nmos w=2u l=0.13u ng=5 $ 21 uA at under 10 mV
 
@@ -53,11 +53,11 @@ cp_cp outp vssa 49f $ plate to substrate
 cp_cn outn vssa 49f $ plate to substrate
 
 * preset of the first stage to vpre while hold is low
-xpr_np d1p hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u
-xpr_pp d1p hold vpre vdda sg13_lv_pmos w=4u l=0.5u
-xpr_nn d1n hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u
-xpr_pn d1n hold vpre vdda sg13_lv_pmos w=4u l=0.5u
-xpr_g1 g1 hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u
+xpr_np d1p hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ 0.5 um channel, conducts at vpre 0.34 to 0.42 V
+xpr_pp d1p hold vpre vdda sg13_lv_pmos w=4u l=0.5u $ 0.5 um channel, pairs with the NMOS
+xpr_nn d1n hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ 0.5 um channel, conducts at vpre 0.34 to 0.42 V
+xpr_pn d1n hold vpre vdda sg13_lv_pmos w=4u l=0.5u $ 0.5 um channel, pairs with the NMOS
+xpr_g1 g1 hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ no current flows, NMOS alone is enough
 
 * gate-line charge compensation
 * Each on edge moves the source nodes of the gated devices and pushes charge into vbp, vpre and
@@ -69,9 +69,9 @@ cp_ck_onb on_b vssa 7f $ plate to substrate
 cp_ck_on on vssa 11f $ plate to substrate
 
 * wire
-cw_d1p d1p vssa 10f
-cw_d1n d1n vssa 10f
-cw_outp outp vssa 20f
-cw_outn outn vssa 20f
-cw_tail tail vssa 10f
+cw_d1p d1p vssa 10f $ wire
+cw_d1n d1n vssa 10f $ wire
+cw_outp outp vssa 20f $ wire
+cw_outn outn vssa 20f $ wire
+cw_tail tail vssa 10f $ wire
 .ends

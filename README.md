@@ -1,0 +1,78 @@
+# Dual-rate differential track-and-hold (IHP SG13G2)
+
+This is a differential track-and-hold for the capacitive DAC of a 10-bit SAR ADC in a low-power
+microcontroller. It samples at 10 MS/s or 1.25 MS/s, selected by one pin, and settles a 0.5 V
+differential step to 0.5 mV within its 50 ns hold. The OTA is powered only for a fixed ten-cycle
+pulse around each hold, with the same bias and the same pulse at both rates, so at 1.25 MS/s it
+spends an eighth of the amplifier energy that it spends at 10 MS/s. Only the bias generator stays
+on. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cmim and rppd.
+
+```
+         50 ohm       th_bootswitch        th_caps (1 pF per side)
+vinp ---/\/\/---+---[gate-boosted NMOS]---plate_p ||---- sum_p ---+---(-) th_ota (+)--+--- voutp --- SAR 1 pF
+vinn ---/\/\/---+---[gate-boosted NMOS]---plate_n ||---- sum_n ---+---(+)          (-)-+--- voutn --- SAR 1 pF
+                                             |                   |                     |
+                          th_switches: plate to vout on hold, sum to vcmi on track_early,
+                                       vout to vcm on track            th_cmfb (switched capacitor) -> cmfb
+th_bias (always on, start-up) -> vbn vbp vbcm vpre      th_drivers <- th_sequencer (clk 160 MHz, rst_n, slow)
+```
+
+In track the input plates follow the input through the bootstrapped switches while the summing
+plates sit at vcmi. The summing-node switches open one cycle before the input switches (bottom-plate
+sampling). In hold the input plates flip to the OTA outputs, so the output equals the sampled input
+with a gain of one that no capacitor ratio sets. The outputs are reset to vcm during track, so each
+hold starts from zero differential.
+
+RESULTS
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | differential input, 1.0 Vpp at 0.6 V common mode, from 50 ohm |
+| voutp, voutn | out | held output into the SAR's sampling switch and 1 pF per side |
+| vcm | in | output common mode, 0.6 V |
+| vcmi | in | summing-node level, 0.25 V |
+| clk | in | 160 MHz |
+| rst_n | in | asynchronous assert, synchronous release; every switch open and the OTA off while low |
+| slow | in | 0 for 10 MS/s, 1 for 1.25 MS/s, taken at the start of a frame |
+| sample | out | high while the SAR may sample; it falls 46.9 ns into the hold |
+| vdda, vssa | supply | 1.08 to 1.32 V analog; the sequencer runs on vddd, equal to vdda |
+
+## Timing
+
+One fast frame is 16 cycles of the 160 MHz clock and a slow frame is 128. Cycle k = 0 is the first hold
+cycle, and N is the frame length.
+
+| Phase | Rises | Falls |
+|---|---|---|
+| hold | k = 0 | k = 8 |
+| track | k = 8.5 | k = N - 0.5 |
+| track_early | k = 8.5 | k = N - 1.5 (the sampling instant) |
+| ota_on | k = N - 2 | k = 8 |
+| sample | k = 0 | k = 7.5 |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a block: th_bootswitch, th_switches, th_caps, th_ota, th_cmfb, th_bias, th_drivers, and th_core above them |
+| rtl/ | th_sequencer.sv |
+| benches/ | ngspice decks, the d_cosim hook of the sequencer, measure.py (figures from the waveforms) |
+| signoff/ | trackhold.toml, the locked limits trackhold.limits.toml and the pending list |
+| tests/ | unit tests of measure.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
+| doc/ | design_review.rst and design_notes.rst |
+
+## Tools
+
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog 13
+(the one that matches ngspice's ivlng), Python 3, GNU make and `signoff`, the sign-off command of
+this machine. signoff judges every figure against the limits of the specification and ends with one
+verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the whole circuit (step, sfdr, function, power) at tt and prints its figures |
+| `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
+| `make test` | CI: builds the sequencer, runs the unit tests and `signoff run signoff/trackhold.toml`, then prints signoff/pending |
