@@ -48,3 +48,10 @@ xsarnn voutn seq_sample sar_n 0 sg13_lv_nmos w=12u l=0.5u ng=2
 xsarpn voutn sample_b sar_n vddd sg13_lv_pmos w=24u l=0.5u ng=4
 csarp sar_p 0 1p
 csarn sar_n 0 1p
+
+* The ADC's reset clears its DAC to vcm, so the first hold after power-up starts from there.
+xsarrstinvp reset rst_n vddd vddd sg13_lv_pmos w=1u l=0.13u
+xsarrstinvn reset rst_n 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsarrstp sar_p reset sar_ref 0 sg13_lv_nmos w=2u l=0.5u
+xsarrstn sar_n reset sar_ref 0 sg13_lv_nmos w=2u l=0.5u
+vsar_ref sar_ref 0 0.6

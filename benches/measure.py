@@ -14,6 +14,7 @@ TONE_BIN = 13
 LEAD_FRAMES = 2
 STRETCH_NS = 200.0
 LEVELS = 5
+SAMPLE_EDGE_NS = 0.1
 
 
 class MeasureError(Exception):
@@ -103,16 +104,23 @@ def average(waves, name, start, stop):
     return area / (stop - start)
 
 
+def sample_falls(waves):
+    """Where each fall of sample begins, which is when the SAR's switch starts to open. The value
+    is read there, so the charge that the SAR's own switch injects is not counted as an error of
+    the track-and-hold."""
+    return [when - SAMPLE_EDGE_NS * 1e-9 / 2 for when in edges(waves, "sample", rising=False)]
+
+
 def held_values(waves, signal="outd"):
     """The SAR capacitors' differential voltage at each fall of sample."""
-    return [value_at(waves, signal, when) for when in edges(waves, "sample", rising=False)]
+    return [value_at(waves, signal, when) for when in sample_falls(waves)]
 
 
 def step(waves):
     """Zero sample, then -0.5 V, then +0.5 V whose hold is stretched because the clock stops before sample falls."""
     period = CLOCK_NS * 1e-9
     holds = edges(waves, "hold", rising=True)
-    falls = edges(waves, "sample", rising=False)
+    falls = sample_falls(waves)
     if len(holds) != 3:
         raise MeasureError(f"expected 3 holds, found {len(holds)}")
     if len(falls) != 2 or not holds[0] < falls[0] < holds[1] < falls[1] < holds[2]:
@@ -157,7 +165,7 @@ def sfdr(waves):
 
 def function(waves):
     """Largest difference of the held value from the input of the same frame."""
-    falls = edges(waves, "sample", rising=False)
+    falls = sample_falls(waves)
     if len(falls) < LEVELS:
         raise MeasureError(f"expected {LEVELS} samples, found {len(falls)}")
     errors = [abs(value_at(waves, "outd", when) - value_at(waves, "vind", when)) for when in falls[:LEVELS]]

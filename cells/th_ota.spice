@@ -45,12 +45,12 @@ xsw_lp lp_s on_b vdda vdda sg13_lv_pmos w=24u l=0.13u ng=20 $ about 12 mV at 160
 xsw_ln ln_s on_b vdda vdda sg13_lv_pmos w=24u l=0.13u ng=20 $ about 12 mV at 160 uA
 
 * Miller compensation
-xr_zp d1p cz_p vssa rppd w=1u l=18u b=0 $ 4.7 kOhm, zero just above the loop crossover
-xr_zn d1n cz_n vssa rppd w=1u l=18u b=0 $ 4.7 kOhm, zero just above the loop crossover
-xc_cp cz_p outp cap_cmim w=18.3u l=18.3u $ 0.5 pF
-xc_cn cz_n outn cap_cmim w=18.3u l=18.3u $ 0.5 pF
-cp_cp outp vssa 49f $ plate to substrate
-cp_cn outn vssa 49f $ plate to substrate
+xr_zp d1p cz_p vssa rppd w=1u l=16u b=0 $ 4.2 kOhm, zero near the loop crossover with the real switches
+xr_zn d1n cz_n vssa rppd w=1u l=16u b=0 $ 4.2 kOhm, zero near the loop crossover with the real switches
+xc_cp cz_p outp cap_cmim w=20u l=20u $ 0.6 pF, 60 deg at ff_hot with the switches' junctions on the outputs
+xc_cn cz_n outn cap_cmim w=20u l=20u $ 0.6 pF, 60 deg at ff_hot with the switches' junctions on the outputs
+cp_cp outp vssa 60f $ plate to substrate
+cp_cn outn vssa 60f $ plate to substrate
 
 * preset of the first stage to vpre while hold is low
 xpr_np d1p hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ 0.5 um channel, conducts at vpre 0.34 to 0.42 V

@@ -116,6 +116,16 @@ def step_waves(offset, negative, settled, error, first_hold=40e-9, cycles=16):
                  outd_core=lambda t: 0.25 if t >= holds[2][0] else 0.0)
 
 
+class SampleFalls(unittest.TestCase):
+    def test_value_is_read_before_the_edge(self):
+        holds, samples = frame_pulses(40e-9, 1, 16)
+        fall = samples[0][1]
+        data = waves(fall + 10e-9, 0.01e-9, hold=pulse(holds), sample=pulse(samples),
+                     outd=lambda t: 0.3 if t < fall + 0.02e-9 else 0.31)
+        self.assertAlmostEqual(measure.held_values(data)[0], 0.3, places=9)
+        self.assertAlmostEqual(measure.sample_falls(data)[0], fall, delta=2e-12)
+
+
 class Step(unittest.TestCase):
     def test_settle_offset_and_start(self):
         figures = measure.step(step_waves(offset=1.5e-3, negative=-0.499, settled=0.5, error=-0.3e-3))
