@@ -164,11 +164,12 @@ def sfdr(waves):
 
 
 def function(waves):
-    """Largest difference of the held value from the input of the same frame."""
+    """Largest difference of the held value from the input of the same frame, over the frames
+    after the first one that follows reset."""
     falls = sample_falls(waves)
-    if len(falls) < LEVELS:
-        raise MeasureError(f"expected {LEVELS} samples, found {len(falls)}")
-    errors = [abs(value_at(waves, "outd", when) - value_at(waves, "vind", when)) for when in falls[:LEVELS]]
+    if len(falls) < 1 + LEVELS:
+        raise MeasureError(f"expected {1 + LEVELS} samples, found {len(falls)}")
+    errors = [abs(value_at(waves, "outd", when) - value_at(waves, "vind", when)) for when in falls[1:1 + LEVELS]]
     return {"error_mv": max(errors) * 1e3}
 
 

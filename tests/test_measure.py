@@ -204,13 +204,14 @@ class Sfdr(unittest.TestCase):
 
 
 class Function(unittest.TestCase):
-    def run_levels(self, errors):
-        levels = [-0.45, -0.2, 0.0, 0.2, 0.45]
-        holds, samples = frame_pulses(60e-9, 5, 16)
+    def run_levels(self, errors, first_error=0.0):
+        levels = [0.0, -0.45, -0.2, 0.0, 0.2, 0.45]
+        errors = [first_error] + errors
+        holds, samples = frame_pulses(60e-9, 6, 16)
         bounds = [start + 9 * T for start, stop in holds]
 
         def index(t):
-            return min(sum(t >= bound for bound in bounds), 4)
+            return min(sum(t >= bound for bound in bounds), 5)
 
         data = waves(holds[-1][1] + 5e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples),
                      vind=lambda t: levels[index(t)], outd=lambda t: levels[index(t)] + errors[index(t)])
@@ -220,6 +221,16 @@ class Function(unittest.TestCase):
         self.assertAlmostEqual(self.run_levels([0.5e-3, -2.0e-3, 1.0e-3, 0.1e-3, 0.3e-3]), 2.0, places=6)
         self.assertAlmostEqual(self.run_levels([0.3e-3, 0.1e-3, 1.0e-3, -2.0e-3, 0.5e-3]), 2.0, places=6)
         self.assertAlmostEqual(self.run_levels([2.0e-3, 0.1e-3, 1.0e-3, 0.0, 0.5e-3]), 2.0, places=6)
+
+    def test_first_frame_after_reset_is_not_judged(self):
+        self.assertAlmostEqual(self.run_levels([0.5e-3, 0.2e-3, 1.0e-3, 0.1e-3, 0.3e-3], first_error=14e-3), 1.0, places=6)
+
+    def test_too_few_frames_fail(self):
+        holds, samples = frame_pulses(60e-9, 5, 16)
+        data = waves(holds[-1][1] + 5e-9, 0.5e-9, hold=pulse(holds), sample=pulse(samples),
+                     vind=lambda t: 0.0, outd=lambda t: 0.0)
+        with self.assertRaisesRegex(measure.MeasureError, "samples"):
+            measure.function(data)
 
 
 class Power(unittest.TestCase):
