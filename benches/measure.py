@@ -179,12 +179,14 @@ def frames(holds, cycles):
     return [(start, stop) for start, stop in zip(holds, holds[1:]) if abs(stop - start - length) < 0.1 * CLOCK_NS * 1e-9]
 
 
+def reference_power(waves, start, stop):
+    """Average power of vcm and vcmi, each counted as delivered whichever way it flows."""
+    return sum(abs(average(waves, name, start, stop)) for name in ("pcm", "pcmi"))
+
+
 def supply_power(waves, start, stop):
-    """Average power from vdda and the two references, each counted as delivered power."""
-    total = -average(waves, "pdd", start, stop)
-    for name in ("pcm", "pcmi"):
-        total += abs(average(waves, name, start, stop))
-    return total
+    """Average power from vdda and the two references."""
+    return -average(waves, "pdd", start, stop) + reference_power(waves, start, stop)
 
 
 def ota_current(waves, hold):
@@ -213,6 +215,7 @@ def power(waves):
         "ratio": slow_w / fast_w,
         "ota_fast_ua": ota_current(waves, fast[-1][0]) * 1e6,
         "ota_slow_ua": ota_current(waves, slow[0][1]) * 1e6,
+        "reference_uw": reference_power(waves, *slow[0]) * 1e6,
     }
 
 

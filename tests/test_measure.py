@@ -269,6 +269,8 @@ class Power(unittest.TestCase):
         plain = self.power_waves(slow_amps=(30e-6, 350e-6), fast_amps=(30e-6, 350e-6))
         loaded = self.power_waves(slow_amps=(30e-6, 350e-6), fast_amps=(30e-6, 350e-6), cm_amps=100e-6)
         self.assertAlmostEqual(loaded["fast_mw"] - plain["fast_mw"], 0.06, delta=1e-4)
+        self.assertAlmostEqual(loaded["reference_uw"], 60.0, delta=0.1)
+        self.assertAlmostEqual(plain["reference_uw"], 0.0, delta=1e-9)
 
     def test_missing_fast_frames_fail(self):
         slow_holds, _ = frame_pulses(770e-9, 3, 128)
