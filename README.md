@@ -63,6 +63,33 @@ cycle, and N is the frame length.
 | tests/ | unit tests of measure.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
 | doc/ | design_review.rst and design_notes.rst |
 
+## Benches
+
+Every bench is a plain ngspice deck in benches/. The whole-circuit decks share benches/harness.inc:
+supplies, vcm and vcmi through 50 ohm with 10 pF, the 160 MHz clock with 100 ps edges, the sequencer's
+RTL in d_cosim (Icarus) behind bridges with 100 ps edges, 50 ohm on each input pin, th_core, and the
+SAR's input. The SAR is modelled as its sampling gate (a long-channel transmission gate of kit devices
+driven by sample) and 1 pF per side. Its capacitors keep their charge while sample is low, as a real
+DAC does, and are cleared to vcm only while the ADC is in reset. A held value is read on the SAR's
+capacitors where the fall of sample begins, so the charge that the SAR's own gate injects is not
+counted against the track-and-hold. benches/measure.py turns each deck's waveforms into figures.
+
+| Bench | What it runs | Figures | Simulated | CPU at tt |
+|---|---|---|---|---|
+| step | a zero sample, a held -0.5 V, then +0.5 V whose hold is stretched by stopping the clock before sample falls; settle_mv is the change on the SAR capacitors from that instant to 200 ns later | settle_mv, offset_mv, start_mv, negative_mv | 0.52 us (10 MS/s), 2.71 us (1.25 MS/s) | 45 s, 119 s |
+| sfdr | 0.9 Vpp at 13/32 x 10 MHz, two frames in, then 32 held values | sfdr_db, sum_min_v | 3.51 us | 341 s |
+| function | supply ramp, reset released 1 us later, a first frame, then five DC levels | error_mv | 1.71 us | 109 s |
+| power | one slow frame after 1 us, then four fast frames, tone at the input | fast_mw, slow_mw, ratio, ota_fast_ua, ota_slow_ua, reference_uw | 2.97 us | 169 s |
+| loop | Middlebrook double injection at the OTA inputs and at the cmfb node, in the hold configuration with the real switches and capacitors | pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db | AC | 2 s |
+| startup | th_bias alone from a 100 ns supply ramp, with its loads | time_us | 10 us | 2 s |
+| sequencer | the RTL's self-checking testbench and reset test in Icarus | failures, reset_unknowns | RTL | 8 s |
+
+The whole circuit costs 0.7 to 1.6 CPU-minutes per simulated microsecond at tt on this machine (one
+thread a run), the most where the clock edges are densest for the time simulated. The power figures
+count the power that vcm and vcmi deliver as well as vdda. Note that the first hold after reset is
+not judged by the function bench: while reset is asserted every switch is open and the outputs float,
+and their return to vcm at the first track kicks the bias lines (see the pending list).
+
 ## Tools
 
 The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog 13
