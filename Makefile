@@ -1,5 +1,4 @@
 # Dual-rate track-and-hold
-SIGNOFF ?= signoff
 CONFIG := signoff/trackhold.toml
 CORNER ?= tt
 WHOLE := step sfdr function power
@@ -22,17 +21,17 @@ sequencer: rtl
 
 # whole circuit at one corner, printing its figures
 sim: rtl
-	@for bench in $(WHOLE); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	@for bench in $(WHOLE); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_cold
 bench: rtl
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+	signoff run $(CONFIG)
 
 test: rtl unit
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	signoff run $(CONFIG); status=$$?; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

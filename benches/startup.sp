@@ -8,11 +8,11 @@ xbias vbn vbp vbcm vpre vdda vssa th_bias
 
 * gate loads of th_ota and th_cmfb in the off state, estimates
 * vbp: tail gate and its compensation cap
-cl_bp vbp vssa 330f
+cl_bp vbp vssa 1.3p
 * vpre: first-stage outputs, Miller caps and load gates, tied to vpre by the preset
 cl_pre vpre vssa 2.7p
 * vbcm: PMOS load gates, sense caps and cmfb wiring through the cmfb reset switch
-cl_cm vbcm vssa 450f
+cl_cm vbcm vssa 800f
 
 .control
 tran 2n 10u

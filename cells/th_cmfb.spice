@@ -2,10 +2,10 @@
 .subckt th_cmfb outp outn cmfb vcm vbcm track track_b vdda vssa
 
 * sense capacitors, bottom plates on the outputs
-xc_sp cmfb outp cap_cmim w=8.2u l=8.2u $ 0.1 pF
-xc_sn cmfb outn cap_cmim w=8.2u l=8.2u $ 0.1 pF
-cp_sp outp vssa 10f $ plate to substrate
-cp_sn outn vssa 10f $ plate to substrate
+xc_sp cmfb outp cap_cmim w=11.6u l=11.6u $ 0.2 pF, large against the load gates for CM loop gain
+xc_sn cmfb outn cap_cmim w=11.6u l=11.6u $ 0.2 pF, large against the load gates for CM loop gain
+cp_sp outp vssa 20f $ plate to substrate
+cp_sn outn vssa 20f $ plate to substrate
 
 * cmfb reset to vbcm in track
 xrs_n cmfb track vbcm vssa sg13_lv_nmos w=4u l=0.5u $ long channel, vbcm sits mid-rail

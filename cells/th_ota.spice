@@ -2,8 +2,11 @@
 .subckt th_ota inp inn outp outn cmfb on on_b hold hold_b vbn vbp vpre vdda vssa
 
 * tail
+* In hold the output common mode reaches the pair's sources through the hold capacitors. A tail
+* with little output resistance turns that into first-stage current, which closes a positive loop
+* around the CMFB. The 2 um channel weakens that loop.
 xsw_tail tail_s on_b vdda vdda sg13_lv_pmos w=8u l=0.13u ng=10 $ about 10 mV at the tail current
-xm_tail tail vbp tail_s vdda sg13_lv_pmos w=40u l=1u ng=10 $ 10 times the bias unit, 42 uA at tt, 0.35 V left at ss_cold
+xm_tail tail vbp tail_s vdda sg13_lv_pmos w=80u l=2u ng=10 $ 10 times the bias unit, 0.35 V left at ss_cold, long for output resistance
 
 * input pair, n-well on the common source
 xm_inp d1p inp tail tail sg13_lv_pmos w=48u l=0.7u ng=8 $ W L 34 um2 for offset, gm/Id 17 at tt
@@ -52,21 +55,21 @@ xc_cn cz_n outn cap_cmim w=20u l=20u $ 0.6 pF, 60 deg at ff_hot with the switche
 cp_cp outp vssa 60f $ plate to substrate
 cp_cn outn vssa 60f $ plate to substrate
 
-* preset of the first stage to vpre while hold is low
-xpr_np d1p hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ 0.5 um channel, conducts at vpre 0.34 to 0.42 V
-xpr_pp d1p hold vpre vdda sg13_lv_pmos w=4u l=0.5u $ 0.5 um channel, pairs with the NMOS
-xpr_nn d1n hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ 0.5 um channel, conducts at vpre 0.34 to 0.42 V
-xpr_pn d1n hold vpre vdda sg13_lv_pmos w=4u l=0.5u $ 0.5 um channel, pairs with the NMOS
-xpr_g1 g1 hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ no current flows, NMOS alone is enough
+* preset of the first stage
+* The first-stage outputs and g1 are tied together while hold is low. With the OTA off they sit at
+* vpre; for the two cycles that the OTA runs before the hold, vpre is let go and the loads act as
+* diodes, so the stage starts each hold at its own operating level whatever the state of vpre.
+xeq_p d1p hold_b g1 vssa sg13_lv_nmos w=1u l=0.13u $ about 2 kOhm, charges g1 in a few ns, little charge at hold
+xeq_n d1n hold_b g1 vssa sg13_lv_nmos w=1u l=0.13u $ about 2 kOhm, charges g1 in a few ns, little charge at hold
+xpr_o g1 on_b pr_m vssa sg13_lv_nmos w=2u l=0.5u $ 0.5 um channel, conducts at vpre 0.2 to 0.45 V
+xpr_h pr_m hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ on the vpre side, so its charge at hold stays off g1
 
 * gate-line charge compensation
-* Each on edge moves the source nodes of the gated devices and pushes charge into vbp, vpre and
-* cmfb. These caps return the opposite charge from on and on_b. They are exact at tt only.
-xck_bp vbp on_b cap_cmim w=4.5u l=4.5u $ 30 fF
-xck_pre vpre on cap_cmim w=8.6u l=8.6u $ 110 fF
+* Each on edge moves the source nodes of the gated devices and pushes charge into vbp and cmfb.
+* These caps return the opposite charge from on_b. They are exact at tt only.
+xck_bp vbp on_b cap_cmim w=8.9u l=8.9u $ 120 fF, scales with the tail gate area
 xck_cm cmfb on_b cap_cmim w=5u l=5u $ 37 fF
-cp_ck_onb on_b vssa 7f $ plate to substrate
-cp_ck_on on vssa 11f $ plate to substrate
+cp_ck_onb on_b vssa 16f $ plate to substrate
 
 * wire
 cw_d1p d1p vssa 10f $ wire

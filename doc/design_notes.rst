@@ -73,6 +73,27 @@ Amplifier
        the second pole.
      - Miller capacitors from 0.5 to 0.6 pF and nulling resistors from 4.7 to 4.2 kOhm: 61 deg at
        ff_hot, 67 at tt, 76 at ss_cold.
+   * - settle_mv of 2.09 mV at ff_hot and 10 MS/s (step bench), with the output common mode at 0.80 V
+       in one hold and 0.49 V in the next, and vbcm and vpre moving by 40 to 80 mV from frame to
+       frame.
+     - Each hold started from g1 preset to vpre, which every frame kicks, and g1 then recovered
+       through the 330 kOhm sense in about 180 ns. In hold the output common mode also reached the
+       pair's sources through the hold capacitors, and a 1 um tail turned that into first-stage
+       current, a positive loop around a CMFB of only 10 dB.
+     - While hold is low the first-stage outputs and g1 are tied together, and vpre presets them
+       only while the OTA is off, so for the two cycles before the hold the loads act as diodes and
+       the stage finds its own level. Tail 80/2 um, vbcm fed from a quiet copy of the vpre branch,
+       sense capacitors of 0.2 pF: settle_mv 0.010 mV at ff_hot, 0.157 mV at ss_cold.
+   * - With the 80/2 um tail, vbp jumped by 40 mV at each on edge.
+     - The compensation capacitor from on_b was sized for the old tail gate.
+     - 120 fF, in proportion to the tail gate.
+   * - Bias start-up took 1.03 to 1.08 us at ss_cold once its bench carried the real vbp load.
+     - The 1.3 pF of tail gate on vbp came on top of 2 pF of decoupling.
+     - 1 pF of decoupling on vbp: 0.81 us.
+   * - A 0.3 pF bypass from the first-stage outputs to g1 cost 6 degrees of phase margin (54 at
+       ff_hot).
+     - It loaded the first-stage outputs at the loop's crossover.
+     - Dropped.
 
 Benches
 -------
