@@ -113,6 +113,13 @@ Benches
      - A time step of 20 ps in .tran also capped the largest step at 20 ps.
      - 100 ps, which gave the same settling figure within 0.1 mV on the first-cut circuit and
        1.9 CPU-minutes per microsecond.
+   * - 7 of the 60 mismatch runs of the step bench at ss_cold and -40 C stopped without an operating
+       point ("timestep too small" at the initial time point) once the second-cut amplifier was in.
+     - While reset is asserted the outputs, the plates, the summing nodes and the cmfb node float, so
+       the operating point rests on leakage alone.
+     - 1 TOhm from every node to ground (rshunt) and a first guess for the floating nodes (.nodeset
+       in the harness). On a sample that converged without them, the offset moved by 30 uV and the
+       settling figure by 1 uV.
    * - The first held value after power-up erred by 11 to 14 mV at tt (function bench).
      - While reset is asserted every switch is open and the outputs and the cmfb node float
        (to 0.945 V and 1.085 V at tt). At the first track their return kicks vpre by -68 mV and

@@ -1,5 +1,7 @@
 """Known-answer tests of benches/measure.py on synthetic waveforms."""
 
+import contextlib
+import io
 import math
 import os
 import sys
@@ -282,14 +284,18 @@ class Power(unittest.TestCase):
 
 class Command(unittest.TestCase):
     def test_unknown_bench_is_refused(self):
-        self.assertEqual(measure.main(["measure.py", "nobench"]), 2)
+        with contextlib.redirect_stderr(io.StringIO()) as error:
+            self.assertEqual(measure.main(["measure.py", "nobench"]), 2)
+        self.assertIn("usage", error.getvalue())
 
     def test_missing_data_fails(self):
         folder = tempfile.mkdtemp()
         old = os.environ.get("SIGNOFF_DIR")
         os.environ["SIGNOFF_DIR"] = folder
         try:
-            self.assertEqual(measure.main(["measure.py", "sfdr"]), 1)
+            with contextlib.redirect_stderr(io.StringIO()) as error:
+                self.assertEqual(measure.main(["measure.py", "sfdr"]), 1)
+            self.assertIn("cannot read", error.getvalue())
         finally:
             if old is None:
                 del os.environ["SIGNOFF_DIR"]
