@@ -40,9 +40,11 @@ and the design was changed at its cause. The last column names the run or test t
        capacitor needed about 24 ns of slewing at 21 V/us to come back, against 12.5 ns of lead, and the
        slew budget had assumed 60 V/us.
      - serious
-     - While hold is low the first-stage outputs are held, balanced, at vpre, a replica of their operating
-       level from th_bias, and are released when hold rises. No node is clamped to a rail. The hold is
-       budgeted as 3 ns to start, 12 ns of slewing at 21 V/us and 31 ns of linear settling.
+     - While hold is low the first-stage outputs are tied together, balanced. While the OTA is off they
+       sit at vpre, a replica of their operating level from th_bias, and for the two cycles that the
+       OTA runs before the hold the loads act as diodes, so the stage starts the hold at its own
+       level. They are released when hold rises. No node is clamped to a rail. The hold is budgeted
+       as 3 ns to start, 12 ns of slewing at 21 V/us and 31 ns of linear settling.
      - settle row at ss_cold at both rates; the step bench prints start_mv, the differential output at
        the start of the hold.
    * - R4
