@@ -38,8 +38,9 @@ rinn vinn_s vinn 50
 
 xcore vinp vinn voutp voutn vcm vcmi seq_track seq_track_early seq_hold seq_ota_on vdda 0 th_core
 
-* The nodes that float while reset is asserted get a first guess for the operating point.
-.nodeset v(voutp)=0.6 v(voutn)=0.6 v(xcore.cmfb)=0.7 v(xcore.sum_p)=0.25 v(xcore.sum_n)=0.25
+* The nodes that float while reset is asserted start from these levels. The operating point
+* holds them there, so it does not rest on leakage alone.
+.ic v(voutp)=0.6 v(voutn)=0.6 v(xcore.cmfb)=0.7 v(xcore.sum_p)=0.25 v(xcore.sum_n)=0.25
 + v(xcore.plate_p)=0.6 v(xcore.plate_n)=0.6
 
 * SAR input on the logic supply, so it stays out of the analog power. Its sampling gate is long enough to conduct at mid-rail at ss_cold. The capacitors

@@ -117,9 +117,10 @@ Benches
        point ("timestep too small" at the initial time point) once the second-cut amplifier was in.
      - While reset is asserted the outputs, the plates, the summing nodes and the cmfb node float, so
        the operating point rests on leakage alone.
-     - 1 TOhm from every node to ground (rshunt) and a first guess for the floating nodes (.nodeset
-       in the harness). On a sample that converged without them, the offset moved by 30 uV and the
-       settling figure by 1 uV.
+     - 1 TOhm from every node to ground (rshunt), which still left 5 of 60 without a solution, and
+       initial levels for the floating nodes (.ic in the harness), which the operating point holds.
+       On a sample that converged without them, the offset moved by 68 uV and the settling figure
+       by 7 uV.
    * - The first held value after power-up erred by 11 to 14 mV at tt (function bench).
      - While reset is asserted every switch is open and the outputs and the cmfb node float
        (to 0.945 V and 1.085 V at tt). At the first track their return kicks vpre by -68 mV and
