@@ -23,7 +23,38 @@ sampling). In hold the input plates flip to the OTA outputs, so the output equal
 with a gain of one that no capacitor ratio sets. The outputs are reset to vcm during track, so each
 hold starts from zero differential.
 
-RESULTS
+## Results
+
+The table is spec/table.md of a `.ci/run` on a clean clone of commit 6fb5e11, on 2026-12-20, which ended
+SIGNOFF OPEN in 16 minutes of wall time on 8 cores (108 CPU-minutes). Every figure comes from the
+schematic, with estimated wire loads and MIM plate capacitance, since no block is drawn yet. The rows
+without a figure have no bench yet and stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 0.5 V differential step, error when the SAR samples, 46.9 ns into the 50 ns hold, OTA power-on included, both rates | at most 0.5 | 0.14423 | mV | ss_cold slow=0 | 0.0053261 | 0.14423 | met on the schematic |
+| SFDR, 0.9 Vpp at bin 13 of 32 coherent samples, 10 MS/s | at least 60 | 70.406 | dB | ss_cold | 70.406 | 93.38 | met on the schematic |
+| step settling, every one of 30 mismatch samples, 1.08 V slow, -40 and 85 C | at most 1 | 0.33363 | mV | ss_cold temp=-40 sample 6 | 0.0028326 | 0.33363 | met on the schematic |
+| input-referred offset sigma, untrimmed, from the mismatch run | at most 3 | 1.1139 | mV | ss_cold temp=85, sigma of 30 samples | 1.0936 | 1.1139 | met on the schematic |
+| OTA differential phase margin in the hold configuration | at least 55 | 59.883 | deg | ff_hot | 59.883 | 74.296 | met on the schematic |
+| analog-supply average power at 10 MS/s | at most 0.8 | 0.3559 | mW | tt | 0.3559 | 0.3559 | met on the schematic |
+| analog-supply power at 1.25 MS/s over that at 10 MS/s | at most 0.35 | 0.202 |  | tt | 0.202 | 0.202 | met on the schematic |
+| largest difference of the model's held values from the transistors over the 32-sample record | at most 1 |  | mV |  |  |  | not measured |
+| SFDR stretch on the transistors | at least 66 | 70.406 | dB | ss_cold | 70.406 | 93.38 | met on the schematic (stretch) |
+| SFDR of the model | at least 66 |  | dB |  |  |  | not measured (stretch) |
+| SNDR of the model, noise estimated from .noise | at least 58 |  | dB |  |  |  | not measured (stretch) |
+| from power-up, five held DC levels against the input, typical corner | at most 3 | 1.013 | mV | tt | 1.013 | 1.013 | met on the schematic |
+| from power-up, five held DC levels against the input, every corner | at most 3 | 1.2679 | mV | ff_hot | 1.013 | 1.2679 | met on the schematic |
+| common-mode loop phase margin in the hold configuration | at least 45 | 103.6 | deg | ss_cold | 103.6 | 105.81 | met on the schematic |
+| bias generator from a supply ramp to within 2% of its final current | at most 1 | 0.81178 | us | ss_cold | 0.4869 | 0.81178 | met on the schematic |
+| failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations after the OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| setup slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| setup slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| power delivered by vcm and vcmi at 1.25 MS/s, which stays near zero only if every OTA current is cut while off | at most 5 | 0.79879 | uW | tt | 0.79879 | 0.79879 | met on the schematic |
 
 ## Ports
 
