@@ -19,13 +19,13 @@ unit:
 sequencer: rtl
 	bash benches/sequencer.sh
 
-# whole circuit at one corner, printing its figures
+# whole circuit at one corner without mismatch, printing its figures
 sim: rtl
-	@for bench in $(WHOLE); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	@for bench in $(WHOLE); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_cold
 bench: rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 signoff: rtl
 	signoff run $(CONFIG)
