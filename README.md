@@ -107,15 +107,15 @@ counted against the track-and-hold. benches/measure.py turns each deck's wavefor
 
 | Bench | What it runs | Figures | Simulated | CPU at tt |
 |---|---|---|---|---|
-| step | a zero sample, a held -0.5 V, then +0.5 V whose hold is stretched by stopping the clock before sample falls; settle_mv is the change on the SAR capacitors from that instant to 200 ns later | settle_mv, offset_mv, start_mv, negative_mv | 0.52 us (10 MS/s), 2.71 us (1.25 MS/s) | 45 s, 119 s |
-| sfdr | 0.9 Vpp at 13/32 x 10 MHz, two frames in, then 32 held values | sfdr_db, sum_min_v | 3.51 us | 341 s |
-| function | supply ramp, reset released 1 us later, a first frame, then five DC levels | error_mv | 1.71 us | 109 s |
+| step | a zero sample, a held -0.5 V, then +0.5 V whose hold is stretched by stopping the clock before sample falls; settle_mv is the change on the SAR capacitors from that instant to 200 ns later | settle_mv, offset_mv, start_mv, negative_mv | 0.52 us (10 MS/s), 2.71 us (1.25 MS/s) | 49 s, 128 s |
+| sfdr | 0.9 Vpp at 13/32 x 10 MHz, two frames in, then 32 held values | sfdr_db, sum_min_v | 3.51 us | 325 s |
+| function | supply ramp, reset released 1 us later, a first frame, then five DC levels | error_mv | 1.71 us | 114 s |
 | power | one slow frame after 1 us, then four fast frames, tone at the input | fast_mw, slow_mw, ratio, ota_fast_ua, ota_slow_ua, reference_uw | 2.97 us | 169 s |
 | loop | Middlebrook double injection at the OTA inputs and at the cmfb node, in the hold configuration with the real switches and capacitors | pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db | AC | 2 s |
 | startup | th_bias alone from a 100 ns supply ramp, with its loads | time_us | 10 us | 2 s |
 | sequencer | the RTL's self-checking testbench and reset test in Icarus | failures, reset_unknowns | RTL | 8 s |
 
-The whole circuit costs 0.7 to 1.6 CPU-minutes per simulated microsecond at tt on this machine (one
+The whole circuit costs 0.8 to 1.6 CPU-minutes per simulated microsecond at tt on this machine (one
 thread a run), the most where the clock edges are densest for the time simulated. The power figures
 count the power that vcm and vcmi deliver as well as vdda. Note that the first hold after reset is
 not judged by the function bench: while reset is asserted every switch is open and the outputs float,
