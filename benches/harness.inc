@@ -43,16 +43,12 @@ xcore vinp vinn voutp voutn vcm vcmi seq_track seq_track_early seq_hold seq_ota_
 .ic v(voutp)=0.6 v(voutn)=0.6 v(xcore.cmfb)=0.7 v(xcore.sum_p)=0.25 v(xcore.sum_n)=0.25
 + v(xcore.plate_p)=0.6 v(xcore.plate_n)=0.6
 
-* SAR input on the logic supply, so it stays out of the analog power. Its sampling gate is long enough to conduct at mid-rail at ss_cold. The capacitors
-* keep their charge while sample is low, as a SAR's DAC does.
+* SAR input on the logic supply, so it stays out of the analog power. Its capacitors keep their
+* charge while sample is low, as a SAR's DAC does.
 xsarinvp sample_b seq_sample vddd vddd sg13_lv_pmos w=2u l=0.13u
 xsarinvn sample_b seq_sample 0 0 sg13_lv_nmos w=1u l=0.13u
-xsarnp voutp seq_sample sar_p 0 sg13_lv_nmos w=12u l=0.5u ng=2
-xsarpp voutp sample_b sar_p vddd sg13_lv_pmos w=24u l=0.5u ng=4
-xsarnn voutn seq_sample sar_n 0 sg13_lv_nmos w=12u l=0.5u ng=2
-xsarpn voutn sample_b sar_n vddd sg13_lv_pmos w=24u l=0.5u ng=4
-csarp sar_p 0 1p
-csarn sar_n 0 1p
+xsar voutp voutn seq_sample sample_b sar_p sar_n vddd sar_input
+.include sar.inc
 
 * The ADC's reset clears its DAC to vcm, so the first hold after power-up starts from there.
 xsarrstinvp reset rst_n vddd vddd sg13_lv_pmos w=1u l=0.13u

@@ -27,12 +27,8 @@ voff off 0 0
 voff_b off_b 0 {vdd}
 
 * SAR input behind its sampling gate, as in the whole-circuit benches
-xsarnp voutp sample sar_p 0 sg13_lv_nmos w=12u l=0.5u ng=2
-xsarpp voutp sample_b sar_p vdda sg13_lv_pmos w=24u l=0.5u ng=4
-xsarnn voutn sample sar_n 0 sg13_lv_nmos w=12u l=0.5u ng=2
-xsarpn voutn sample_b sar_n vdda sg13_lv_pmos w=24u l=0.5u ng=4
-csarp sar_p 0 1p
-csarn sar_n 0 1p
+xsar voutp voutn sample sample_b sar_p sar_n vdda sar_input
+.include sar.inc
 
 * loop breaks
 vjp gn sum_p dc 0 ac 0

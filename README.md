@@ -89,7 +89,7 @@ cycle, and N is the frame length.
 |---|---|
 | cells/ | one subcircuit a block: th_bootswitch, th_switches, th_caps, th_ota, th_cmfb, th_bias, th_drivers, and th_core above them |
 | rtl/ | th_sequencer.sv |
-| benches/ | ngspice decks, the d_cosim hook of the sequencer, measure.py (figures from the waveforms) |
+| benches/ | ngspice decks, the whole circuit's harness, the SAR input model, the d_cosim hook of the sequencer, measure.py (figures from the waveforms) |
 | signoff/ | trackhold.toml, the locked limits trackhold.limits.toml and the pending list |
 | tests/ | unit tests of measure.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
 | doc/ | design_review.rst and design_notes.rst |
