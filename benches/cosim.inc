@@ -9,10 +9,10 @@ aseq_adc [clk rst_n slow] [seq_clk_d seq_rst_n_d seq_slow_d] seq_adc
 
 * sequencer, ports in module order
 aseq [seq_clk_d seq_rst_n_d seq_slow_d]
-+ [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d] null seq_rtl
++ [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d seq_clear_d] null seq_rtl
 .model seq_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/th_sequencer.vvp"] delay=100p)
 
 * outputs
-aseq_dac [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d]
-+ [seq_track seq_track_early seq_hold seq_ota_on seq_sample] seq_dac
+aseq_dac [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d seq_clear_d]
++ [seq_track seq_track_early seq_hold seq_ota_on seq_sample seq_clear] seq_dac
 .model seq_dac dac_bridge (out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)

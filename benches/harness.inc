@@ -36,12 +36,7 @@ rslow slow_s slow 50
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-xcore vinp vinn voutp voutn vcm vcmi seq_track seq_track_early seq_hold seq_ota_on vdda 0 th_core
-
-* The nodes that float while reset is asserted start from these levels. The operating point
-* holds them there, so it does not rest on leakage alone.
-.ic v(voutp)=0.6 v(voutn)=0.6 v(xcore.cmfb)=0.7 v(xcore.sum_p)=0.25 v(xcore.sum_n)=0.25
-+ v(xcore.plate_p)=0.6 v(xcore.plate_n)=0.6
+xcore vinp vinn voutp voutn vcm vcmi seq_track seq_track_early seq_hold seq_ota_on seq_clear vdda 0 th_core
 
 * SAR input on the logic supply, so it stays out of the analog power. Its capacitors keep their
 * charge while sample is low, as a SAR's DAC does.

@@ -8,11 +8,11 @@ vdda vdda 0 {vdd}
 vcm vcm 0 0.6
 vcmi vcmi 0 0.25
 
-* phases of the hold: hold high, track and track_early low, sample high
+* phases of the hold: hold high, clear and track_early low, sample high
 vhold hold 0 {vdd}
 vhold_b hold_b 0 0
-vtrack track 0 0
-vtrack_b track_b 0 {vdd}
+vclear clear 0 0
+vclear_b clear_b 0 {vdd}
 von on 0 {vdd}
 von_b on_b 0 0
 vsample sample 0 {vdd}
@@ -20,11 +20,15 @@ vsample_b sample_b 0 0
 
 xbias vbn vbp vbcm vpre vdda 0 th_bias
 xota gp gn voutp voutn cmfb_g on on_b hold hold_b vbn vbp vpre vdda 0 th_ota
-xcmfb voutp voutn cmfb_s vcm vbcm track track_b vdda 0 th_cmfb
-xcaps sum_p plate_p sum_n plate_n th_caps
-xsw plate_p plate_n sum_p sum_n voutp voutn vcm vcmi track track_b off off_b hold hold_b vdda 0 th_switches
+xcmfb voutp voutn cmfb_s vcm vbcm clear clear_b vdda 0 th_cmfb
+xcaps sum_p plate_p sum_n plate_n 0 th_caps
+xsw plate_p plate_n sum_p sum_n voutp voutn vcm vcmi clear clear_b off off_b hold hold_b vdda 0 th_switches
 voff off 0 0
 voff_b off_b 0 {vdd}
+
+* wiring between the blocks, as in th_core
+xwires voutp voutn sum_p sum_n cmfb_s on_b plate_p plate_n 0 th_wires
+.include ../cells/th_core.spice
 
 * SAR input behind its sampling gate, as in the whole-circuit benches
 xsar voutp voutn sample sample_b sar_p sar_n vdda sar_input

@@ -1,5 +1,6 @@
 * Gate drivers, a true and a complementary output per phase
-.subckt th_drivers track_in track_early_in hold_in ota_on_in track track_b track_early track_early_b hold hold_b ota_on ota_on_b vdda vssa
+.subckt th_drivers track_in track_early_in hold_in ota_on_in clear_in track track_b track_early track_early_b hold hold_b
++ ota_on ota_on_b clear clear_b vdda vssa
 
 * track and track_b
 * The complement path swaps the first inverter of the true path for an
@@ -9,18 +10,36 @@ xtrack_in_n track_a track_in vssa vssa sg13_lv_nmos w=1u l=0.13u $ light load on
 xtrack_in_p track_a track_in vdda vdda sg13_lv_pmos w=2u l=0.13u
 xtrack_t1_n track_t1 track_a vssa vssa sg13_lv_nmos w=1u l=0.13u
 xtrack_t1_p track_t1 track_a vdda vdda sg13_lv_pmos w=2u l=0.13u
-xtrack_t2_n track_t2 track_t1 vssa vssa sg13_lv_nmos w=5u l=0.13u
-xtrack_t2_p track_t2 track_t1 vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2
-xtrack_t3_n track track_t2 vssa vssa sg13_lv_nmos w=16u l=0.13u ng=4 $ both reset NMOS gates, the largest load
-xtrack_t3_p track track_t2 vdda vdda sg13_lv_pmos w=32u l=0.13u ng=7
+xtrack_t2_n track_t2 track_t1 vssa vssa sg13_lv_nmos w=2u l=0.13u
+xtrack_t2_p track_t2 track_t1 vdda vdda sg13_lv_pmos w=4u l=0.13u
+xtrack_t3_n track track_t2 vssa vssa sg13_lv_nmos w=4u l=0.13u $ the bootstrapped switches' small gates only
+xtrack_t3_p track track_t2 vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2
 xtrack_c1_n track_c1 vdda track_a vssa sg13_lv_nmos w=1u l=0.13u
 xtrack_c1_p track_c1 vssa track_a vdda sg13_lv_pmos w=1.5u l=0.13u $ wider PMOS evens the rising and falling delay
-xtrack_c2_n track_c2 track_c1 vssa vssa sg13_lv_nmos w=5u l=0.13u
-xtrack_c2_p track_c2 track_c1 vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2
-xtrack_c3_n track_b track_c2 vssa vssa sg13_lv_nmos w=16u l=0.13u ng=4
-xtrack_c3_p track_b track_c2 vdda vdda sg13_lv_pmos w=32u l=0.13u ng=7
-ctrack_t track vssa 30f $ wire
-ctrack_c track_b vssa 30f $ wire
+xtrack_c2_n track_c2 track_c1 vssa vssa sg13_lv_nmos w=2u l=0.13u
+xtrack_c2_p track_c2 track_c1 vdda vdda sg13_lv_pmos w=4u l=0.13u
+xtrack_c3_n track_b track_c2 vssa vssa sg13_lv_nmos w=4u l=0.13u
+xtrack_c3_p track_b track_c2 vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2
+ctrack_t track vssa 20f $ wire
+ctrack_c track_b vssa 20f $ wire
+
+* clear and clear_b, built as the track chain
+xclear_in_n clear_a clear_in vssa vssa sg13_lv_nmos w=1u l=0.13u $ light load on the bridge
+xclear_in_p clear_a clear_in vdda vdda sg13_lv_pmos w=2u l=0.13u
+xclear_t1_n clear_t1 clear_a vssa vssa sg13_lv_nmos w=1u l=0.13u
+xclear_t1_p clear_t1 clear_a vdda vdda sg13_lv_pmos w=2u l=0.13u
+xclear_t2_n clear_t2 clear_t1 vssa vssa sg13_lv_nmos w=5u l=0.13u
+xclear_t2_p clear_t2 clear_t1 vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2
+xclear_t3_n clear clear_t2 vssa vssa sg13_lv_nmos w=16u l=0.13u ng=4 $ output-reset and CMFB gates, the largest load
+xclear_t3_p clear clear_t2 vdda vdda sg13_lv_pmos w=32u l=0.13u ng=7
+xclear_c1_n clear_c1 vdda clear_a vssa sg13_lv_nmos w=1u l=0.13u
+xclear_c1_p clear_c1 vssa clear_a vdda sg13_lv_pmos w=1.5u l=0.13u $ wider PMOS evens the rising and falling delay
+xclear_c2_n clear_c2 clear_c1 vssa vssa sg13_lv_nmos w=5u l=0.13u
+xclear_c2_p clear_c2 clear_c1 vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2
+xclear_c3_n clear_b clear_c2 vssa vssa sg13_lv_nmos w=16u l=0.13u ng=4
+xclear_c3_p clear_b clear_c2 vdda vdda sg13_lv_pmos w=32u l=0.13u ng=7
+cclear_t clear vssa 30f $ wire
+cclear_c clear_b vssa 30f $ wire
 
 * track_early and track_early_b
 xearly_in_n early_a track_early_in vssa vssa sg13_lv_nmos w=1u l=0.13u

@@ -52,8 +52,6 @@ xr_zp d1p cz_p vssa rppd w=1u l=16u b=0 $ 4.2 kOhm, zero near the loop crossover
 xr_zn d1n cz_n vssa rppd w=1u l=16u b=0 $ 4.2 kOhm, zero near the loop crossover with the real switches
 xc_cp cz_p outp cap_cmim w=20u l=20u $ 0.6 pF, 60 deg at ff_hot with the switches' junctions on the outputs
 xc_cn cz_n outn cap_cmim w=20u l=20u $ 0.6 pF, 60 deg at ff_hot with the switches' junctions on the outputs
-cp_cp outp vssa 60f $ plate to substrate
-cp_cn outn vssa 60f $ plate to substrate
 
 * preset of the first stage
 * The first-stage outputs and g1 are tied together while hold is low. With the OTA off they sit at
@@ -69,12 +67,9 @@ xpr_h pr_m hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ on the vpre side, so its 
 * These caps return the opposite charge from on_b. They are exact at tt only.
 xck_bp vbp on_b cap_cmim w=8.9u l=8.9u $ 120 fF, scales with the tail gate area
 xck_cm cmfb on_b cap_cmim w=5u l=5u $ 37 fF
-cp_ck_onb on_b vssa 16f $ plate to substrate
 
 * wire
 cw_d1p d1p vssa 10f $ wire
 cw_d1n d1n vssa 10f $ wire
-cw_outp outp vssa 20f $ wire
-cw_outn outn vssa 20f $ wire
 cw_tail tail vssa 10f $ wire
 .ends

@@ -1,5 +1,6 @@
 * Summing-node, flip and output-reset switches for both sides
-.subckt th_switches plate_p plate_n sum_p sum_n outp outn vcm vcmi track track_b track_early track_early_b hold hold_b vdda vssa
+.subckt th_switches plate_p plate_n sum_p sum_n outp outn vcm vcmi clear clear_b track_early track_early_b hold hold_b
++ vdda vssa
 
 * summing node to vcmi on track_early
 * Minimum length on purpose: its high Vth keeps the switch off when the
@@ -20,11 +21,11 @@ xflip_pp plate_p hold_b outp vdda sg13_lv_pmos w=24u l=0.3u ng=4
 xflip_nn plate_n hold outn vssa sg13_lv_nmos w=24u l=0.5u ng=4
 xflip_pn plate_n hold_b outn vdda sg13_lv_pmos w=24u l=0.3u ng=4
 
-* output reset to vcm on track
-xreset_np outp track vcm vssa sg13_lv_nmos w=60u l=0.5u ng=10 $ 250 ohm at vcm at ss_cold
-xreset_pp outp track_b vcm vdda sg13_lv_pmos w=60u l=0.3u ng=10
-xreset_nn outn track vcm vssa sg13_lv_nmos w=60u l=0.5u ng=10
-xreset_pn outn track_b vcm vdda sg13_lv_pmos w=60u l=0.3u ng=10
+* output reset to vcm while clear is high
+xreset_np outp clear vcm vssa sg13_lv_nmos w=60u l=0.5u ng=10 $ 250 ohm at vcm at ss_cold
+xreset_pp outp clear_b vcm vdda sg13_lv_pmos w=60u l=0.3u ng=10
+xreset_nn outn clear vcm vssa sg13_lv_nmos w=60u l=0.5u ng=10
+xreset_pn outn clear_b vcm vdda sg13_lv_pmos w=60u l=0.3u ng=10
 
 * wiring
 cplate_p plate_p vssa 10f $ wire

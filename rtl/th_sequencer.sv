@@ -3,8 +3,10 @@
 // Phase sequencer for the dual-rate track-and-hold. A frame counter runs 16 cycles (fast) or
 // 128 cycles (slow) of the 160 MHz clock, and the rate pin is synchronised and taken only at
 // the frame start. Every phase is a register, hold and ota_on on the rising edge and the track
-// phases on the falling edge, which gives a half-cycle non-overlap. Reset opens every switch and
-// turns the OTA off, and the first frame after release begins at k = 8 with a whole track.
+// phases on the falling edge, which gives a half-cycle non-overlap. Reset opens the input and flip
+// switches and turns the OTA off, while clear and track_early stay high so that the outputs, the
+// cmfb node and the summing nodes sit at their references. The first frame after release begins
+// at k = 8 with a whole track.
 module th_sequencer (
     input  logic clk,
     input  logic rst_n,
@@ -13,7 +15,8 @@ module th_sequencer (
     output logic track_early,
     output logic hold,
     output logic ota_on,
-    output logic sample
+    output logic sample,
+    output logic clear
 );
 
     localparam logic [6:0] HOLD_CYCLES = 7'd8;
@@ -26,6 +29,7 @@ module th_sequencer (
     logic [6:0] count, count_next, frame_last;
     logic last;
     logic sample_cut, sample_clear_n;
+    logic rate_open;
 
     // reset synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -39,15 +43,30 @@ module th_sequencer (
     end
 
     // rate synchroniser
-    always_ff @(posedge clk) begin
-        slow_meta <= slow;
-        slow_sync <= slow_meta;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            slow_meta <= 1'b0;
+            slow_sync <= 1'b0;
+        end else begin
+            slow_meta <= slow;
+            slow_sync <= slow_meta;
+        end
     end
 
-    // The rate is loaded on every edge in reset as well as at the frame end, so the first frame
-    // runs at the rate selected at release. This needs one clock edge while rst_n is low.
-    always_ff @(posedge clk) begin
-        if (!reset_sync_n || last)
+    // The first frame after release takes the rate on the edge after the reset synchroniser lets
+    // go, when the pin seen on the first edge after release has passed both flops. A reset
+    // released before the clock starts then still runs its first frame at the selected rate.
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            rate_open <= 1'b1;
+        else
+            rate_open <= 1'b0;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            frame_slow <= 1'b0;
+        else if (rate_open || last)
             frame_slow <= slow_sync;
     end
 
@@ -78,11 +97,13 @@ module th_sequencer (
     always_ff @(negedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             track <= 1'b0;
-            track_early <= 1'b0;
+            track_early <= 1'b1;
+            clear <= 1'b1;
             sample_cut <= 1'b0;
         end else begin
             track <= (count >= HOLD_CYCLES) && !last;
             track_early <= (count >= HOLD_CYCLES) && (count < frame_last - 7'd1);
+            clear <= (count >= HOLD_CYCLES) && !last;
             sample_cut <= (count == HOLD_CYCLES - 7'd1);
         end
     end

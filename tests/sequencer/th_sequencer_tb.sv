@@ -11,7 +11,7 @@ module th_sequencer_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic slow = 1'b0;
-    logic track, track_early, hold, ota_on, sample;
+    logic track, track_early, hold, ota_on, sample, clear;
 
     int checks = 0;
     int failures = 0;
@@ -20,6 +20,7 @@ module th_sequencer_tb;
     int model_half = 0;
     int model_length = 16;
     int release_edges = 0;
+    bit model_fresh = 1'b0;
     logic [1:0] pin_history = 2'b00;
     realtime last_rise_time = 0.0;
     realtime last_fall_time = 0.0;
@@ -52,7 +53,9 @@ module th_sequencer_tb;
 
     // Reference frame model. The rate pin passes two flops and is taken at k = 0, so a frame
     // runs at the pin value seen on the edge two cycles before its start. After release the
-    // reset passes two flops and the next cycle is k = 8.
+    // reset passes two flops and the next cycle is k = 8, a frame at the pin value seen on the
+    // first edge after release. Until the falling edge of that cycle, clear and track_early are
+    // still high from reset.
     always @(negedge rst_n) begin
         model_count = -1;
         release_edges = 0;
@@ -66,7 +69,8 @@ module th_sequencer_tb;
             release_edges++;
             if (release_edges == 2) begin
                 model_count = 8;
-                model_length = pin_history[1] ? 128 : 16;
+                model_fresh = 1'b1;
+                model_length = pin_history[0] ? 128 : 16;
             end else if (model_count >= 0) begin
                 if (model_count == model_length - 1) begin
                     model_count = 0;
@@ -82,33 +86,36 @@ module th_sequencer_tb;
     always @(negedge clk) begin
         last_fall_time = $realtime;
         model_half = 1;
+        model_fresh = 1'b0;
     end
 
     // Expected levels by position in half cycles, p = 2k + half
-    function automatic logic [4:0] expected_levels(input int count, input int half, input int length);
+    function automatic logic [5:0] expected_levels(input int count, input int half, input int length,
+                                                   input bit fresh);
         int p;
         logic expected_track, expected_early, expected_hold, expected_ota, expected_sample;
-        if (count < 0)
-            return 5'b00000;
+        if (count < 0 || fresh)
+            return 6'b010001;
         p = 2 * count + half;
         expected_hold = (p < 16);
         expected_sample = (p < 15);
         expected_track = (p >= 17) && (p < 2 * length - 1);
         expected_early = (p >= 17) && (p < 2 * length - 3);
         expected_ota = (p < 16) || (p >= 2 * length - 4);
-        return {expected_track, expected_early, expected_hold, expected_ota, expected_sample};
+        return {expected_track, expected_early, expected_hold, expected_ota, expected_sample, expected_track};
     endfunction
 
     // level checks a quarter cycle after every edge
     always @(clk) begin
-        logic [4:0] expected;
+        logic [5:0] expected;
         #(PERIOD / 4);
-        expected = expected_levels(model_count, model_half, model_length);
-        expect_level("track", track, expected[4]);
-        expect_level("track_early", track_early, expected[3]);
-        expect_level("hold", hold, expected[2]);
-        expect_level("ota_on", ota_on, expected[1]);
-        expect_level("sample", sample, expected[0]);
+        expected = expected_levels(model_count, model_half, model_length, model_fresh);
+        expect_level("track", track, expected[5]);
+        expect_level("track_early", track_early, expected[4]);
+        expect_level("hold", hold, expected[3]);
+        expect_level("ota_on", ota_on, expected[2]);
+        expect_level("sample", sample, expected[1]);
+        expect_level("clear", clear, expected[0]);
     end
 
     // Edge alignment and pulse widths. A pulse cut by reset is not timed.
@@ -136,12 +143,15 @@ module th_sequencer_tb;
 
     always @(track_early) begin
         if (track_early === 1'b1) begin
-            early_rise = $realtime;
-            expect_time("track_early rise on a falling edge", $realtime, last_fall_time);
-        end else if (!cut_by_reset(early_rise)) begin
+            // a rise set by reset is marked, so the width that ends it is not timed
+            early_rise = (rst_n === 1'b1) ? $realtime : -1.0;
+            if (rst_n === 1'b1)
+                expect_time("track_early rise on a falling edge", $realtime, last_fall_time);
+        end else begin
             early_fall = $realtime;
             expect_time("track_early fall on a falling edge", $realtime, last_fall_time);
-            expect_time("track_early width", $realtime - early_rise, (model_length - 10) * PERIOD);
+            if (early_rise >= 0.0 && !cut_by_reset(early_rise))
+                expect_time("track_early width", $realtime - early_rise, (model_length - 10) * PERIOD);
         end
     end
 
@@ -169,6 +179,11 @@ module th_sequencer_tb;
         end
     end
 
+    always @(clear) begin
+        if (rst_n === 1'b1)
+            expect_time("clear edge on a falling edge", $realtime, last_fall_time);
+    end
+
     always @(sample) begin
         if (sample === 1'b1) begin
             sample_rise = $realtime;
@@ -184,9 +199,9 @@ module th_sequencer_tb;
     always @(negedge rst_n) begin
         #(TOLERANCE);
         checks++;
-        if ({track, track_early, hold, ota_on, sample} !== 5'b00000)
-            fail($sformatf("outputs %b one ps after reset, expected all low",
-                           {track, track_early, hold, ota_on, sample}));
+        if ({track, track_early, hold, ota_on, sample, clear} !== 6'b010001)
+            fail($sformatf("outputs %b one ps after reset, expected 010001 (track_early and clear high)",
+                           {track, track_early, hold, ota_on, sample, clear}));
     end
 
     // Stimulus steps resume 10 ps after the rising edge, once the model has moved.
