@@ -1,13 +1,12 @@
-Function: supply ramp, reset released 1 us later, five held DC levels after a first frame
+Function: supply ramp, reset released 1 us later, six held DC levels from the first frame on
 .include ../cells/th_core.spice
 .include harness.inc
 
-* Supplies ramp over 100 ns. Each level is set during the track before its hold. The first hold
-* after reset is not judged, because the outputs float while reset is asserted and their return
-* to vcm at the first track kicks the bias lines.
+* Supplies ramp over 100 ns. Each level is set during the track before its hold, and the first
+* frame after reset holds a full-scale level.
 .param ramp_from=0 tramp=100n trel={176*period + 1.5n}
 .param levelstep={th1 + 9*period}
-.param l0=0 l1=-0.45 l2=-0.2 l3=0.0 l4=0.2 l5=0.45
+.param l0=0.45 l1=-0.45 l2=-0.2 l3=0.0 l4=0.2 l5=0.45
 
 vinp vinp_s 0 pwl(0 {0.6+l0/2} {levelstep} {0.6+l0/2} {levelstep+1n} {0.6+l1/2}
 + {levelstep+1*frame} {0.6+l1/2} {levelstep+1*frame+1n} {0.6+l2/2}

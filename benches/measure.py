@@ -13,8 +13,9 @@ RECORD = 32
 TONE_BIN = 13
 LEAD_FRAMES = 2
 STRETCH_NS = 200.0
-LEVELS = 5
+LEVELS = 6
 SAMPLE_EDGE_NS = 0.1
+VCM = 0.6
 
 
 class MeasureError(Exception):
@@ -116,6 +117,18 @@ def held_values(waves, signal="outd"):
     return [value_at(waves, signal, when) for when in sample_falls(waves)]
 
 
+def common_mode_error(waves, instants):
+    """Largest distance of the output common mode from vcm at the given instants, in mV."""
+    return max(abs(value_at(waves, "outcm", when) - VCM) for when in instants) * 1e3
+
+
+def bias_kick(waves, holds):
+    """Largest distance of vbp at the start of a hold from its level half a cycle before the first
+    OTA pulse, in mV."""
+    quiet = value_at(waves, "vbp", edges(waves, "ota_on", rising=True)[0] - CLOCK_NS * 1e-9 / 2)
+    return max(abs(value_at(waves, "vbp", when) - quiet) for when in holds) * 1e3
+
+
 def step(waves):
     """Zero sample, then -0.5 V, then +0.5 V whose hold is stretched because the clock stops before sample falls."""
     period = CLOCK_NS * 1e-9
@@ -132,6 +145,8 @@ def step(waves):
         "offset_mv": offset * 1e3,
         "start_mv": value_at(waves, "outd_core", holds[2]) * 1e3,
         "negative_mv": value_at(waves, "outd", falls[1]) * 1e3,
+        "cm_error_mv": common_mode_error(waves, falls + [judged]),
+        "vbp_kick_mv": bias_kick(waves, holds),
     }
 
 
@@ -158,19 +173,35 @@ def sfdr(waves):
     if len(held) < LEAD_FRAMES + RECORD:
         raise MeasureError(f"expected {LEAD_FRAMES + RECORD} samples, found {len(held)}")
     record = held[LEAD_FRAMES:LEAD_FRAMES + RECORD]
+    instants = sample_falls(waves)[LEAD_FRAMES:LEAD_FRAMES + RECORD]
     start = edges(waves, "hold", rising=True)[0]
     lowest = min(value for name in ("sum_p", "sum_n") for t, value in zip(waves["time"], column(waves, name)) if t >= start)
-    return {"sfdr_db": sfdr_db(record), "sum_min_v": lowest}
+    return {"sfdr_db": sfdr_db(record), "sum_min_v": lowest, "cm_error_mv": common_mode_error(waves, instants)}
 
 
 def function(waves):
-    """Largest difference of the held value from the input of the same frame, over the frames
-    after the first one that follows reset."""
+    """Largest difference of the held value from the input of the same frame, over the first frame
+    after reset and the levels that follow it."""
     falls = sample_falls(waves)
-    if len(falls) < 1 + LEVELS:
-        raise MeasureError(f"expected {1 + LEVELS} samples, found {len(falls)}")
-    errors = [abs(value_at(waves, "outd", when) - value_at(waves, "vind", when)) for when in falls[1:1 + LEVELS]]
-    return {"error_mv": max(errors) * 1e3}
+    if len(falls) < LEVELS:
+        raise MeasureError(f"expected {LEVELS} samples, found {len(falls)}")
+    errors = [abs(value_at(waves, "outd", when) - value_at(waves, "vind", when)) for when in falls[:LEVELS]]
+    return {"error_mv": max(errors) * 1e3, "first_mv": errors[0] * 1e3}
+
+
+def overrange(waves):
+    """Held values after an over-range sample and after a full-scale one, with the same level to
+    hold next: frame 2 follows the over-range sample of frame 1, frame 5 the full-scale sample of
+    frame 4."""
+    falls = sample_falls(waves)
+    if len(falls) < 6:
+        raise MeasureError(f"expected 6 samples, found {len(falls)}")
+    after_over, after_full = (value_at(waves, "outd", falls[index]) for index in (2, 5))
+    return {
+        "memory_mv": abs(after_over - after_full) * 1e3,
+        "over_mv": value_at(waves, "outd", falls[1]) * 1e3,
+        "cm_error_mv": common_mode_error(waves, [falls[2], falls[5]]),
+    }
 
 
 def frames(holds, cycles):
@@ -219,7 +250,7 @@ def power(waves):
     }
 
 
-BENCHES = {"step": step, "sfdr": sfdr, "function": function, "power": power}
+BENCHES = {"step": step, "sfdr": sfdr, "function": function, "power": power, "overrange": overrange}
 
 
 def main(argv):

@@ -11,7 +11,7 @@ Step: zero, then a held -0.5 V, then +0.5 V with its hold stretched
 vinp vinp_s 0 pwl(0 0.6 {tin2} 0.6 {tin2+1n} 0.35 {tin3} 0.35 {tin3+1n} 0.85)
 vinn vinn_s 0 pwl(0 0.6 {tin2} 0.6 {tin2+1n} 0.85 {tin3} 0.85 {tin3+1n} 0.35)
 
-.save v(sar_p) v(sar_n) v(voutp) v(voutn) v(seq_sample) v(seq_hold)
+.save v(sar_p) v(sar_n) v(voutp) v(voutn) v(seq_sample) v(seq_hold) v(seq_ota_on) v(xcore.vbp)
 .tran 100p {th3 + 7.5*period + 210n}
 
 .control
@@ -22,6 +22,9 @@ let sample = v(seq_sample)
 let hold = v(seq_hold)
 let outd = v(sar_p) - v(sar_n)
 let outd_core = v(voutp) - v(voutn)
-wrdata step.dat sample hold outd outd_core
+let outcm = (v(voutp) + v(voutn))/2
+let ota_on = v(seq_ota_on)
+let vbp = v(xcore.vbp)
+wrdata step.dat sample hold outd outd_core outcm ota_on vbp
 .endc
 .end

@@ -103,9 +103,19 @@ class Edges(unittest.TestCase):
         self.assertAlmostEqual(measure.average(data, "idd", 2e-9, 6e-9), 4.0, places=9)
 
 
-def step_waves(offset, negative, settled, error, first_hold=40e-9, cycles=16):
+def step_waves(offset, negative, settled, error, first_hold=40e-9, cycles=16, cm_steps=(0.0, 0.0, 0.0), kicks=(0.0, 0.0, 0.0)):
+    """Three frames; cm_steps is the output common mode's distance from vcm in each hold and kicks
+    vbp's distance from its quiet level at each hold's start."""
     holds, samples = frame_pulses(first_hold, 3, cycles, stretch_last=260e-9)
     judged = holds[2][0] + EDGE / 2 + 7.5 * T
+    ota = [(start - 2 * T, stop) for start, stop in holds]
+
+    def frame(t):
+        return max([index for index, (start, stop) in enumerate(holds) if t >= start - 1e-9] or [0])
+
+    def vbp(t):
+        near = [index for index, (start, stop) in enumerate(holds) if abs(t - start) < 1e-9]
+        return 0.7 + (kicks[near[0]] if near else 0.0)
 
     def outd(t):
         if t < holds[1][0]:
@@ -115,7 +125,8 @@ def step_waves(offset, negative, settled, error, first_hold=40e-9, cycles=16):
         return settled + (error if t < judged + 1e-9 else 0.0)
 
     return waves(holds[2][0] + 250e-9, 0.05e-9, hold=pulse(holds), sample=pulse(samples), outd=outd,
-                 outd_core=lambda t: 0.25 if t >= holds[2][0] else 0.0)
+                 outd_core=lambda t: 0.25 if t >= holds[2][0] else 0.0, ota_on=pulse(ota),
+                 outcm=lambda t: measure.VCM + cm_steps[frame(t)], vbp=vbp)
 
 
 class SampleFalls(unittest.TestCase):
@@ -136,6 +147,24 @@ class Step(unittest.TestCase):
         self.assertAlmostEqual(figures["negative_mv"], -499.0, places=6)
         self.assertAlmostEqual(figures["start_mv"], 250.0, delta=1.0)
 
+    def test_common_mode_error_in_both_orders(self):
+        figures = measure.step(step_waves(0.0, -0.5, 0.5, 0.0, cm_steps=(0.004, -0.031, 0.012)))
+        self.assertAlmostEqual(figures["cm_error_mv"], 31.0, places=6)
+        figures = measure.step(step_waves(0.0, -0.5, 0.5, 0.0, cm_steps=(0.012, 0.004, -0.031)))
+        self.assertAlmostEqual(figures["cm_error_mv"], 31.0, places=6)
+
+    def test_bias_kick_in_both_orders(self):
+        figures = measure.step(step_waves(0.0, -0.5, 0.5, 0.0, kicks=(-0.0025, 0.001, 0.0)))
+        self.assertAlmostEqual(figures["vbp_kick_mv"], 2.5, places=6)
+        figures = measure.step(step_waves(0.0, -0.5, 0.5, 0.0, kicks=(0.0, 0.001, -0.0025)))
+        self.assertAlmostEqual(figures["vbp_kick_mv"], 2.5, places=6)
+
+    def test_missing_common_mode_fails(self):
+        data = step_waves(0.0, -0.5, 0.5, 0.0)
+        del data["outcm"]
+        with self.assertRaisesRegex(measure.MeasureError, "outcm"):
+            measure.step(data)
+
     def test_offset_keeps_its_sign(self):
         figures = measure.step(step_waves(offset=-2.0e-3, negative=-0.5, settled=0.5, error=0.7e-3))
         self.assertAlmostEqual(figures["offset_mv"], -2.0, places=6)
@@ -144,7 +173,8 @@ class Step(unittest.TestCase):
     def test_sample_falling_in_the_stretched_hold_fails(self):
         holds, samples = frame_pulses(40e-9, 3, 16)
         data = waves(holds[2][0] + 250e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples),
-                     outd=lambda t: 0.0, outd_core=lambda t: 0.0)
+                     outd=lambda t: 0.0, outd_core=lambda t: 0.0, outcm=lambda t: 0.6, vbp=lambda t: 0.7,
+                     ota_on=pulse(holds))
         with self.assertRaises(measure.MeasureError):
             measure.step(data)
 
@@ -192,10 +222,13 @@ class Sfdr(unittest.TestCase):
             return values[-1]
 
         data = waves(falls[-1] + 5e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples), outd=outd,
-                     sum_p=lambda t: 0.25 - (0.04 if 500e-9 < t < 501e-9 else 0.0), sum_n=lambda t: 0.26)
+                     sum_p=lambda t: 0.25 - (0.04 if 500e-9 < t < 501e-9 else 0.0), sum_n=lambda t: 0.26,
+                     outcm=lambda t: 0.6 - (0.02 if falls[10] - 1e-9 < t < falls[10] + 1e-9 else 0.0)
+                     + (0.05 if t < falls[1] + 1e-9 else 0.0))
         figures = measure.sfdr(data)
         self.assertAlmostEqual(figures["sfdr_db"], 63.0, places=4)
         self.assertAlmostEqual(figures["sum_min_v"], 0.21, places=6)
+        self.assertAlmostEqual(figures["cm_error_mv"], 20.0, places=6)
 
     def test_too_few_samples_fail(self):
         holds, samples = frame_pulses(60e-9, 20, 16)
@@ -205,10 +238,42 @@ class Sfdr(unittest.TestCase):
             measure.sfdr(data)
 
 
+class Overrange(unittest.TestCase):
+    def run_values(self, values, cm=0.6):
+        holds, samples = frame_pulses(60e-9, 6, 16)
+        falls = [stop for start, stop in samples]
+
+        def outd(t):
+            for index, fall in enumerate(falls):
+                if t < fall + 1e-9:
+                    return values[index]
+            return values[-1]
+
+        data = waves(falls[-1] + 5e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples), outd=outd,
+                     outcm=lambda t: cm)
+        return measure.overrange(data)
+
+    def test_memory_in_both_orders(self):
+        figures = self.run_values([0.0, -0.8, 0.4508, 0.0, -0.5, 0.45])
+        self.assertAlmostEqual(figures["memory_mv"], 0.8, places=6)
+        self.assertAlmostEqual(figures["over_mv"], -800.0, places=6)
+        figures = self.run_values([0.0, -0.8, 0.45, 0.0, -0.5, 0.4508])
+        self.assertAlmostEqual(figures["memory_mv"], 0.8, places=6)
+
+    def test_common_mode(self):
+        self.assertAlmostEqual(self.run_values([0.0] * 6, cm=0.48)["cm_error_mv"], 120.0, places=6)
+
+    def test_too_few_frames_fail(self):
+        holds, samples = frame_pulses(60e-9, 5, 16)
+        data = waves(holds[-1][1] + 5e-9, 0.5e-9, hold=pulse(holds), sample=pulse(samples),
+                     outd=lambda t: 0.0, outcm=lambda t: 0.6)
+        with self.assertRaisesRegex(measure.MeasureError, "samples"):
+            measure.overrange(data)
+
+
 class Function(unittest.TestCase):
-    def run_levels(self, errors, first_error=0.0):
-        levels = [0.0, -0.45, -0.2, 0.0, 0.2, 0.45]
-        errors = [first_error] + errors
+    def run_levels(self, errors):
+        levels = [0.45, -0.45, -0.2, 0.0, 0.2, 0.45]
         holds, samples = frame_pulses(60e-9, 6, 16)
         bounds = [start + 9 * T for start, stop in holds]
 
@@ -217,15 +282,17 @@ class Function(unittest.TestCase):
 
         data = waves(holds[-1][1] + 5e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples),
                      vind=lambda t: levels[index(t)], outd=lambda t: levels[index(t)] + errors[index(t)])
-        return measure.function(data)["error_mv"]
+        return measure.function(data)
 
     def test_largest_error_in_both_orders(self):
-        self.assertAlmostEqual(self.run_levels([0.5e-3, -2.0e-3, 1.0e-3, 0.1e-3, 0.3e-3]), 2.0, places=6)
-        self.assertAlmostEqual(self.run_levels([0.3e-3, 0.1e-3, 1.0e-3, -2.0e-3, 0.5e-3]), 2.0, places=6)
-        self.assertAlmostEqual(self.run_levels([2.0e-3, 0.1e-3, 1.0e-3, 0.0, 0.5e-3]), 2.0, places=6)
+        self.assertAlmostEqual(self.run_levels([0.1e-3, 0.5e-3, -2.0e-3, 1.0e-3, 0.1e-3, 0.3e-3])["error_mv"], 2.0, places=6)
+        self.assertAlmostEqual(self.run_levels([0.1e-3, 0.3e-3, 0.1e-3, 1.0e-3, -2.0e-3, 0.5e-3])["error_mv"], 2.0, places=6)
+        self.assertAlmostEqual(self.run_levels([0.1e-3, 2.0e-3, 0.1e-3, 1.0e-3, 0.0, 0.5e-3])["error_mv"], 2.0, places=6)
 
-    def test_first_frame_after_reset_is_not_judged(self):
-        self.assertAlmostEqual(self.run_levels([0.5e-3, 0.2e-3, 1.0e-3, 0.1e-3, 0.3e-3], first_error=14e-3), 1.0, places=6)
+    def test_first_frame_after_reset_is_judged(self):
+        figures = self.run_levels([-14e-3, 0.5e-3, 0.2e-3, 1.0e-3, 0.1e-3, 0.3e-3])
+        self.assertAlmostEqual(figures["error_mv"], 14.0, places=6)
+        self.assertAlmostEqual(figures["first_mv"], 14.0, places=6)
 
     def test_too_few_frames_fail(self):
         holds, samples = frame_pulses(60e-9, 5, 16)
