@@ -4,7 +4,8 @@ Switched-capacitor CMFB with the second-stage load gates, common-mode and differ
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 
-* references behind 50 ohm, vbcm at the th_bias level (vdda - 0.56 V at tt)
+* references behind 50 ohm
+* th_bias alone puts vbcm 0.56 V below vdda at tt (0.58 V at ss_cold, 0.53 V at ff_hot).
 vvcm vcm_src 0 0.6
 rvcm vcm_src vcm 50
 vvbcm vbcm_src 0 {vdd - 0.56}
