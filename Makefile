@@ -1,17 +1,29 @@
 # Dual-rate track-and-hold
 CONFIG := signoff/trackhold.toml
+CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 WHOLE := step sfdr function power
+LAYOUTS := th_cmfb
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl unit sim bench signoff test sequencer clean
+.PHONY: all rtl layout unit sim bench signoff test sequencer crossed clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/th_sequencer.vvp
 
 build/rtl/th_sequencer.vvp: rtl/th_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s th_sequencer -o $@ $<
+
+# Magic does not fail on a script error in batch mode, so the GDS is removed first and must exist after.
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
 
 unit:
 	python3 tests/run.py
@@ -20,18 +32,18 @@ sequencer: rtl
 	bash benches/sequencer.sh
 
 # whole circuit at one corner without mismatch, printing its figures
-sim: rtl
+sim: rtl layout
 	@for bench in $(WHOLE); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_cold
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: rtl unit
-	signoff run $(CONFIG); status=$$?; \
+test: rtl layout unit
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
