@@ -1,7 +1,6 @@
-# Generates doc/CELL.png from build/layout/CELL.gds: python3 layout/png.py CELL
+# Generates doc/CELL.png from build/layout/CELL.gds: $PYTHON_EXE layout/png.py CELL
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # GDS layer, colour, stipple (0 solid, 1 hollow, others hatched), drawn bottom first
