@@ -3,7 +3,7 @@ CONFIG := signoff/trackhold.toml
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 WHOLE := step sfdr function power
-LAYOUTS := th_cmfb
+LAYOUTS := th_caps th_cmfb
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl layout unit sim bench signoff test sequencer crossed clean
@@ -45,6 +45,10 @@ signoff: rtl layout
 test: rtl layout unit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossed: rtl layout
+	bash benches/crossed.sh
 
 clean:
 	rm -rf build spec

@@ -11,11 +11,11 @@
 vdda vdda 0 pwl(0 {ramp_from*vdd} {tramp} {vdd})
 vddd vddd 0 pwl(0 {ramp_from*vddd} {tramp} {vddd})
 
-* references, 50 ohm and 10 pF
-vcm_src vcm_s 0 0.6
+* references, 50 ohm and 10 pF, ramping with the supplies
+vcm_src vcm_s 0 pwl(0 {ramp_from*0.6} {tramp} 0.6)
 rcm vcm_s vcm 50
 ccm vcm 0 10p
-vcmi_src vcmi_s 0 0.25
+vcmi_src vcmi_s 0 pwl(0 {ramp_from*0.25} {tramp} 0.25)
 rcmi vcmi_s vcmi 50
 ccmi vcmi 0 10p
 
@@ -50,4 +50,4 @@ xsarrstinvp reset rst_n vddd vddd sg13_lv_pmos w=1u l=0.13u
 xsarrstinvn reset rst_n 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xsarrstp sar_p reset sar_ref 0 sg13_lv_nmos w=2u l=0.5u
 xsarrstn sar_n reset sar_ref 0 sg13_lv_nmos w=2u l=0.5u
-vsar_ref sar_ref 0 0.6
+vsar_ref sar_ref 0 pwl(0 {ramp_from*0.6} {tramp} 0.6)

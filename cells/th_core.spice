@@ -31,12 +31,8 @@ cw_sum_p sum_p vssa 8f $ hold capacitors to the OTA and the summing-node switch
 cw_sum_n sum_n vssa 8f
 cw_cmfb cmfb vssa 20f $ CMFB to both PMOS loads
 
-* plate to substrate of the MIM capacitors inside th_ota, th_cmfb and th_caps, estimates
+* plate to substrate of the MIM capacitors inside th_ota, estimates until it is drawn
 cp_ota_outp outp vssa 60f $ Miller capacitors
 cp_ota_outn outn vssa 60f
 cp_ota_onb ota_on_b vssa 16f $ charge-compensation capacitors
-cp_cmfb_outp outp vssa 20f $ sense capacitors
-cp_cmfb_outn outn vssa 20f
-cp_caps_plate_p plate_p vssa 100f $ hold capacitors, 10%
-cp_caps_plate_n plate_n vssa 100f
 .ends th_wires
