@@ -33,9 +33,6 @@ xr_cmp d1p g1 vssa rppd w=0.5u l=640u b=0 $ 330 kOhm, common mode settles inside
 xr_cmn d1n g1 vssa rppd w=0.5u l=640u b=0 $ 330 kOhm, common mode settles inside the hold, costs about 3 dB of gain
 xc_cmp d1p g1 cap_cmim w=7.1u l=7.1u $ 76 fF bypass of the resistor
 xc_cmn d1n g1 cap_cmim w=7.1u l=7.1u $ 76 fF bypass of the resistor
-cw_cmp d1p vssa 45f $ resistor body to substrate
-cw_cmn d1n vssa 45f $ resistor body to substrate
-cw_g1 g1 vssa 110f $ wire, resistor bodies and the bypass caps bottom plates
 
 * second stage
 xm_2p outp d1p s2_sp vssa sg13_lv_nmos w=53.2u l=0.8u ng=20 $ 160 uA at tt, gm/Id 13, same length as the load segments
@@ -67,9 +64,4 @@ xpr_h pr_m hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ on the vpre side, so its 
 * These caps return the opposite charge from on_b. They are exact at tt only.
 xck_bp vbp on_b cap_cmim w=8.9u l=8.9u $ 120 fF, scales with the tail gate area
 xck_cm cmfb on_b cap_cmim w=5u l=5u $ 37 fF
-
-* wire
-cw_d1p d1p vssa 10f $ wire
-cw_d1n d1n vssa 10f $ wire
-cw_tail tail vssa 10f $ wire
 .ends

@@ -1,0 +1,564 @@
+# th_ota layout, written to build/layout/th_ota.gds
+
+# device sizes as in cells/th_ota.spice (total width, fingers)
+set size {
+    tail_switch    {w 8    l 0.13 ng 10}
+    tail           {w 80   l 2    ng 10}
+    pair           {w 48   l 0.7  ng 8}
+    load           {w 24   l 0.8  ng 10}
+    load_switch    {w 2    l 0.13 ng 5}
+    cross          {w 0.36 l 3    ng 1}
+    stage2         {w 53.2 l 0.8  ng 20}
+    stage2_switch  {w 9.6  l 0.13 ng 20}
+    stage2_load    {w 48   l 0.4  ng 20}
+    load2_switch   {w 24   l 0.13 ng 20}
+    equalizer      {w 1    l 0.13 ng 1}
+    preset         {w 2    l 0.5  ng 1}
+    sense          {w 0.5  l 640  segments 16}
+    nulling        {w 1    l 16}
+    miller         {w 20   l 20}
+    bypass         {w 7.1  l 7.1}
+    comp_vbp       {w 8.9  l 8.9}
+    comp_cmfb      {w 5    l 5}
+}
+
+# The kit's PMOS loses current in fingers wider than this.
+set max_finger 6.0
+
+set track_pitch 0.6
+set work build/layout/th_ota
+file mkdir $work
+
+# geometry helpers
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc via {layer x y {half 0.1}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# metal1 to metal3 at one point, with pads for the enclosure rules
+proc stack13 {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via1 $x $y
+    via via2 $x $y
+}
+
+proc place {inst x y} {
+    select cell $inst
+    set b [box values]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    move [snap [expr {$x - $cx}]]um [snap [expr {$y - $cy}]]um
+    select clear
+}
+
+# Fingers wider than max_finger are split into the fewest even number of
+# fingers that keeps every finger on the 5 nm grid.
+proc fingers {key} {
+    global size max_finger
+    set d [dict get $size $key]
+    set w [dict get $d w]
+    set nf [dict get $d ng]
+    if {$w / $nf > $max_finger} {
+        set nf [expr {int(ceil($w / $max_finger))}]
+        while {$nf % 2 || abs(round($w / $nf * 200.0) - $w / $nf * 200.0) > 1e-6} { incr nf }
+    }
+    return [list [snap [expr {double($w) / $nf}]] [dict get $d l] $nf]
+}
+
+# connection points, collected per region and per net
+# pin: net x ytop layer (the stub runs from ytop down, or up, to the track)
+set pins {}
+set trunk_x [dict create]
+set net_tracks [dict create]
+
+# A MOS row holds gencells side by side, centred at yc. Each spec is
+# {name device w l nf contacts gates body}, contacts and gates as lists of nets.
+proc mos_row {row specs xc yc gap} {
+    global devices
+    set total 0
+    set widths {}
+    foreach spec $specs {
+        lassign $spec name dev w l nf contacts gates body
+        set pitch [expr {$l + 0.38}]
+        set margin [expr {[string match *pmos $dev] ? 0.97 : 0.66}]
+        set hw [expr {$nf * $pitch / 2.0 + $margin}]
+        lappend widths $hw
+        set total [expr {$total + 2 * $hw}]
+    }
+    set total [expr {$total + $gap * ([llength $specs] - 1)}]
+    set x [expr {$xc - $total / 2.0}]
+    set result {}
+    foreach spec $specs hw $widths {
+        set x [expr {$x + $hw}]
+        lappend result [list {*}$spec [snap $x] $yc]
+        set x [expr {$x + $hw + $gap}]
+    }
+    foreach placed $result {
+        lassign $placed name dev w l nf contacts gates body x y
+        box values 0 0 0 0
+        magic::gencell sg13g2::$dev $name w $w l $l nf $nf guard 1 gbc 0 topc 1 botc 0 \
+            viasrc 0 viadrn 0 viagate 0
+        place $name $x $y
+        lappend devices $placed
+    }
+    return $result
+}
+
+# Wire a placed MOS. Each source and drain drops to metal2 at its lower end
+# and runs down across the guard ring; the ring's own metal1 closes below
+# the device. Gates join on metal1 bars, one per run of fingers on one net,
+# each with a metal2 stub up.
+proc mos_wire {placed below above} {
+    upvar $below down
+    upvar $above up
+    lassign $placed name dev w l nf contacts gates body xc yc
+    set pitch [expr {$l + 0.38}]
+    set x0 [expr {$xc - $nf * $pitch / 2.0}]
+    set clo [expr {$yc - $w / 2.0 - 0.025}]
+    set yv [expr {$clo + 0.085}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        rect metal1 [expr {$x - 0.13}] [expr {$clo - 0.08}] [expr {$x + 0.13}] [expr {$clo + 0.25}]
+        via via1 $x $yv
+        rect metal2 [expr {$x - 0.1}] $yv [expr {$x + 0.1}] [expr {$yv + 0.15}]
+        lappend down [list [lindex $contacts $k] $x [expr {$yv + 0.15}] metal2 0.2]
+    }
+    set xb [expr {$xc > 0.01 ? $x0 + $nf * $pitch + 0.51 : $x0 - 0.51}]
+    set yb [expr {$yc - $w / 2.0 - 0.495}]
+    rect metal1 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+    via via1 $xb $yb
+    lappend down [list $body $xb [expr {$yb + 0.15}] metal2 0.2]
+
+    set pad [expr {max($l - 0.14, 0.16)}]
+    set ybar [expr {$yc + $w / 2.0 + 0.125}]
+    set j 0
+    while {$j < $nf} {
+        set net [lindex $gates $j]
+        set first $j
+        while {$j < $nf && [lindex $gates $j] eq $net} { incr j }
+        set last [expr {$j - 1}]
+        set g1 [expr {$x0 + ($first + 0.5) * $pitch}]
+        set g2 [expr {$x0 + ($last + 0.5) * $pitch}]
+        set gv [snap [expr {($g1 + $g2) / 2.0}]]
+        rect metal1 [expr {min($g1 - $pad / 2.0, $gv - 0.15)}] [expr {$ybar - 0.11}] \
+            [expr {max($g2 + $pad / 2.0, $gv + 0.15)}] [expr {$ybar + 0.11}]
+        via via1 $gv $ybar
+        rect metal2 [expr {$gv - 0.1}] [expr {$ybar - 0.15}] [expr {$gv + 0.1}] [expr {$ybar + 0.1}]
+        lappend up [list $net $gv [expr {$ybar}] metal2 0.2]
+    }
+}
+
+# Pack the nets of one region into track levels and draw them. dir -1 puts
+# the levels below ystart, +1 above. Returns the far edge of the region.
+proc tracks {pinlist ystart dir} {
+    global trunk_x net_tracks track_pitch
+    set span [dict create]
+    foreach p $pinlist {
+        lassign $p net x
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
+    }
+    foreach net [dict keys $span] {
+        if {[dict exists $trunk_x $net]} {
+            lassign [dict get $span $net] a b
+            foreach t [dict get $trunk_x $net] {
+                set a [expr {min($a, $t)}]
+                set b [expr {max($b, $t)}]
+            }
+            dict set span $net [list $a $b]
+        }
+    }
+    set levels {}
+    set level_of [dict create]
+    foreach net [lsort [dict keys $span]] {
+        lassign [dict get $span $net] a b
+        set a [expr {$a - 0.3}]
+        set b [expr {$b + 0.3}]
+        set i 0
+        while 1 {
+            if {$i >= [llength $levels]} { lappend levels {} }
+            set free 1
+            foreach used [lindex $levels $i] {
+                lassign $used ua ub
+                if {$a < $ub + 0.4 && $b > $ua - 0.4} { set free 0 ; break }
+            }
+            if {$free} {
+                lset levels $i [concat [lindex $levels $i] [list [list $a $b]]]
+                dict set level_of $net $i
+                break
+            }
+            incr i
+        }
+    }
+    foreach net [dict keys $span] {
+        lassign [dict get $span $net] a b
+        set y [snap [expr {$ystart + $dir * (0.45 + [dict get $level_of $net] * $track_pitch)}]]
+        rect metal3 [expr {$a - 0.15}] [expr {$y - 0.15}] [expr {$b + 0.15}] [expr {$y + 0.15}]
+        dict lappend net_tracks $net [list $y $a $b]
+    }
+    foreach p $pinlist {
+        lassign $p net x ytop layer width
+        set y [snap [expr {$ystart + $dir * (0.45 + [dict get $level_of $net] * $track_pitch)}]]
+        set hw [expr {$width / 2.0}]
+        switch $layer {
+            metal1 {
+                rect metal1 [expr {$x - $hw}] $ytop [expr {$x + $hw}] $y
+                stack13 $x $y
+            }
+            metal2 {
+                rect metal2 [expr {$x - $hw}] $ytop [expr {$x + $hw}] [expr {$y + $dir * 0.15}]
+                rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+                via via2 $x $y
+            }
+            metal4 {
+                rect metal4 [expr {$x - $hw}] $ytop [expr {$x + $hw}] [expr {$y + $dir * 0.15}]
+                via via3 $x $y
+            }
+        }
+    }
+    return [expr {$ystart + $dir * (0.45 + ([llength $levels] - 1) * $track_pitch + 0.15)}]
+}
+
+# One row of MOS gencells with its tracks. ytop is the top of its gate
+# tracks; returns the bottom of its source and drain tracks.
+proc row {row specs ytop {gap 0.3}} {
+    set wmax 0
+    set gates {}
+    foreach spec $specs {
+        set wmax [expr {max($wmax, [lindex $spec 2])}]
+    }
+    set pmos [string match *pmos [lindex $specs 0 1]]
+    set ngate_nets [llength [lsort -unique [concat {*}[lmap s $specs {lindex $s 6}]]]]
+    set gate_region [expr {0.45 + ($ngate_nets - 1) * 0.6 + 0.15 + 0.4}]
+    set yc [snap [expr {$ytop - $gate_region - $wmax / 2.0 - 0.3}]]
+    set placed [mos_row $row $specs 0 $yc $gap]
+    set down {}
+    set up {}
+    foreach p $placed { mos_wire $p down up }
+    set ytrack_top [expr {$yc + $wmax / 2.0 + 0.45}]
+    tracks $up $ytrack_top 1
+    set bottom [tracks $down [expr {$yc - $wmax / 2.0 - 0.45}] -1]
+    set ring [expr {$yc - $wmax / 2.0 - ($pmos ? 0.955 : 0.645)}]
+    return [expr {min($bottom, $ring)}]
+}
+
+proc repeat {n item} { return [lrepeat $n $item] }
+
+# contact pattern a b a b ... a over nf fingers
+proc alternate {nf a b} {
+    set c {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend c [expr {$k % 2 ? $b : $a}] }
+    return $c
+}
+
+cellname rename (UNNAMED) th_ota
+load th_ota
+set devices {}
+
+# trunk positions, x in um; one vertical metal4 line each
+set trunk_x [dict create \
+    vdda {-27.0 27.0}  vssa {-27.6 27.6} \
+    d1p -6.0  d1n 6.0  g1 0.0  tail {-3.6 3.6} \
+    outp -16.0  outn 16.0  cz_p -23.8  cz_n 23.8 \
+    lp_s -7.6  ln_s 7.6  s2_sp -8.4  s2_sn 8.4 \
+    ld_sp -20.4  ld_sn 20.4  stp1p -22.0  stp1n 22.0  stp2p -21.2  stp2n 21.2 \
+    vbp -12.4  on_b -13.2  cmfb 15.0  on 9.2  hold_b -9.2  vpre 10.0 \
+    inp -28.5  inn 28.5]
+set edge_nets {inp inn}
+set top_ports {vdda vbp on_b cmfb outp outn}
+set bottom_ports {vssa on hold_b vpre}
+
+set y 0.0
+
+# second-stage PMOS load switches and loads
+lassign [fingers load2_switch] w l nf
+set y [row switch2 [list \
+    [list sw_lp sg13_lv_pmos $w $l $nf [alternate $nf vdda lp_s] [repeat $nf on_b] vdda] \
+    [list sw_ln sg13_lv_pmos $w $l $nf [alternate $nf vdda ln_s] [repeat $nf on_b] vdda]] $y 0]
+lassign [fingers stage2_load] w l nf
+set y [row load2 [list \
+    [list m_lp sg13_lv_pmos $w $l $nf [alternate $nf lp_s outp] [repeat $nf cmfb] vdda] \
+    [list m_ln sg13_lv_pmos $w $l $nf [alternate $nf ln_s outn] [repeat $nf cmfb] vdda]] [expr {$y - 0.5}] 0]
+
+# gated tail, the current source split in two about its switch
+lassign [fingers tail] w l nf
+set half [expr {$nf / 2}]
+lassign [fingers tail_switch] ws ls nfs
+set y [row tail [list \
+    [list m_tail_l sg13_lv_pmos $w $l $half [alternate $half tail tail_s] [repeat $half vbp] vdda] \
+    [list sw_tail sg13_lv_pmos $ws $ls $nfs [alternate $nfs tail_s vdda] [repeat $nfs on_b] vdda] \
+    [list m_tail_r sg13_lv_pmos $w $l $half [alternate $half tail tail_s] [repeat $half vbp] vdda]] \
+    [expr {$y - 0.5}] 0]
+
+# input pair, common centroid in pairs of fingers, a dummy at each end
+lassign [fingers pair] w l nf
+set contacts {tail tail}
+set gates {tail}
+for {set i 0} {$i < $nf} {incr i} {
+    set a [expr {($i % 4) == 0 || ($i % 4) == 3}]
+    lappend contacts [expr {$a ? "d1p" : "d1n"}] tail
+    lappend gates {*}[lrepeat 2 [expr {$a ? "inp" : "inn"}]]
+}
+lappend contacts tail
+lappend gates tail
+# The pair's own well sits at the tail, so it is kept well clear of the vdda wells.
+set y [row pair [list [list m_pair sg13_lv_pmos $w $l [expr {2 * $nf + 2}] $contacts $gates tail]] \
+    [expr {$y - 2.0}]]
+
+# first-stage loads: units of the three stacked segments, two fingers of
+# each, in a checkerboard over two rows with dummies at the row ends
+lassign [fingers load] w l nf
+set units [expr {$nf / 2}]
+foreach half {0 1} {
+    set specs [list [list dummy_l${half} sg13_lv_nmos $w $l 2 {vssa vssa vssa} {vssa vssa} vssa]]
+    for {set i 0} {$i < $units} {incr i} {
+        set s [expr {($i + $half) % 2 ? "n" : "p"}]
+        lappend specs [list load_${half}_$i sg13_lv_nmos $w $l 6 \
+            [list ld_s$s stp2$s stp1$s d1$s stp1$s stp2$s ld_s$s] [repeat 6 g1] vssa]
+    }
+    lappend specs [list dummy_r${half} sg13_lv_nmos $w $l 2 {vssa vssa vssa} {vssa vssa} vssa]
+    set y [row load$half $specs [expr {$y - 2.0}]]
+}
+
+# cross-coupled pair, load switches, preset
+lassign [fingers cross] wc lc nfc
+lassign [fingers load_switch] wsw lsw nfsw
+lassign [fingers equalizer] we le nfe
+lassign [fingers preset] wp lp nfp
+set y [row misc [list \
+    [list m_xp sg13_lv_nmos $wc $lc 1 {d1p ld_sp} {d1n} vssa] \
+    [list sw_ldp sg13_lv_nmos $wsw $lsw $nfsw [alternate $nfsw ld_sp vssa] [repeat $nfsw on] vssa] \
+    [list eq_p sg13_lv_nmos $we $le 1 {d1p g1} {hold_b} vssa] \
+    [list preset sg13_lv_nmos $wp $lp 2 {g1 pr_m vpre} {on_b hold_b} vssa] \
+    [list eq_n sg13_lv_nmos $we $le 1 {g1 d1n} {hold_b} vssa] \
+    [list sw_ldn sg13_lv_nmos $wsw $lsw $nfsw [lreverse [alternate $nfsw ld_sn vssa]] [repeat $nfsw on] vssa] \
+    [list m_xn sg13_lv_nmos $wc $lc 1 {ld_sn d1n} {d1p} vssa]] [expr {$y - 1.0}]]
+
+# second stage and its switches, mirrored
+lassign [fingers stage2] w l nf
+set y [row stage2 [list \
+    [list m_2p sg13_lv_nmos $w $l $nf [alternate $nf s2_sp outp] [repeat $nf d1p] vssa] \
+    [list m_2n sg13_lv_nmos $w $l $nf [alternate $nf s2_sn outn] [repeat $nf d1n] vssa]] [expr {$y - 1.0}]]
+lassign [fingers stage2_switch] w l nf
+set y [row switch2n [list \
+    [list sw_2p sg13_lv_nmos $w $l $nf [alternate $nf vssa s2_sp] [repeat $nf on] vssa] \
+    [list sw_2n sg13_lv_nmos $w $l $nf [alternate $nf vssa s2_sn] [repeat $nf on] vssa]] [expr {$y - 0.5}]]
+
+# resistors: one straight rppd gencell per segment
+proc resistor {name w l x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l nx 1 guard 0 bar 0
+    place $name $x $y
+    global resistors
+    lappend resistors [list $name $w $l $x $y]
+}
+set resistors {}
+
+# end pad centre, +1 top or -1 bottom
+proc pad_y {l y end} { return [expr {$y + $end * ($l / 2.0 + 0.24)}] }
+
+# common-mode sense: two chains side by side, d1p and d1n at the inner
+# ends, g1 at the outer ends, nulling resistors between them
+set sense [dict get $size sense]
+set segments [dict get $sense segments]
+set ws [dict get $sense w]
+set lseg [snap [expr {double([dict get $sense l]) / $segments}]]
+set null [dict get $size nulling]
+set wz [dict get $null w]
+set lz [dict get $null l]
+set seg_pitch 1.5
+
+set sense_pins {}
+set null_pins {}
+set ystart [expr {$y - 0.5 - 1.2}]
+set ys [snap [expr {$ystart - 0.2 - $lseg / 2.0 - 0.425}]]
+foreach side {-1 1} net {d1p d1n} tag {p n} {
+    for {set i 0} {$i < $segments} {incr i} {
+        set x [expr {$side * (3.0 + $i * $seg_pitch)}]
+        resistor r_cm${tag}_$i $ws $lseg $x $ys
+        # series links alternate between the bottom and the top ends
+        if {$i < $segments - 1} {
+            set end [expr {$i % 2 ? 1 : -1}]
+            set x2 [expr {$side * (3.0 + ($i + 1) * $seg_pitch)}]
+            set yp [pad_y $lseg $ys $end]
+            set hw [expr {($ws - 0.14) / 2.0}]
+            rect metal2 [expr {min($x, $x2) - $hw}] [expr {$yp - 0.185}] [expr {max($x, $x2) + $hw}] [expr {$yp + 0.185}]
+        }
+    }
+    lappend sense_pins [list $net [expr {$side * 3.0}] [pad_y $lseg $ys 1] metal2 0.3]
+    lappend sense_pins [list g1 [expr {$side * (3.0 + ($segments - 1) * $seg_pitch)}] \
+        [pad_y $lseg $ys [expr {$segments % 2 ? -1 : 1}]] metal2 0.3]
+    set yz [expr {$ys + $lseg / 2.0 - $lz / 2.0}]
+    resistor r_z$tag $wz $lz [expr {$side * 1.0}] $yz
+    lappend sense_pins [list $net [expr {$side * 1.0}] [pad_y $lz $yz 1] metal2 0.3]
+    lappend null_pins [list cz_$tag [expr {$side * 1.0}] [pad_y $lz $yz -1] metal2 0.3]
+}
+tracks $sense_pins $ystart 1
+set y [tracks $null_pins [expr {$ys - $lseg / 2.0 - 0.625}] -1]
+
+# MIM capacitors. The top plate leaves on TopMetal1 to a TopVia1 beside the
+# bottom plate and drops to metal4 at (tx, ty); the bottom plate reaches
+# metal4 through a metal5 tab at (bx, by).
+proc mim {name key x y tx ty bx by} {
+    global size
+    set w [dict get $size $key w]
+    set l [dict get $size $key l]
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    place $name $x $y
+    set hx [expr {$w / 2.0 + 0.6}]
+    set hy [expr {$l / 2.0 + 0.6}]
+
+    # top plate: TopMetal1 strip, TopVia1, metal5 landing, via4
+    set sx [expr {$tx > $x + $hx || $tx < $x - $hx}]
+    if {$sx} {
+        set yv [expr {$ty + 1.0}]
+        set xv [expr {$tx > $x ? $x + $hx + 1.2 : $x - $hx - 1.2}]
+        rect metal6 [expr {$tx > $x ? $x : $x - $hx - 2.2}] [expr {$yv - 1.0}] \
+            [expr {$tx > $x ? $x + $hx + 2.2 : $x}] [expr {$yv + 1.0}]
+    } else {
+        set xv $tx
+        set yv [expr {$ty > $y ? $y + $hy + 1.2 : $y - $hy - 1.2}]
+        rect metal6 [expr {$xv - 1.0}] [expr {$ty > $y ? $y : $y - $hy - 2.2}] \
+            [expr {$xv + 1.0}] [expr {$ty > $y ? $y + $hy + 2.2 : $y}]
+    }
+    via via5 $xv $yv 0.4
+    rect metal5 [expr {$xv - 0.6}] [expr {$yv - 0.6}] [expr {$xv + 0.6}] [expr {$yv + 0.6}]
+    rect metal5 [expr {min($xv, $tx) - 0.3}] [expr {min($yv, $ty) - 0.3}] \
+        [expr {max($xv, $tx) + 0.3}] [expr {max($yv, $ty) + 0.3}]
+    via via4 $tx $ty
+    rect metal4 [expr {$tx - 0.15}] [expr {$ty - 0.15}] [expr {$tx + 0.15}] [expr {$ty + 0.15}]
+
+    # bottom plate: metal5 tab to via4
+    set cx [expr {min(max($bx, $x - $hx), $x + $hx)}]
+    set cy [expr {min(max($by, $y - $hy), $y + $hy)}]
+    rect metal5 [expr {min($cx, $bx) - 0.5}] [expr {min($cy, $by) - 0.5}] \
+        [expr {max($cx, $bx) + 0.5}] [expr {max($cy, $by) + 0.5}]
+    via via4 $bx $by
+    rect metal4 [expr {$bx - 0.15}] [expr {$by - 0.15}] [expr {$bx + 0.15}] [expr {$by + 0.15}]
+}
+
+# extra trunk ends, per net
+set trunk_ends [dict create]
+proc trunk_end {net x y} {
+    global trunk_ends
+    dict lappend trunk_ends $net [list $x $y]
+}
+
+# sense bypass and charge compensation capacitors, below the resistors
+set yk [snap [expr {$y - 1.0 - [dict get $size comp_vbp w] / 2.0 - 0.6}]]
+set hb [expr {[dict get $size bypass w] / 2.0 + 0.6}]
+set xb [snap [expr {$hb + 0.45}]]
+set hv [expr {[dict get $size comp_vbp w] / 2.0 + 0.6}]
+set hc [expr {[dict get $size comp_cmfb w] / 2.0 + 0.6}]
+set ytop_b [expr {$yk + $hb + 1.2 + 1.0}]
+mim c_cmp bypass -$xb $yk -6.0 [expr {$yk + $hb + 1.2 + 1.0}] 0.0 $yk
+mim c_cmn bypass $xb $yk 6.0 [expr {$yk + $hb + 1.2 + 1.0}] 0.0 $yk
+trunk_end d1p -6.0 [expr {$yk + $hb + 1.2 + 1.0}]
+trunk_end d1n 6.0 [expr {$yk + $hb + 1.2 + 1.0}]
+trunk_end g1 0.0 $yk
+set y_onb [snap [expr {$yk - $hv - 1.5}]]
+mim ck_bp comp_vbp -15.5 $yk -12.4 [expr {$yk + $hv + 1.2 + 1.0}] -13.2 $y_onb
+mim ck_cm comp_cmfb 16.0 $yk 15.0 [expr {$yk + $hc + 1.2 + 1.0}] 17.5 $y_onb
+trunk_end vbp -12.4 [expr {$yk + $hv + 1.2 + 1.0}]
+trunk_end cmfb 15.0 [expr {$yk + $hc + 1.2 + 1.0}]
+trunk_end on_b -13.2 $y_onb
+via via3 -13.2 $y_onb
+via via3 17.5 $y_onb
+rect metal3 -13.35 [expr {$y_onb - 0.15}] 17.65 [expr {$y_onb + 0.15}]
+set ybottom [expr {$y_onb - 1.0}]
+
+# Miller capacitors above the PMOS rows: outp on the bottom plate, the
+# nulling resistor on the top plate
+set hm [expr {[dict get $size miller w] / 2.0 + 0.6}]
+set xm [expr {$hm + 1.4}]
+set ym [expr {2.0 + $hm}]
+foreach side {-1 1} tag {p n} {
+    set xo [expr {$side * 16.0}]
+    set xz [expr {$side * 23.8}]
+    mim c_c$tag miller [expr {$side * $xm}] $ym $xz [expr {$ym - $hm + 1.2}] $xo [expr {$ym - $hm - 0.7}]
+    trunk_end out$tag $xo [expr {$ym - $hm - 0.7}]
+    trunk_end cz_$tag $xz [expr {$ym - $hm + 1.2}]
+}
+set ytop [expr {$ym + $hm + 0.5}]
+
+# trunks
+foreach net [dict keys $trunk_x] {
+    if {$net in $edge_nets} { continue }
+    foreach x [dict get $trunk_x $net] {
+        set ylist {}
+        if {[dict exists $net_tracks $net]} {
+            foreach t [dict get $net_tracks $net] {
+                lassign $t yt a b
+                if {$x >= $a - 0.01 && $x <= $b + 0.01} {
+                    lappend ylist $yt
+                    via via3 $x $yt
+                }
+            }
+        }
+        if {[dict exists $trunk_ends $net]} {
+            foreach e [dict get $trunk_ends $net] {
+                lassign $e xe ye
+                if {abs($xe - $x) < 0.01} { lappend ylist $ye }
+            }
+        }
+        if {$net in $top_ports} { lappend ylist $ytop }
+        if {$net in $bottom_ports} { lappend ylist $ybottom }
+        if {[llength $ylist] < 2} {
+            puts stderr "trunk of $net at $x joins [llength $ylist] point"
+            continue
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ylist] - 0.15}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ylist] + 0.15}]
+        if {$net in $top_ports} { set y2 $ytop }
+        if {$net in $bottom_ports} { set y1 $ybottom }
+        rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    }
+}
+
+# ports, labelled where they meet the cell edge
+proc port_label {net layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $net c $layer
+    port make
+}
+foreach net $top_ports {
+    set x [lindex [dict get $trunk_x $net] 0]
+    port_label $net metal4 [expr {$x - 0.15}] [expr {$ytop - 0.3}] [expr {$x + 0.15}] $ytop
+}
+foreach net $bottom_ports {
+    set x [lindex [dict get $trunk_x $net] 0]
+    port_label $net metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 0.3}]
+}
+foreach net $edge_nets {
+    lassign [lindex [dict get $net_tracks $net] 0] yt a b
+    if {[dict get $trunk_x $net] < 0} {
+        port_label $net metal3 [expr {$a - 0.15}] [expr {$yt - 0.15}] [expr {$a + 0.15}] [expr {$yt + 0.15}]
+    } else {
+        port_label $net metal3 [expr {$b - 0.15}] [expr {$yt - 0.15}] [expr {$b + 0.15}] [expr {$yt + 0.15}]
+    }
+}
+# The schematic leaves hold and vbn unconnected, so they are only labelled.
+foreach net {hold vbn} x {-4.0 4.0} {
+    rect metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 1.0}]
+    port_label $net metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 0.3}]
+}
+
+select top cell
+puts "th_ota bbox [box values]"
+gds write build/layout/th_ota.gds
+exec $::env(PYTHON_EXE) layout/th_ota_extblock.py build/layout/th_ota.gds
+quit -noprompt
