@@ -24,6 +24,7 @@ set size {
 
 # The kit's PMOS loses current in fingers wider than this.
 set max_finger 6.0
+set min_finger 0.45
 
 set track_pitch 0.6
 set work build/layout/th_ota
@@ -63,13 +64,18 @@ proc place {inst x y} {
 # Fingers wider than max_finger are split into the fewest even number of
 # fingers that keeps every finger on the 5 nm grid.
 proc fingers {key} {
-    global size max_finger
+    global size max_finger min_finger
     set d [dict get $size $key]
     set w [dict get $d w]
     set nf [dict get $d ng]
     if {$w / $nf > $max_finger} {
         set nf [expr {int(ceil($w / $max_finger))}]
         while {$nf % 2 || abs(round($w / $nf * 200.0) - $w / $nf * 200.0) > 1e-6} { incr nf }
+    }
+    # Narrower fingers leave source and drain islands under the metal1 minimum area.
+    if {$nf > 1 && $w / $nf < $min_finger} {
+        set nf [expr {int(floor($w / $min_finger))}]
+        while {$nf > 1 && abs(round($w / $nf * 200.0) - $w / $nf * 200.0) > 1e-6} { incr nf -1 }
     }
     return [list [snap [expr {double($w) / $nf}]] [dict get $d l] $nf]
 }
@@ -105,7 +111,7 @@ proc mos_row {row specs xc yc gap} {
     foreach placed $result {
         lassign $placed name dev w l nf contacts gates body x y
         box values 0 0 0 0
-        magic::gencell sg13g2::$dev $name w $w l $l nf $nf guard 1 gbc 0 topc 1 botc 0 \
+        magic::gencell sg13g2::$dev $name w $w l $l nf $nf guard 1 \
             viasrc 0 viadrn 0 viagate 0
         place $name $x $y
         lappend devices $placed
@@ -114,32 +120,35 @@ proc mos_row {row specs xc yc gap} {
 }
 
 # Wire a placed MOS. Each source and drain drops to metal2 at its lower end
-# and runs down across the guard ring; the ring's own metal1 closes below
-# the device. Gates join on metal1 bars, one per run of fingers on one net,
-# each with a metal2 stub up.
+# and runs down across the guard ring, whose metal1 is closed. Gates join on
+# metal1 bars at both ends, one per run of fingers on one net, and the top
+# bar takes a metal2 stub up.
 proc mos_wire {placed below above} {
     upvar $below down
     upvar $above up
     lassign $placed name dev w l nf contacts gates body xc yc
     set pitch [expr {$l + 0.38}]
     set x0 [expr {$xc - $nf * $pitch / 2.0}]
-    set clo [expr {$yc - $w / 2.0 - 0.025}]
-    set yv [expr {$clo + 0.085}]
+    set clo [expr {$yc - $w / 2.0 + 0.07}]
+    set patch [expr {min($w - 0.14, 0.29)}]
+    set half [expr {min(($pitch - 0.18) / 2.0, 0.25)}]
+    set yv [expr {$clo + $patch / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
-        rect metal1 [expr {$x - 0.13}] [expr {$clo - 0.08}] [expr {$x + 0.13}] [expr {$clo + 0.25}]
+        rect metal1 [expr {$x - $half}] $clo [expr {$x + $half}] [expr {$clo + $patch}]
         via via1 $x $yv
-        rect metal2 [expr {$x - 0.1}] $yv [expr {$x + 0.1}] [expr {$yv + 0.15}]
-        lappend down [list [lindex $contacts $k] $x [expr {$yv + 0.15}] metal2 0.2]
+        # metal2 end caps left and right, to keep clear of the gate stubs above
+        rect metal2 [expr {$x - 0.145}] [expr {$yv - 0.1}] [expr {$x + 0.145}] [expr {$yv + 0.1}]
+        lappend down [list [lindex $contacts $k] $x [expr {$yv + 0.1}] metal2 0.2]
     }
     set xb [expr {$xc > 0.01 ? $x0 + $nf * $pitch + 0.51 : $x0 - 0.51}]
-    set yb [expr {$yc - $w / 2.0 - 0.495}]
+    set yb [expr {$yc - $w / 2.0 - 0.59}]
     rect metal1 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
     via via1 $xb $yb
     lappend down [list $body $xb [expr {$yb + 0.15}] metal2 0.2]
 
     set pad [expr {max($l - 0.14, 0.16)}]
-    set ybar [expr {$yc + $w / 2.0 + 0.125}]
+    set ybar [expr {$yc + $w / 2.0 + 0.22}]
     set j 0
     while {$j < $nf} {
         set net [lindex $gates $j]
@@ -149,10 +158,12 @@ proc mos_wire {placed below above} {
         set g1 [expr {$x0 + ($first + 0.5) * $pitch}]
         set g2 [expr {$x0 + ($last + 0.5) * $pitch}]
         set gv [snap [expr {($g1 + $g2) / 2.0}]]
-        rect metal1 [expr {min($g1 - $pad / 2.0, $gv - 0.15)}] [expr {$ybar - 0.11}] \
-            [expr {max($g2 + $pad / 2.0, $gv + 0.15)}] [expr {$ybar + 0.11}]
+        foreach yg [list $ybar [expr {2 * $yc - $ybar}]] {
+            rect metal1 [expr {min($g1 - $pad / 2.0, $gv - 0.225)}] [expr {$yg - 0.105}] \
+                [expr {max($g2 + $pad / 2.0, $gv + 0.225)}] [expr {$yg + 0.105}]
+        }
         via via1 $gv $ybar
-        rect metal2 [expr {$gv - 0.1}] [expr {$ybar - 0.15}] [expr {$gv + 0.1}] [expr {$ybar + 0.1}]
+        rect metal2 [expr {$gv - 0.145}] [expr {$ybar - 0.1}] [expr {$gv + 0.145}] [expr {$ybar + 0.1}]
         lappend up [list $net $gv [expr {$ybar}] metal2 0.2]
     }
 }
@@ -206,7 +217,8 @@ proc tracks {pinlist ystart dir} {
     foreach net [dict keys $span] {
         lassign [dict get $span $net] a b
         set y [snap [expr {$ystart + $dir * (0.45 + [dict get $level_of $net] * $track_pitch)}]]
-        rect metal3 [expr {$a - 0.15}] [expr {$y - 0.15}] [expr {$b + 0.15}] [expr {$y + 0.15}]
+        set grow [expr {max(0.15, 0.3 - ($b - $a) / 2.0)}]
+        rect metal3 [expr {$a - $grow}] [expr {$y - 0.15}] [expr {$b + $grow}] [expr {$y + 0.15}]
         dict lappend net_tracks $net [list $y $a $b]
     }
     foreach p $pinlist {
@@ -251,7 +263,7 @@ proc row {row specs ytop {gap 0.3}} {
     set ytrack_top [expr {$yc + $wmax / 2.0 + 0.45}]
     tracks $up $ytrack_top 1
     set bottom [tracks $down [expr {$yc - $wmax / 2.0 - 0.45}] -1]
-    set ring [expr {$yc - $wmax / 2.0 - ($pmos ? 0.955 : 0.645)}]
+    set ring [expr {$yc - $wmax / 2.0 - ($pmos ? 1.05 : 0.74)}]
     return [expr {min($bottom, $ring)}]
 }
 
@@ -448,7 +460,7 @@ proc mim {name key x y tx ty bx by} {
     rect metal5 [expr {min($cx, $bx) - 0.5}] [expr {min($cy, $by) - 0.5}] \
         [expr {max($cx, $bx) + 0.5}] [expr {max($cy, $by) + 0.5}]
     via via4 $bx $by
-    rect metal4 [expr {$bx - 0.15}] [expr {$by - 0.15}] [expr {$bx + 0.15}] [expr {$by + 0.15}]
+    rect metal4 [expr {$bx - 0.15}] [expr {$by - 0.3}] [expr {$bx + 0.15}] [expr {$by + 0.3}]
 }
 
 # extra trunk ends, per net
