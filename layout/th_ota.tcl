@@ -168,6 +168,19 @@ proc mos_wire {placed below above} {
     }
 }
 
+# Track levels are filled in this order, so that d1p and d1n see mirrored
+# neighbours; other nets follow by name.
+set track_order {ld_sp d1p tail d1n ld_sn}
+proc by_track_order {a b} {
+    global track_order
+    set i [lsearch $track_order $a]
+    set j [lsearch $track_order $b]
+    if {$i < 0} { set i 100 }
+    if {$j < 0} { set j 100 }
+    if {$i != $j} { return [expr {$i - $j}] }
+    return [string compare $a $b]
+}
+
 # Pack the nets of one region into track levels and draw them. dir -1 puts
 # the levels below ystart, +1 above. Returns the far edge of the region.
 proc tracks {pinlist ystart dir} {
@@ -194,7 +207,7 @@ proc tracks {pinlist ystart dir} {
     }
     set levels {}
     set level_of [dict create]
-    foreach net [lsort [dict keys $span]] {
+    foreach net [lsort -command by_track_order [dict keys $span]] {
         lassign [dict get $span $net] a b
         set a [expr {$a - 0.3}]
         set b [expr {$b + 0.3}]
@@ -284,10 +297,10 @@ set devices {}
 set trunk_x [dict create \
     vdda {-27.0 27.0}  vssa {-27.6 27.6} \
     d1p -6.0  d1n 6.0  g1 0.0  tail {-3.6 3.6} \
-    outp -16.0  outn 16.0  cz_p -23.8  cz_n 23.8 \
+    outp -17.6  outn 17.6  cz_p -23.8  cz_n 23.8 \
     lp_s -7.6  ln_s 7.6  s2_sp -8.4  s2_sn 8.4 \
     ld_sp -20.4  ld_sn 20.4  stp1p -22.0  stp1n 22.0  stp2p -21.2  stp2n 21.2 \
-    vbp -12.4  on_b -13.2  cmfb 15.0  on 9.2  hold_b -9.2  vpre 10.0 \
+    vbp -12.4  on_b -13.2  cmfb 0.8  on 9.2  hold_b -9.2  vpre 10.0 \
     inp -28.5  inn 28.5]
 set edge_nets {inp inn}
 set top_ports {vdda vbp on_b cmfb outp outn}
@@ -486,7 +499,15 @@ set y_onb [snap [expr {$yk - $hv - 1.5}]]
 mim ck_bp comp_vbp -15.5 $yk -12.4 [expr {$yk + $hv + 1.2 + 1.0}] -13.2 $y_onb
 mim ck_cm comp_cmfb 16.0 $yk 15.0 [expr {$yk + $hc + 1.2 + 1.0}] 17.5 $y_onb
 trunk_end vbp -12.4 [expr {$yk + $hv + 1.2 + 1.0}]
-trunk_end cmfb 15.0 [expr {$yk + $hc + 1.2 + 1.0}]
+
+# The cmfb trunk runs on the axis, clear of both outputs, and meets its
+# capacitor through a metal3 jog.
+set yj [expr {$yk + $hc + 1.2 + 1.0}]
+rect metal4 14.85 [expr {$yj - 0.3}] 15.15 [expr {$yj + 0.3}]
+via via3 15.0 $yj
+via via3 0.8 $yj
+rect metal3 0.65 [expr {$yj - 0.15}] 15.15 [expr {$yj + 0.15}]
+trunk_end cmfb 0.8 $yj
 trunk_end on_b -13.2 $y_onb
 via via3 -13.2 $y_onb
 via via3 17.5 $y_onb
@@ -499,7 +520,7 @@ set hm [expr {[dict get $size miller w] / 2.0 + 0.6}]
 set xm [expr {$hm + 1.4}]
 set ym [expr {2.0 + $hm}]
 foreach side {-1 1} tag {p n} {
-    set xo [expr {$side * 16.0}]
+    set xo [expr {$side * 17.6}]
     set xz [expr {$side * 23.8}]
     mim c_c$tag miller [expr {$side * $xm}] $ym $xz [expr {$ym - $hm + 1.2}] $xo [expr {$ym - $hm - 0.7}]
     trunk_end out$tag $xo [expr {$ym - $hm - 0.7}]
