@@ -27,8 +27,6 @@ set max_finger 6.0
 set min_finger 0.45
 
 set track_pitch 0.6
-set work build/layout/th_ota
-file mkdir $work
 
 # geometry helpers
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -42,14 +40,6 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc via {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# metal1 to metal3 at one point, with pads for the enclosure rules
-proc stack13 {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    via via1 $x $y
-    via via2 $x $y
 }
 
 proc place {inst x y} {
@@ -80,16 +70,14 @@ proc fingers {key} {
     return [list [snap [expr {double($w) / $nf}]] [dict get $d l] $nf]
 }
 
-# connection points, collected per region and per net
-# pin: net x ytop layer (the stub runs from ytop down, or up, to the track)
-set pins {}
-set trunk_x [dict create]
+# Each region of horizontal metal3 tracks collects pins {net x ystub width}:
+# a metal2 stub runs from ystub to the net's track. Nets that leave the
+# region do so on vertical metal4 trunks at fixed x.
 set net_tracks [dict create]
 
 # A MOS row holds gencells side by side, centred at yc. Each spec is
 # {name device w l nf contacts gates body}, contacts and gates as lists of nets.
-proc mos_row {row specs xc yc gap} {
-    global devices
+proc mos_row {specs xc yc gap} {
     set total 0
     set widths {}
     foreach spec $specs {
@@ -114,7 +102,6 @@ proc mos_row {row specs xc yc gap} {
         magic::gencell sg13g2::$dev $name w $w l $l nf $nf guard 1 \
             viasrc 0 viadrn 0 viagate 0
         place $name $x $y
-        lappend devices $placed
     }
     return $result
 }
@@ -139,13 +126,13 @@ proc mos_wire {placed below above} {
         via via1 $x $yv
         # metal2 end caps left and right, to keep clear of the gate stubs above
         rect metal2 [expr {$x - 0.145}] [expr {$yv - 0.1}] [expr {$x + 0.145}] [expr {$yv + 0.1}]
-        lappend down [list [lindex $contacts $k] $x [expr {$yv + 0.1}] metal2 0.2]
+        lappend down [list [lindex $contacts $k] $x [expr {$yv + 0.1}] 0.2]
     }
     set xb [expr {$xc > 0.01 ? $x0 + $nf * $pitch + 0.51 : $x0 - 0.51}]
     set yb [expr {$yc - $w / 2.0 - 0.59}]
     rect metal1 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
     via via1 $xb $yb
-    lappend down [list $body $xb [expr {$yb + 0.15}] metal2 0.2]
+    lappend down [list $body $xb [expr {$yb + 0.15}] 0.2]
 
     set pad [expr {max($l - 0.14, 0.16)}]
     set ybar [expr {$yc + $w / 2.0 + 0.22}]
@@ -164,7 +151,7 @@ proc mos_wire {placed below above} {
         }
         via via1 $gv $ybar
         rect metal2 [expr {$gv - 0.145}] [expr {$ybar - 0.1}] [expr {$gv + 0.145}] [expr {$ybar + 0.1}]
-        lappend up [list $net $gv [expr {$ybar}] metal2 0.2]
+        lappend up [list $net $gv $ybar 0.2]
     }
 }
 
@@ -235,33 +222,20 @@ proc tracks {pinlist ystart dir} {
         dict lappend net_tracks $net [list $y $a $b]
     }
     foreach p $pinlist {
-        lassign $p net x ytop layer width
+        lassign $p net x ystub width
         set y [snap [expr {$ystart + $dir * (0.45 + [dict get $level_of $net] * $track_pitch)}]]
         set hw [expr {$width / 2.0}]
-        switch $layer {
-            metal1 {
-                rect metal1 [expr {$x - $hw}] $ytop [expr {$x + $hw}] $y
-                stack13 $x $y
-            }
-            metal2 {
-                rect metal2 [expr {$x - $hw}] $ytop [expr {$x + $hw}] [expr {$y + $dir * 0.15}]
-                rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-                via via2 $x $y
-            }
-            metal4 {
-                rect metal4 [expr {$x - $hw}] $ytop [expr {$x + $hw}] [expr {$y + $dir * 0.15}]
-                via via3 $x $y
-            }
-        }
+        rect metal2 [expr {$x - $hw}] $ystub [expr {$x + $hw}] [expr {$y + $dir * 0.15}]
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        via via2 $x $y
     }
     return [expr {$ystart + $dir * (0.45 + ([llength $levels] - 1) * $track_pitch + 0.15)}]
 }
 
 # One row of MOS gencells with its tracks. ytop is the top of its gate
 # tracks; returns the bottom of its source and drain tracks.
-proc row {row specs ytop {gap 0.3}} {
+proc row {specs ytop {gap 0.3}} {
     set wmax 0
-    set gates {}
     foreach spec $specs {
         set wmax [expr {max($wmax, [lindex $spec 2])}]
     }
@@ -269,7 +243,7 @@ proc row {row specs ytop {gap 0.3}} {
     set ngate_nets [llength [lsort -unique [concat {*}[lmap s $specs {lindex $s 6}]]]]
     set gate_region [expr {0.45 + ($ngate_nets - 1) * 0.6 + 0.15 + 0.4}]
     set yc [snap [expr {$ytop - $gate_region - $wmax / 2.0 - 0.3}]]
-    set placed [mos_row $row $specs 0 $yc $gap]
+    set placed [mos_row $specs 0 $yc $gap]
     set down {}
     set up {}
     foreach p $placed { mos_wire $p down up }
@@ -291,9 +265,8 @@ proc alternate {nf a b} {
 
 cellname rename (UNNAMED) th_ota
 load th_ota
-set devices {}
 
-# trunk positions, x in um; one vertical metal4 line each
+# trunk positions, x in um
 set trunk_x [dict create \
     vdda {-27.0 27.0}  vssa {-27.6 27.6} \
     d1p -6.0  d1n 6.0  g1 0.0  tail {-3.6 3.6} \
@@ -310,11 +283,11 @@ set y 0.0
 
 # second-stage PMOS load switches and loads
 lassign [fingers load2_switch] w l nf
-set y [row switch2 [list \
+set y [row [list \
     [list sw_lp sg13_lv_pmos $w $l $nf [alternate $nf vdda lp_s] [repeat $nf on_b] vdda] \
     [list sw_ln sg13_lv_pmos $w $l $nf [alternate $nf vdda ln_s] [repeat $nf on_b] vdda]] $y 0]
 lassign [fingers stage2_load] w l nf
-set y [row load2 [list \
+set y [row [list \
     [list m_lp sg13_lv_pmos $w $l $nf [alternate $nf lp_s outp] [repeat $nf cmfb] vdda] \
     [list m_ln sg13_lv_pmos $w $l $nf [alternate $nf ln_s outn] [repeat $nf cmfb] vdda]] [expr {$y - 0.5}] 0]
 
@@ -322,7 +295,7 @@ set y [row load2 [list \
 lassign [fingers tail] w l nf
 set half [expr {$nf / 2}]
 lassign [fingers tail_switch] ws ls nfs
-set y [row tail [list \
+set y [row [list \
     [list m_tail_l sg13_lv_pmos $w $l $half [alternate $half tail tail_s] [repeat $half vbp] vdda] \
     [list sw_tail sg13_lv_pmos $ws $ls $nfs [alternate $nfs tail_s vdda] [repeat $nfs on_b] vdda] \
     [list m_tail_r sg13_lv_pmos $w $l $half [alternate $half tail tail_s] [repeat $half vbp] vdda]] \
@@ -340,30 +313,30 @@ for {set i 0} {$i < $nf} {incr i} {
 lappend contacts tail
 lappend gates tail
 # The pair's own well sits at the tail, so it is kept well clear of the vdda wells.
-set y [row pair [list [list m_pair sg13_lv_pmos $w $l [expr {2 * $nf + 2}] $contacts $gates tail]] \
+set y [row [list [list m_pair sg13_lv_pmos $w $l [expr {2 * $nf + 2}] $contacts $gates tail]] \
     [expr {$y - 2.0}]]
 
 # first-stage loads: units of the three stacked segments, two fingers of
 # each, in a checkerboard over two rows with dummies at the row ends
 lassign [fingers load] w l nf
 set units [expr {$nf / 2}]
-foreach half {0 1} {
-    set specs [list [list dummy_l${half} sg13_lv_nmos $w $l 2 {vssa vssa vssa} {vssa vssa} vssa]]
+foreach line {0 1} {
+    set specs [list [list dummy_l$line sg13_lv_nmos $w $l 2 {vssa vssa vssa} {vssa vssa} vssa]]
     for {set i 0} {$i < $units} {incr i} {
-        set s [expr {($i + $half) % 2 ? "n" : "p"}]
-        lappend specs [list load_${half}_$i sg13_lv_nmos $w $l 6 \
+        set s [expr {($i + $line) % 2 ? "n" : "p"}]
+        lappend specs [list load_${line}_$i sg13_lv_nmos $w $l 6 \
             [list ld_s$s stp2$s stp1$s d1$s stp1$s stp2$s ld_s$s] [repeat 6 g1] vssa]
     }
-    lappend specs [list dummy_r${half} sg13_lv_nmos $w $l 2 {vssa vssa vssa} {vssa vssa} vssa]
-    set y [row load$half $specs [expr {$y - 2.0}]]
+    lappend specs [list dummy_r$line sg13_lv_nmos $w $l 2 {vssa vssa vssa} {vssa vssa} vssa]
+    set y [row $specs [expr {$y - 2.0}]]
 }
 
 # cross-coupled pair, load switches, preset
-lassign [fingers cross] wc lc nfc
+lassign [fingers cross] wc lc
 lassign [fingers load_switch] wsw lsw nfsw
-lassign [fingers equalizer] we le nfe
-lassign [fingers preset] wp lp nfp
-set y [row misc [list \
+lassign [fingers equalizer] we le
+lassign [fingers preset] wp lp
+set y [row [list \
     [list m_xp sg13_lv_nmos $wc $lc 1 {d1p ld_sp} {d1n} vssa] \
     [list sw_ldp sg13_lv_nmos $wsw $lsw $nfsw [alternate $nfsw ld_sp vssa] [repeat $nfsw on] vssa] \
     [list eq_p sg13_lv_nmos $we $le 1 {d1p g1} {hold_b} vssa] \
@@ -374,11 +347,11 @@ set y [row misc [list \
 
 # second stage and its switches, mirrored
 lassign [fingers stage2] w l nf
-set y [row stage2 [list \
+set y [row [list \
     [list m_2p sg13_lv_nmos $w $l $nf [alternate $nf s2_sp outp] [repeat $nf d1p] vssa] \
     [list m_2n sg13_lv_nmos $w $l $nf [alternate $nf s2_sn outn] [repeat $nf d1n] vssa]] [expr {$y - 1.0}]]
 lassign [fingers stage2_switch] w l nf
-set y [row switch2n [list \
+set y [row [list \
     [list sw_2p sg13_lv_nmos $w $l $nf [alternate $nf vssa s2_sp] [repeat $nf on] vssa] \
     [list sw_2n sg13_lv_nmos $w $l $nf [alternate $nf vssa s2_sn] [repeat $nf on] vssa]] [expr {$y - 0.5}]]
 
@@ -387,10 +360,7 @@ proc resistor {name w l x y} {
     box values 0 0 0 0
     magic::gencell sg13g2::rppd $name w $w l $l nx 1 guard 0 bar 0
     place $name $x $y
-    global resistors
-    lappend resistors [list $name $w $l $x $y]
 }
-set resistors {}
 
 # end pad centre, +1 top or -1 bottom
 proc pad_y {l y end} { return [expr {$y + $end * ($l / 2.0 + 0.24)}] }
@@ -423,13 +393,13 @@ foreach side {-1 1} net {d1p d1n} tag {p n} {
             rect metal2 [expr {min($x, $x2) - $hw}] [expr {$yp - 0.185}] [expr {max($x, $x2) + $hw}] [expr {$yp + 0.185}]
         }
     }
-    lappend sense_pins [list $net [expr {$side * 3.0}] [pad_y $lseg $ys 1] metal2 0.3]
+    lappend sense_pins [list $net [expr {$side * 3.0}] [pad_y $lseg $ys 1] 0.3]
     lappend sense_pins [list g1 [expr {$side * (3.0 + ($segments - 1) * $seg_pitch)}] \
-        [pad_y $lseg $ys [expr {$segments % 2 ? -1 : 1}]] metal2 0.3]
+        [pad_y $lseg $ys [expr {$segments % 2 ? -1 : 1}]] 0.3]
     set yz [expr {$ys + $lseg / 2.0 - $lz / 2.0}]
     resistor r_z$tag $wz $lz [expr {$side * 1.0}] $yz
-    lappend sense_pins [list $net [expr {$side * 1.0}] [pad_y $lz $yz 1] metal2 0.3]
-    lappend null_pins [list cz_$tag [expr {$side * 1.0}] [pad_y $lz $yz -1] metal2 0.3]
+    lappend sense_pins [list $net [expr {$side * 1.0}] [pad_y $lz $yz 1] 0.3]
+    lappend null_pins [list cz_$tag [expr {$side * 1.0}] [pad_y $lz $yz -1] 0.3]
 }
 tracks $sense_pins $ystart 1
 set y [tracks $null_pins [expr {$ys - $lseg / 2.0 - 0.625}] -1]
@@ -448,8 +418,7 @@ proc mim {name key x y tx ty bx by} {
     set hy [expr {$l / 2.0 + 0.6}]
 
     # top plate: TopMetal1 strip, TopVia1, metal5 landing, via4
-    set sx [expr {$tx > $x + $hx || $tx < $x - $hx}]
-    if {$sx} {
+    if {$tx > $x + $hx || $tx < $x - $hx} {
         set yv [expr {$ty + 1.0}]
         set xv [expr {$tx > $x ? $x + $hx + 1.2 : $x - $hx - 1.2}]
         rect metal6 [expr {$tx > $x ? $x : $x - $hx - 2.2}] [expr {$yv - 1.0}] \
@@ -489,7 +458,6 @@ set hb [expr {[dict get $size bypass w] / 2.0 + 0.6}]
 set xb [snap [expr {$hb + 0.45}]]
 set hv [expr {[dict get $size comp_vbp w] / 2.0 + 0.6}]
 set hc [expr {[dict get $size comp_cmfb w] / 2.0 + 0.6}]
-set ytop_b [expr {$yk + $hb + 1.2 + 1.0}]
 mim c_cmp bypass -$xb $yk -6.0 [expr {$yk + $hb + 1.2 + 1.0}] 0.0 $yk
 mim c_cmn bypass $xb $yk 6.0 [expr {$yk + $hb + 1.2 + 1.0}] 0.0 $yk
 trunk_end d1p -6.0 [expr {$yk + $hb + 1.2 + 1.0}]
@@ -508,6 +476,8 @@ via via3 15.0 $yj
 via via3 0.8 $yj
 rect metal3 0.65 [expr {$yj - 0.15}] 15.15 [expr {$yj + 0.15}]
 trunk_end cmfb 0.8 $yj
+
+# on_b of both compensation capacitors, below them
 trunk_end on_b -13.2 $y_onb
 via via3 -13.2 $y_onb
 via via3 17.5 $y_onb
@@ -590,8 +560,17 @@ foreach net {hold vbn} x {-4.0 4.0} {
     port_label $net metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 0.3}]
 }
 
+# the side ports must lie on the cell edge
 select top cell
-puts "th_ota bbox [box values]"
+set bbox [box values]
+puts "th_ota bbox $bbox"
+foreach net $edge_nets {
+    lassign [lindex [dict get $net_tracks $net] 0] yt a b
+    if {abs($a - 0.15 - [lindex $bbox 0]) > 0.01 && abs($b + 0.15 - [lindex $bbox 2]) > 0.01} {
+        error "port $net is not on the cell edge; move its trunk_x out"
+    }
+}
+
 gds write build/layout/th_ota.gds
-exec $::env(PYTHON_EXE) layout/th_ota_extblock.py build/layout/th_ota.gds
+puts [exec $::env(PYTHON_EXE) layout/th_ota_extblock.py build/layout/th_ota.gds]
 quit -noprompt
