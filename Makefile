@@ -3,7 +3,7 @@ CONFIG := signoff/trackhold.toml
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 WHOLE := step sfdr function power
-LAYOUTS := th_caps th_cmfb
+LAYOUTS := th_caps th_cmfb th_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl layout unit sim bench signoff test sequencer crossed clean

@@ -27,7 +27,7 @@ voff off 0 0
 voff_b off_b 0 {vdd}
 
 * wiring between the blocks, as in th_core
-xwires voutp voutn sum_p sum_n cmfb_s on_b plate_p plate_n 0 th_wires
+xwires voutp voutn sum_p sum_n cmfb_s 0 th_wires
 .include ../cells/th_core.spice
 
 * SAR input behind its sampling gate, as in the whole-circuit benches

@@ -13,7 +13,8 @@ xm_p2 vbn vbc p2s vdda sg13_lv_pmos w=8u l=2u $ one tenth of the tail
 * tail gate line
 * Each ota_on edge moves the tail's source node and pushes its channel charge into the tail gate.
 * A copy of the tail at ten times the core current drives that line, so it recovers in a few ns and
-* the core and the replicas never see the kick.
+* the core never sees the kick. The vpre and vgcm replicas take their current from the same line, so
+* that a mirror error of the copy moves the tail and its replicas alike.
 xm_nt vbp vbn vssa vssa sg13_lv_nmos w=40u l=2u ng=10 $ ten times xm_n1
 xsw_pt pts vssa vdda vdda sg13_lv_pmos w=8u l=0.13u ng=10 $ replica of the tail switch
 xm_pt vbp vbp pts vdda sg13_lv_pmos w=80u l=2u ng=10 $ copy of the tail, 1/gm near 1.5 kOhm
@@ -26,7 +27,7 @@ xsu_k vbc sx vssa vssa sg13_lv_nmos w=1u l=0.5u $ pulls vbc down while sx is hig
 
 * vpre, replica of the first-stage load and its switch
 xsw_p3 p3s vssa vdda vdda sg13_lv_pmos w=0.8u l=0.13u $ replica of the tail switch
-xm_p3 vpre vbc p3s vdda sg13_lv_pmos w=8u l=2u $ one fifth of a load current
+xm_p3 vpre vbp p3s vdda sg13_lv_pmos w=8u l=2u $ one fifth of a load current, on the tail's own gate line
 xm_n31 vpre vpre pre1 vssa sg13_lv_nmos w=4.8u l=0.8u ng=2 $ one fifth of a load segment
 xm_n32 pre1 vpre pre2 vssa sg13_lv_nmos w=4.8u l=0.8u ng=2 $ one fifth of a load segment
 xm_n33 pre2 vpre n3s vssa sg13_lv_nmos w=4.8u l=0.8u ng=2 $ one fifth of a load segment
@@ -35,7 +36,7 @@ xsw_n3 n3s vdda vssa vssa sg13_lv_nmos w=0.4u l=0.13u $ replica of the load swit
 * gate level for the vbcm replica, a copy of the vpre branch
 * The OTA kicks vpre at every frame, so the vbcm replica takes its gate from a quiet copy.
 xsw_p5 p5s vssa vdda vdda sg13_lv_pmos w=0.8u l=0.13u $ replica of the tail switch
-xm_p5 vgcm vbc p5s vdda sg13_lv_pmos w=8u l=2u $ one fifth of a load current
+xm_p5 vgcm vbp p5s vdda sg13_lv_pmos w=8u l=2u $ one fifth of a load current, on the tail's own gate line
 xm_n51 vgcm vgcm gcm1 vssa sg13_lv_nmos w=4.8u l=0.8u ng=2 $ one fifth of a load segment
 xm_n52 gcm1 vgcm gcm2 vssa sg13_lv_nmos w=4.8u l=0.8u ng=2 $ one fifth of a load segment
 xm_n53 gcm2 vgcm n5s vssa sg13_lv_nmos w=4.8u l=0.8u ng=2 $ one fifth of a load segment

@@ -2,8 +2,8 @@
 .subckt th_cmfb outp outn cmfb vcm vbcm clear clear_b vdda vssa
 
 * sense capacitors, bottom plates on the outputs
-xc_sp cmfb outp cap_cmim w=11.6u l=11.6u $ 0.2 pF, large against the load gates for CM loop gain
-xc_sn cmfb outn cap_cmim w=11.6u l=11.6u $ 0.2 pF, large against the load gates for CM loop gain
+xc_sp cmfb outp cap_cmim w=18.3u l=18.3u $ 0.5 pF, sense gain near 0.75 against the load gates
+xc_sn cmfb outn cap_cmim w=18.3u l=18.3u $ 0.5 pF, sense gain near 0.75 against the load gates
 
 * cmfb reset to vbcm while clear is high
 xrs_n cmfb clear vbcm vssa sg13_lv_nmos w=4u l=0.5u $ long channel, vbcm sits mid-rail

@@ -18,11 +18,11 @@ xcmfb voutp voutn cmfb vcm vbcm clear clear_b vdda vssa th_cmfb
 xbias vbn vbp vbcm vpre vdda vssa th_bias
 
 * wiring between the blocks
-xwires voutp voutn sum_p sum_n cmfb ota_on_b plate_p plate_n vssa th_wires
+xwires voutp voutn sum_p sum_n cmfb vssa th_wires
 .ends th_core
 
-* Estimated wiring of th_core, shared with the loop bench
-.subckt th_wires outp outn sum_p sum_n cmfb ota_on_b plate_p plate_n vssa
+* Estimated routes between the blocks of th_core, shared with the loop bench
+.subckt th_wires outp outn sum_p sum_n cmfb vssa
 
 * routes between blocks, estimates
 cw_outp outp vssa 20f $ OTA to flip, reset, CMFB and the SAR pins
@@ -30,9 +30,4 @@ cw_outn outn vssa 20f
 cw_sum_p sum_p vssa 8f $ hold capacitors to the OTA and the summing-node switch
 cw_sum_n sum_n vssa 8f
 cw_cmfb cmfb vssa 20f $ CMFB to both PMOS loads
-
-* plate to substrate of the MIM capacitors inside th_ota, estimates until it is drawn
-cp_ota_outp outp vssa 60f $ Miller capacitors
-cp_ota_outn outn vssa 60f
-cp_ota_onb ota_on_b vssa 16f $ charge-compensation capacitors
 .ends th_wires

@@ -31,8 +31,8 @@ xm_xn d1n d1p ld_sn vssa sg13_lv_nmos w=0.36u l=3u $ gm cancels part of the firs
 * first-stage common-mode sense
 xr_cmp d1p g1 vssa rppd w=0.5u l=640u b=0 $ 330 kOhm, common mode settles inside the hold, costs about 3 dB of gain
 xr_cmn d1n g1 vssa rppd w=0.5u l=640u b=0 $ 330 kOhm, common mode settles inside the hold, costs about 3 dB of gain
-xc_cmp d1p g1 cap_cmim w=7.1u l=7.1u $ 76 fF bypass of the resistor
-xc_cmn d1n g1 cap_cmim w=7.1u l=7.1u $ 76 fF bypass of the resistor
+xc_cmp d1p g1 cap_cmim w=14.1u l=14.1u $ 0.3 pF bypass, so g1 follows the common mode of d1 within the hold
+xc_cmn d1n g1 cap_cmim w=14.1u l=14.1u $ 0.3 pF bypass, so g1 follows the common mode of d1 within the hold
 
 * second stage
 xm_2p outp d1p s2_sp vssa sg13_lv_nmos w=53.2u l=0.8u ng=20 $ 160 uA at tt, gm/Id 13, same length as the load segments
@@ -47,15 +47,15 @@ xsw_ln ln_s on_b vdda vdda sg13_lv_pmos w=24u l=0.13u ng=20 $ about 12 mV at 160
 * Miller compensation
 xr_zp d1p cz_p vssa rppd w=1u l=16u b=0 $ 4.2 kOhm, zero near the loop crossover with the real switches
 xr_zn d1n cz_n vssa rppd w=1u l=16u b=0 $ 4.2 kOhm, zero near the loop crossover with the real switches
-xc_cp cz_p outp cap_cmim w=20u l=20u $ 0.6 pF, 60 deg at ff_hot with the switches' junctions on the outputs
-xc_cn cz_n outn cap_cmim w=20u l=20u $ 0.6 pF, 60 deg at ff_hot with the switches' junctions on the outputs
+xc_cp cz_p outp cap_cmim w=23.1u l=23.1u $ 0.8 pF, 60 deg at ff_hot with the 0.3 pF bypass on d1 and the switches' junctions on the outputs
+xc_cn cz_n outn cap_cmim w=23.1u l=23.1u $ 0.8 pF, 60 deg at ff_hot with the 0.3 pF bypass on d1 and the switches' junctions on the outputs
 
 * preset of the first stage
 * The first-stage outputs and g1 are tied together while hold is low. With the OTA off they sit at
 * vpre; for the two cycles that the OTA runs before the hold, vpre is let go and the loads act as
 * diodes, so the stage starts each hold at its own operating level whatever the state of vpre.
-xeq_p d1p hold_b g1 vssa sg13_lv_nmos w=1u l=0.13u $ about 2 kOhm, charges g1 in a few ns, little charge at hold
-xeq_n d1n hold_b g1 vssa sg13_lv_nmos w=1u l=0.13u $ about 2 kOhm, charges g1 in a few ns, little charge at hold
+xeq_p d1p hold_b g1 vssa sg13_lv_nmos w=1u l=0.4u $ 0.4 um for a low Vth, so it still ties d1 to g1 at ss_cold
+xeq_n d1n hold_b g1 vssa sg13_lv_nmos w=1u l=0.4u $ 0.4 um for a low Vth, so it still ties d1 to g1 at ss_cold
 xpr_o g1 on_b pr_m vssa sg13_lv_nmos w=2u l=0.5u $ 0.5 um channel, conducts at vpre 0.2 to 0.45 V
 xpr_h pr_m hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ on the vpre side, so its charge at hold stays off g1
 

@@ -125,6 +125,119 @@ Benches
      - While reset is asserted every switch is open and the outputs and the cmfb node float
        (to 0.945 V and 1.085 V at tt). At the first track their return kicks vpre by -68 mV and
        vbcm by +44 mV, which take longer than a fast frame to recover.
-     - Not fixed. The function bench judges the five levels held after the first frame that
-       follows reset, and the item stands in the pending list. Closing the output reset and the
-       CMFB refresh also while the OTA is idle would remove the cause.
+     - The sequencer gained the phase clear, high in reset and equal to track in operation, which
+       closes the output reset and the CMFB refresh and reset, and track_early is high in reset.
+       The first frame after reset held 0.92 mV off at tt and 0.73 mV at ss_cold (function
+       bench, schematic, first frame at +0.45 V).
+   * - With the .ic lines gone, the operating point of the function bench failed at ss_cold
+       ("source stepping failed") and ngspice fell back on a transient one.
+     - At time zero the supplies were at zero while vcm, vcmi, the SAR reference and the input
+       already stood at their levels, and the input plates, which are left to the hold capacitors
+       in reset, have no DC path.
+     - The references, the SAR reference and the function bench's input ramp with the supplies,
+       and the 1 TOhm shunt stays for the plates. The over-range bench at ss_cold also needs the
+       shunt: without it its operating point failed too.
+   * - The Miller capacitor fault (Miller capacitors one digit short in cells/th_ota.spice) no
+       longer applies once th_ota is simulated as its extraction.
+     - A patch to the schematic does not reach the extracted netlist.
+     - The circuit fault is now a slip in th_bias, which stays a schematic: the tail gate line's
+       copy of the tail written 8 um wide instead of 80 um. The phase_margin row catches it
+       (40.7 deg at tt, 35.8 deg at ss_cold).
+
+Idle state, bias lines and output common mode
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The tail gate line vbp stood 10.5 to 14.9 mV from its quiet level at the start of each
+       hold at ss_cold and ff_hot (step bench, schematic).
+     - The tail's source node moves at each ota_on edge and pushes its channel charge into vbp,
+       which the 4 uA core diode recovers with a time constant of 30 to 50 ns. The MIM
+       compensation on on_b cancels the charge at tt only.
+     - vbp is driven by its own copy of the tail at ten times the core current, and the core
+       keeps its diode node (vbc) to itself. The kick at the start of the hold fell to 0.7 to
+       2.8 mV on the schematic, and to 1.2 to 4.4 mV with the drawn core (ss_cold at worst).
+   * - With vbp on the copy, the output common mode fell to 0.52 V at tt and 0.50 V at ff_hot
+       during the hold, and settle_mv rose to 0.96 mV at ff_hot (step bench).
+     - The copy's NMOS mirror stands at a higher drain voltage than the core diode, so the tail
+       ran about 10% above the current that the vpre and vgcm replicas assumed, and the first
+       stage settled at another level than the replicas.
+     - The vpre and vgcm replicas take their current from the same line as the tail.
+   * - The output common mode drifted through the hold, to 0.52 to 0.58 V at tt and 0.54 to
+       0.58 V at ss_cold (step bench), and dipped with the signal.
+     - A common-mode loop with a gain near one: the output common mode moves the summing nodes
+       through the hold capacitors, the pair's sources follow and change the tail current, and
+       the first-stage common mode, whose load gate g1 follows only through the 330 kOhm sense
+       (180 ns), carries that into the second stage. At ss_cold the 0.13 um equalizer that ties
+       d1 to g1 before the hold barely conducts, so the first stage started the hold 15 to 28 mV
+       above its replica level.
+     - Sense capacitors of 0.5 pF (sense gain 0.55 to 0.75), 0.3 pF bypass capacitors across the
+       sense resistors, so that g1 follows the first stage's common mode within the hold, and a
+       0.4 um equalizer, which keeps its drive at ss_cold. With the drawn core the output common
+       mode stays within 8.6 to 23.3 mV of vcm when the SAR samples (step bench).
+   * - The 0.3 pF bypass capacitors cost 7 degrees of phase margin (52.8 deg at ff_hot, loop
+       bench, schematic).
+     - They load the first-stage outputs at the loop's crossover.
+     - Miller capacitors of 0.8 pF with the 4.2 kOhm nulling resistors: 62.0 deg at ff_hot on the
+       schematic, 61.0 deg with th_ota, th_cmfb and th_caps extracted.
+
+Drawing
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - th_ota: every net shorted into one.
+     - The generator's guard ring keeps its bottom Metal1 closed, and the source and drain Metal1
+       ran through it.
+     - Sources and drains drop to Metal2 inside the ring.
+   * - th_ota: 286 pSD.i and pSD.j errors.
+     - Without a bottom gate contact the generator shifts the device 95 nm inside a ring that
+       stays symmetric.
+     - Gates contacted at both ends.
+   * - th_ota: LU.d and LU.d1 errors.
+     - A ring side without contacts ran longer than 6 um.
+     - The full ring.
+   * - th_ota: M1.d, M1.b, M2.b, M3.d and M4.d errors.
+     - Floating gate pads and short source and drain islands under the minimum area, a gate bar
+       0.175 um from the contacts of 5 um fingers, stubs too close, a one-pin track and a small
+       via4 landing.
+     - Metal1 bars on the bottom pads, a 0.45 um least finger, a 0.21 um gate bar, end caps on
+       both sides, 0.6 um least tracks and a larger landing.
+   * - th_ota: d1p carried 9 fF more than d1n, and outn coupled 11.6 fF to cmfb against 2.8 fF
+       for outp (extraction).
+     - The metal3 tracks were stacked in alphabetical order, and the cmfb trunk ran beside outn.
+     - A mirrored track order, the cmfb trunk on the axis and the output trunks at 17.6 um either
+       side of it.
+   * - th_ota: LVS found cmfb, on_b and vbp shorted once the bypass capacitors grew to 0.3 pF,
+       and cz_p and cz_n missing once the Miller capacitors grew to 0.8 pF.
+     - The larger bypass capacitors overlapped the compensation capacitors beside them, and the
+       larger Miller capacitors covered the nulling resistors' trunks, so the top-plate tap landed
+       on the bottom plate.
+     - The bypass capacitors have a row of their own below the compensation capacitors, and the
+       nulling trunks moved out to 26.4 um.
+   * - th_cmfb: six M1.e errors.
+     - Metal1 straps on the gate pads ran 1.2 to 1.3 um beside the guard ring at 0.185 um, where a
+       run over 1 um needs 0.22 um.
+     - The gates are joined on Metal2 only.
+   * - th_cmfb: Magic stopped writing with an error on "(UNNAMED)".
+     - writeall force tried to write Magic's unnamed start-up cell.
+     - The script writes only the GDS and deletes any stale .mag first.
+   * - th_caps: 35 fF between the two plate nodes.
+     - 3 um plate strips passed under the other side's units.
+     - 1 um strips on Metal4 and 2 um on TopMetal2: 23 fF.
+   * - th_caps: the first rows, 900 to 1100 fF a side, failed at ss_cold (1106 fF on the
+       schematic, 1110 fF extracted).
+     - The kit's wcs MIM corner sits 10% above target, as the process specification allows
+       (SG13G2 Process Specification, section 2.12).
+     - Rows of 880 to 1120 fF, the kit's spread and 2% of the array's own. They were set before
+       the cell's configuration first ran in full.

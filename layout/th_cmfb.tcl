@@ -41,11 +41,12 @@ proc place {name x y flip generator args} {
 set nmos_y 0.0
 set pmos_y 5.8
 set refresh_x 5.0
-set cap_x 7.4
-set cap_y 18.8
+set cap 18.3
+set cap_x [expr {1.6 + $cap / 2}]
+set cap_y [expr {13.0 + $cap / 2}]
 set stack_y 11.2
-set left -13.8
-set right 13.8
+set right [expr {$cap_x + $cap / 2 + 0.6}]
+set left [expr {-$right}]
 
 # devices
 # The reset pair is split in two fingers with cmfb on the shared middle diffusion and vbcm on
@@ -56,8 +57,8 @@ place rf_np -$refresh_x $nmos_y 0 sg13_lv_nmos w 1 l 0.5 nf 1 guard 1
 place rf_nn $refresh_x $nmos_y 1 sg13_lv_nmos w 1 l 0.5 nf 1 guard 1
 place rf_pp -$refresh_x $pmos_y 0 sg13_lv_pmos w 2 l 0.5 nf 1 guard 1
 place rf_pn $refresh_x $pmos_y 1 sg13_lv_pmos w 2 l 0.5 nf 1 guard 1
-place c_sp -$cap_x $cap_y 0 cap_cmim w 11.6 l 11.6
-place c_sn $cap_x $cap_y 1 cap_cmim w 11.6 l 11.6
+place c_sp -$cap_x $cap_y 0 cap_cmim w $cap l $cap
+place c_sn $cap_x $cap_y 1 cap_cmim w $cap l $cap
 
 # one n-well over the PMOS row
 paint_rect nwell -6.41 [expr {$pmos_y - 3.05}] 6.41 [expr {$pmos_y + 3.05}]
@@ -108,7 +109,7 @@ paint_rect metal4 -0.25 [expr {$stack_y - 0.25}] 0.25 [expr {$stack_y + 0.25}]
 via via4 0 $stack_y
 paint_rect metal5 -0.6 [expr {$stack_y - 0.6}] 0.6 [expr {$stack_y + 0.6}]
 paint_rect via5 -0.35 [expr {$stack_y - 0.35}] 0.35 [expr {$stack_y + 0.35}]
-paint_rect metal6 -1.9 [expr {$stack_y - 0.7}] 1.9 [expr {$cap_y + 6.4}]
+paint_rect metal6 -1.9 [expr {$stack_y - 0.7}] 1.9 [expr {$cap_y + $cap / 2 + 0.6}]
 
 # vbcm on the outer reset diffusions
 foreach x {-0.88 0.88} {
@@ -129,7 +130,7 @@ foreach side {-1 1} {
     via via3 $drain $stack_y
     paint_rect metal4 [expr {$drain - 0.25}] [expr {$stack_y - 0.25}] [expr {$drain + 0.25}] [expr {$stack_y + 0.25}]
     via via4 $drain $stack_y
-    paint_rect metal5 [expr {$drain - 0.6}] [expr {$stack_y - 0.6}] [expr {$drain + 0.6}] [expr {$cap_y - 6.2}]
+    paint_rect metal5 [expr {$drain - 0.6}] [expr {$stack_y - 0.6}] [expr {$drain + 0.6}] [expr {$cap_y - $cap / 2 - 0.4}]
 
     paint_rect metal3 [expr {$source - 0.15}] -0.3 [expr {$source + 0.15}] [expr {$pmos_y + 0.8}]
     via via2 $source $nmos_y
@@ -146,7 +147,7 @@ pin clear_b metal2 $left 9.2 [expr {$left + 0.4}] 9.5
 pin vdda metal1 $left 9.8 [expr {$left + 0.4}] 10.4
 pin outp metal5 $left [expr {$cap_y - 0.2}] [expr {$left + 0.4}] [expr {$cap_y + 0.2}]
 pin outn metal5 [expr {$right - 0.4}] [expr {$cap_y - 0.2}] $right [expr {$cap_y + 0.2}]
-pin cmfb metal6 -0.5 [expr {$cap_y + 6.0}] 0.5 [expr {$cap_y + 6.4}]
+pin cmfb metal6 -0.5 [expr {$cap_y + $cap / 2 + 0.2}] 0.5 [expr {$cap_y + $cap / 2 + 0.6}]
 
 select top cell
 puts "th_cmfb bounds [box values]"

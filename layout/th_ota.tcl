@@ -12,12 +12,12 @@ set size {
     stage2_switch  {w 9.6  l 0.13 ng 20}
     stage2_load    {w 48   l 0.4  ng 20}
     load2_switch   {w 24   l 0.13 ng 20}
-    equalizer      {w 1    l 0.13 ng 1}
+    equalizer      {w 1    l 0.4  ng 1}
     preset         {w 2    l 0.5  ng 1}
     sense          {w 0.5  l 640  segments 16}
     nulling        {w 1    l 16}
-    miller         {w 20   l 20}
-    bypass         {w 7.1  l 7.1}
+    miller         {w 23.1 l 23.1}
+    bypass         {w 14.1 l 14.1}
     comp_vbp       {w 8.9  l 8.9}
     comp_cmfb      {w 5    l 5}
 }
@@ -270,7 +270,7 @@ load th_ota
 set trunk_x [dict create \
     vdda {-27.0 27.0}  vssa {-27.6 27.6} \
     d1p -6.0  d1n 6.0  g1 0.0  tail {-3.6 3.6} \
-    outp -17.6  outn 17.6  cz_p -23.8  cz_n 23.8 \
+    outp -17.6  outn 17.6  cz_p -26.4  cz_n 26.4 \
     lp_s -7.6  ln_s 7.6  s2_sp -8.4  s2_sn 8.4 \
     ld_sp -20.4  ld_sn 20.4  stp1p -22.0  stp1n 22.0  stp2p -21.2  stp2n 21.2 \
     vbp -12.4  on_b -13.2  cmfb 0.8  on 9.2  hold_b -9.2  vpre 10.0 \
@@ -452,17 +452,11 @@ proc trunk_end {net x y} {
     dict lappend trunk_ends $net [list $x $y]
 }
 
-# sense bypass and charge compensation capacitors, below the resistors
-set yk [snap [expr {$y - 1.0 - [dict get $size comp_vbp w] / 2.0 - 0.6}]]
+# charge compensation capacitors below the resistors, sense bypass capacitors below them
 set hb [expr {[dict get $size bypass w] / 2.0 + 0.6}]
-set xb [snap [expr {$hb + 0.45}]]
 set hv [expr {[dict get $size comp_vbp w] / 2.0 + 0.6}]
 set hc [expr {[dict get $size comp_cmfb w] / 2.0 + 0.6}]
-mim c_cmp bypass -$xb $yk -6.0 [expr {$yk + $hb + 1.2 + 1.0}] 0.0 $yk
-mim c_cmn bypass $xb $yk 6.0 [expr {$yk + $hb + 1.2 + 1.0}] 0.0 $yk
-trunk_end d1p -6.0 [expr {$yk + $hb + 1.2 + 1.0}]
-trunk_end d1n 6.0 [expr {$yk + $hb + 1.2 + 1.0}]
-trunk_end g1 0.0 $yk
+set yk [snap [expr {$y - 1.0 - $hv}]]
 set y_onb [snap [expr {$yk - $hv - 1.5}]]
 mim ck_bp comp_vbp -15.5 $yk -12.4 [expr {$yk + $hv + 1.2 + 1.0}] -13.2 $y_onb
 mim ck_cm comp_cmfb 16.0 $yk 15.0 [expr {$yk + $hc + 1.2 + 1.0}] 17.5 $y_onb
@@ -482,7 +476,16 @@ trunk_end on_b -13.2 $y_onb
 via via3 -13.2 $y_onb
 via via3 17.5 $y_onb
 rect metal3 -13.35 [expr {$y_onb - 0.15}] 17.65 [expr {$y_onb + 0.15}]
-set ybottom [expr {$y_onb - 1.0}]
+
+# The two bypass capacitors share g1 on their bottom plates, which meet on the axis.
+set xb [snap [expr {$hb + 0.45}]]
+set yb [snap [expr {$y_onb - 1.6 - $hb}]]
+mim c_cmp bypass -$xb $yb -6.0 [expr {$yb + $hb + 1.2 + 1.0}] 0.0 $yb
+mim c_cmn bypass $xb $yb 6.0 [expr {$yb + $hb + 1.2 + 1.0}] 0.0 $yb
+trunk_end d1p -6.0 [expr {$yb + $hb + 1.2 + 1.0}]
+trunk_end d1n 6.0 [expr {$yb + $hb + 1.2 + 1.0}]
+trunk_end g1 0.0 $yb
+set ybottom [expr {$yb - $hb - 1.0}]
 
 # Miller capacitors above the PMOS rows: outp on the bottom plate, the
 # nulling resistor on the top plate
@@ -491,7 +494,7 @@ set xm [expr {$hm + 1.4}]
 set ym [expr {2.0 + $hm}]
 foreach side {-1 1} tag {p n} {
     set xo [expr {$side * 17.6}]
-    set xz [expr {$side * 23.8}]
+    set xz [dict get $trunk_x cz_$tag]
     mim c_c$tag miller [expr {$side * $xm}] $ym $xz [expr {$ym - $hm + 1.2}] $xo [expr {$ym - $hm - 0.7}]
     trunk_end out$tag $xo [expr {$ym - $hm - 0.7}]
     trunk_end cz_$tag $xz [expr {$ym - $hm + 1.2}]
