@@ -6,7 +6,7 @@ WHOLE := step sfdr function power
 LAYOUTS := th_caps th_cmfb th_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout unit sim bench signoff test sequencer crossed clean
+.PHONY: all rtl layout png unit sim bench signoff test sequencer crossed clean
 
 all: rtl layout
 
@@ -24,6 +24,10 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
+
+# pictures of the drawn blocks for doc/, with KLayout's Python module
+png: layout
+	@for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/png.py $$cell || exit 1; done
 
 unit:
 	python3 tests/run.py

@@ -19,7 +19,12 @@ run() {
 }
 
 # The step bench stands for the blocks that have no bench of their own (th_bootswitch,
-# th_switches, th_drivers), at the fast rate, where the off time is shortest.
-run signoff/trackhold.toml startup loop step --at slow=0
+# th_switches, th_drivers), at the fast rate, where the off time is shortest. Each run has its
+# own output folder.
+run signoff/trackhold.toml startup loop
+mv "$out/trackhold.log" "$out/blocks.log"
+rm -rf "$out/blocks" && mv "$out/trackhold" "$out/blocks"
+run signoff/trackhold.toml step --at slow=0
+run signoff/th_ota.toml loop
 run signoff/th_cmfb.toml cmfb
 run signoff/th_caps.toml caps

@@ -93,3 +93,99 @@ and the design was changed at its cause. The last column names the run or test t
      - The benches' SAR capacitors keep their charge while sample is low, and the step bench steps from a
        held -0.5 V to +0.5 V.
      - step bench (the settle figure comes from the sample after a held -0.5 V); sfdr row.
+
+Review of the first build
+-------------------------
+
+After the first build, the idle-state change and the plan for the drawn core were reviewed the same
+way, against the netlists as built (R10 to R13). The first build's own runs raised R14 to R18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - ss_cold, th_ota alone in unity feedback with its output common mode at vcm: the PMOS pair's
+       sources would need 1.15 V, above the 1.08 V supply, so a unity-feedback bench has no
+       operating point.
+     - serious
+     - th_ota's own row is the phase margin of the hold-configuration loop bench, with th_ota
+       drawn and the other blocks as they stand.
+     - phase_margin of signoff/th_ota.toml (th_ota, th_cmfb and th_caps extracted, th_bias and
+       th_switches as schematics).
+   * - R11
+     - Power-up with the clock stopped and rst_n released before the first edge: the rate
+       registers had no reset, so the counter stayed unknown in RTL and the first frame ran at a
+       random rate in silicon.
+     - moderate
+     - The rate synchroniser and the frame's rate register are reset by rst_n, and the first frame
+       takes the rate one edge after the reset synchroniser lets go, when the pin seen on the first
+       edge after release has passed both flops.
+     - Icarus reset test, clock-stopped power-up at each rate: no unknown output, and the first
+       hold on edge 2 + N - 8 (sequencer.reset_unknowns).
+   * - R12
+     - ff_hot, loop and step benches with the layouts in: the estimates of routes between blocks
+       sat in th_ota, th_cmfb and th_caps and would have vanished with their schematics.
+     - moderate
+     - The routes between blocks are estimated in th_core's th_wires, which the loop bench shares.
+       Each cell keeps only what its extraction holds.
+     - loop and step benches on the extracted core; doc/wire_loads.rst compares each net.
+   * - R13
+     - ss_cold, function bench: the startup figure read the supply current, which settles while
+       vpre still rises, and the first frame after reset is now judged.
+     - moderate
+     - The startup bench prints when vpre, vgcm and vbcm are within 5 mV of their final levels.
+     - replica_startup (at most 1.15 us, the first OTA pulse of the function bench).
+   * - R14
+     - tt, function bench: the first held value after reset was 11 to 14 mV off, because every
+       switch was open in reset, so the outputs and the cmfb node floated and their return at the
+       first track kicked vpre and vbcm. The harness needed .ic lines to find an operating point.
+     - serious
+     - The phase clear, a registered output of th_sequencer that equals track in operation and is
+       high in reset, closes the output reset and the CMFB refresh and reset. track_early is high
+       in reset. The .ic lines are gone.
+     - function and function_typical rows, which now judge the first frame after reset (at
+       +0.45 V); the sequencer testbench checks clear.
+   * - R15
+     - Step bench: the output common mode drifted through the hold to 0.555 to 0.583 V at tt and
+       0.50 to 0.57 V at ss_cold, depending on the sample.
+     - moderate
+     - Sense capacitors of 0.5 pF, 0.3 pF bypass capacitors across the first-stage sense
+       resistors, a 0.4 um equalizer, and 0.8 pF Miller capacitors for the phase margin that the
+       bypass costs. The cause is in doc/design_notes.rst.
+     - output_common_mode (step bench, both rates) and output_common_mode_tone (sfdr bench), at
+       most 30 mV from vcm when the SAR samples.
+   * - R16
+     - Every ota_on edge moved vbp by -60 and +73 mV at tt, and the compensation capacitor is
+       exact at tt only, so the tail current at the start of the hold depended on the corner.
+     - moderate
+     - vbp is driven by a copy of the tail at ten times the core current, which recovers in a few
+       ns, and the core keeps a quiet line of its own. At ss_cold vbp still stands 3.9 to 4.4 mV
+       off at the start of the hold, which stays in the pending list.
+     - tail_gate_kick (step bench, both rates, at most 2 mV).
+   * - R17
+     - ss_cold, an over-range sample followed by in-range levels: 0.8 mV in the next held value,
+       and the output common mode dipped to 0.48 V in that hold. The overrange bench (1.6 V
+       differential, then +0.45 V) read 0.35 mV and a 46.6 mV common-mode error before the repairs.
+     - moderate
+     - The node that carries it over is the first stage's output pair, d1p and d1n, which the
+       equalizer must clear in the six off cycles of a fast frame. With the 0.4 um equalizer of
+       R15, the difference from the frame after a full-scale sample is 23 mV 14 ns before the
+       hold, 2.5 mV at the hold, and 0.21 mV in the held value, with a 10.6 mV common-mode error.
+       A direct d1p to d1n equalizer would clear it faster and is not drawn.
+     - overrange bench and its row overrange_recovery (at most 0.5 mV, every corner).
+   * - R18
+     - ff_hot: the boosted gate of th_bootswitch stands 2.0 V above the substrate on three gates
+       and one drain junction.
+     - minor
+     - None needed. With the channel formed the oxide sees the gate-to-channel voltage, at most
+       vdda + 69 mV (1.39 V), and the junction sees 2.0 V reverse, against the ratings of the
+       SG13G2 Process Specification, section 2.1 (NMOS): VGS at most 1.65 V at 125 C, and a
+       source or drain junction breakdown of 12 V.
+     - The README states the ratings; no device sees more than vdda + 69 mV between gate, drain
+       and source (first build, schematic, ff_hot).

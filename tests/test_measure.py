@@ -50,6 +50,20 @@ def frame_pulses(first_hold, frames, cycles, stretch_last=0.0):
     return holds, samples
 
 
+def held_waves(values, step=0.1e-9, **signals):
+    """Fast frames whose differential output holds values[i] up to the fall of sample i."""
+    holds, samples = frame_pulses(60e-9, len(values), 16)
+    falls = [stop for start, stop in samples]
+
+    def outd(t):
+        for index, fall in enumerate(falls):
+            if t < fall + 1e-9:
+                return values[index]
+        return values[-1]
+
+    return waves(falls[-1] + 5e-9, step, hold=pulse(holds), sample=pulse(samples), outd=outd, **signals), falls
+
+
 def write(text):
     handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
     handle.write(text)
@@ -211,20 +225,11 @@ class Sfdr(unittest.TestCase):
     def test_held_values_from_waveforms(self):
         record = tone_record(-63, -80)
         lead = [0.1, -0.1]
-        values = lead + record
-        holds, samples = frame_pulses(60e-9, len(values), 16)
-        falls = [stop for start, stop in samples]
-
-        def outd(t):
-            for index, fall in enumerate(falls):
-                if t < fall + 1e-9:
-                    return values[index]
-            return values[-1]
-
-        data = waves(falls[-1] + 5e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples), outd=outd,
-                     sum_p=lambda t: 0.25 - (0.04 if 500e-9 < t < 501e-9 else 0.0), sum_n=lambda t: 0.26,
-                     outcm=lambda t: 0.6 - (0.02 if falls[10] - 1e-9 < t < falls[10] + 1e-9 else 0.0)
-                     + (0.05 if t < falls[1] + 1e-9 else 0.0))
+        falls = [stop for start, stop in frame_pulses(60e-9, len(lead) + len(record), 16)[1]]
+        data, _ = held_waves(lead + record, sum_p=lambda t: 0.25 - (0.04 if 500e-9 < t < 501e-9 else 0.0),
+                             sum_n=lambda t: 0.26,
+                             outcm=lambda t: 0.6 - (0.02 if falls[10] - 1e-9 < t < falls[10] + 1e-9 else 0.0)
+                             + (0.05 if t < falls[1] + 1e-9 else 0.0))
         figures = measure.sfdr(data)
         self.assertAlmostEqual(figures["sfdr_db"], 63.0, places=4)
         self.assertAlmostEqual(figures["sum_min_v"], 0.21, places=6)
@@ -240,18 +245,7 @@ class Sfdr(unittest.TestCase):
 
 class Overrange(unittest.TestCase):
     def run_values(self, values, cm=0.6):
-        holds, samples = frame_pulses(60e-9, 6, 16)
-        falls = [stop for start, stop in samples]
-
-        def outd(t):
-            for index, fall in enumerate(falls):
-                if t < fall + 1e-9:
-                    return values[index]
-            return values[-1]
-
-        data = waves(falls[-1] + 5e-9, 0.1e-9, hold=pulse(holds), sample=pulse(samples), outd=outd,
-                     outcm=lambda t: cm)
-        return measure.overrange(data)
+        return measure.overrange(held_waves(values, outcm=lambda t: cm)[0])
 
     def test_memory_in_both_orders(self):
         figures = self.run_values([0.0, -0.8, 0.4508, 0.0, -0.5, 0.45])

@@ -13,15 +13,22 @@ vinp ---/\/\/---+---[gate-boosted NMOS]---plate_p ||---- sum_p ---+---(-) th_ota
 vinn ---/\/\/---+---[gate-boosted NMOS]---plate_n ||---- sum_n ---+---(+)          (-)-+--- voutn --- SAR 1 pF
                                              |                   |                     |
                           th_switches: plate to vout on hold, sum to vcmi on track_early,
-                                       vout to vcm on track            th_cmfb (switched capacitor) -> cmfb
+                                       vout to vcm on clear            th_cmfb (switched capacitor) -> cmfb
 th_bias (always on, start-up) -> vbn vbp vbcm vpre      th_drivers <- th_sequencer (clk 160 MHz, rst_n, slow)
+                                                        track track_early hold ota_on clear, sample to the SAR
 ```
 
 In track the input plates follow the input through the bootstrapped switches while the summing
 plates sit at vcmi. The summing-node switches open one cycle before the input switches (bottom-plate
 sampling). In hold the input plates flip to the OTA outputs, so the output equals the sampled input
-with a gain of one that no capacitor ratio sets. The outputs are reset to vcm during track, so each
-hold starts from zero differential.
+with a gain of one that no capacitor ratio sets. The outputs are reset to vcm while clear is high
+(during track), so each hold starts from zero differential.
+
+No node that the amplifier, the CMFB or the bias sees floats in any state of the sequencer. In
+reset, clear and track_early stay high, so the outputs sit at vcm, the cmfb node at vbcm and the
+summing nodes at vcmi, while the OTA is off with its first stage preset. Only the input plates are
+left to the hold capacitors, and the first track drives them from the source. The first frame after
+reset is held as accurately as any other.
 
 ## Results
 
@@ -73,26 +80,69 @@ without a figure have no bench yet and stand in signoff/pending.
 ## Timing
 
 One fast frame is 16 cycles of the 160 MHz clock and a slow frame is 128. Cycle k = 0 is the first hold
-cycle, and N is the frame length.
+cycle, and N is the frame length. Every phase comes straight from a flip-flop, the track phases and
+clear from falling-edge flops.
 
-| Phase | Rises | Falls |
-|---|---|---|
-| hold | k = 0 | k = 8 |
-| track | k = 8.5 | k = N - 0.5 |
-| track_early | k = 8.5 | k = N - 1.5 (the sampling instant) |
-| ota_on | k = N - 2 | k = 8 |
-| sample | k = 0 | k = 7.5 |
+| Phase | Rises | Falls | In reset |
+|---|---|---|---|
+| hold | k = 0 | k = 8 | low |
+| track | k = 8.5 | k = N - 0.5 | low |
+| track_early | k = 8.5 | k = N - 1.5 (the sampling instant) | high |
+| clear | k = 8.5 | k = N - 0.5 | high |
+| ota_on | k = N - 2 | k = 8 | low |
+| sample | k = 0 | k = 7.5 | low |
+
+The first frame after release starts at k = 8, where clear and track_early are already high, so the
+release makes no edge on the output side. The rate pin passes a two-flop synchroniser and is taken at
+k = 0. The rate registers are reset with rst_n, and the first frame after release takes the rate seen
+on the first clock edge after release, so a reset released before the clock starts still runs its
+first frame at the selected rate.
+
+## Drawn core
+
+th_ota with its gating switches, th_cmfb and th_caps are drawn by one Magic script each
+(layout/CELL.tcl) from the kit's device generators, and `make layout` writes their GDS into
+build/layout/. Each has a configuration of kind analog in signoff/ with zero DRC errors, an LVS
+match, a capacitance-only extraction and one row on that block alone. The whole-circuit benches and
+the loop bench simulate the three extracted netlists at every corner. th_bias, th_switches,
+th_drivers and th_bootswitch are still schematics, with estimated junction areas and wiring, and
+the routes between blocks are estimates in th_core (doc/wire_loads.rst compares the estimates with
+the extraction).
+
+| Block | Area | Row on the block alone | How it is drawn |
+|---|---|---|---|
+| th_ota | AREA_OTA um2 | phase margin of the hold-configuration loop, th_ota drawn | input pair ABBA ABBA with shorted dummies in its own n-well; first-stage load segments as a checkerboard with dummies; the second stage, its switches, the Miller capacitors and the resistors mirrored about the axis |
+| th_cmfb | AREA_CMFB um2 | common-mode sense gain, and cmfb's response to a differential step | sense capacitors side by side, cmfb on the axis, refresh switches mirrored |
+| th_caps | AREA_CAPS um2 | capacitance of each side and their difference | 4 + 4 units in common centroid (P N N P over N P P N) inside a ring of 16 dummy units with both plates on vssa; the n side drawn as the p side's image through the centre |
+| core, drawn part | AREA_CORE um2 | | the sum of the three blocks; the top level is not drawn |
+
+The areas are CELL.area_um2 of the run named under Results. The pictures are doc/th_ota.png,
+doc/th_cmfb.png and doc/th_caps.png (`make png`).
+
+![th_ota](doc/th_ota.png) ![th_cmfb](doc/th_cmfb.png) ![th_caps](doc/th_caps.png)
+
+### Device voltages
+
+At ff_hot the boosted gate of th_bootswitch stands 2.0 V above the substrate on three gates
+(the sampling switch, the bottom-plate switch and the gate keeper) and on the drain junction of the
+gate-discharge cascode (first build, schematic run at ff_hot). That is above the 1.6 V at which the
+kit's device model flags gate-to-bulk and drain-to-bulk voltages, a flag on terminal voltages rather
+than on the oxide field. With the channel formed, the oxide sees the gate-to-channel voltage, and no
+device sees more than vdda + 69 mV (1.39 V) between its gate, drain and source. The SG13G2 Process
+Specification, section 2.1 (NMOS), rates VGS at 1.65 V at 125 C and the source or drain junction's
+breakdown at 12 V, so the oxide and the junction both stay within the kit's ratings.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a block: th_bootswitch, th_switches, th_caps, th_ota, th_cmfb, th_bias, th_drivers, and th_core above them |
+| cells/ | one subcircuit a block: th_bootswitch, th_switches, th_caps, th_ota, th_cmfb, th_bias, th_drivers, and th_core above them with the estimated routes between blocks (th_wires) |
+| layout/ | one Magic script a drawn block (th_ota, th_cmfb, th_caps), the EXTBlock step for th_ota's rppd resistors and png.py, which draws doc/CELL.png |
 | rtl/ | th_sequencer.sv |
-| benches/ | ngspice decks, the whole circuit's harness, the SAR input model, the d_cosim hook of the sequencer, measure.py (figures from the waveforms) |
-| signoff/ | trackhold.toml, the locked limits trackhold.limits.toml and the pending list |
+| benches/ | ngspice decks, the whole circuit's harness, the SAR input model, the d_cosim hook of the sequencer, measure.py (figures from the waveforms), the crossings and their script |
+| signoff/ | trackhold.toml (the whole circuit), th_ota.toml, th_cmfb.toml and th_caps.toml (the drawn blocks), the locked limits trackhold.limits.toml, the corners and the pending list |
 | tests/ | unit tests of measure.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
-| doc/ | design_review.rst and design_notes.rst |
+| doc/ | design_review.rst, design_notes.rst, wire_loads.rst, crossed_corners.rst and the pictures of the drawn blocks |
 
 ## Benches
 
@@ -103,34 +153,39 @@ SAR's input. The SAR is modelled as its sampling gate (a long-channel transmissi
 driven by sample) and 1 pF per side. Its capacitors keep their charge while sample is low, as a real
 DAC does, and are cleared to vcm only while the ADC is in reset. A held value is read on the SAR's
 capacitors where the fall of sample begins, so the charge that the SAR's own gate injects is not
-counted against the track-and-hold. benches/measure.py turns each deck's waveforms into figures.
+counted against the track-and-hold. benches/measure.py turns each deck's waveforms into figures. The
+harness needs no initial conditions. It keeps a 1 TOhm shunt from every node to ground, because the
+input plates have no DC path in reset, and the operating point at ss_cold fails without it.
 
-| Bench | What it runs | Figures | Simulated | CPU at tt |
-|---|---|---|---|---|
-| step | a zero sample, a held -0.5 V, then +0.5 V whose hold is stretched by stopping the clock before sample falls; settle_mv is the change on the SAR capacitors from that instant to 200 ns later | settle_mv, offset_mv, start_mv, negative_mv | 0.52 us (10 MS/s), 2.71 us (1.25 MS/s) | 49 s, 128 s |
-| sfdr | 0.9 Vpp at 13/32 x 10 MHz, two frames in, then 32 held values | sfdr_db, sum_min_v | 3.51 us | 325 s |
-| function | supply ramp, reset released 1 us later, a first frame, then five DC levels | error_mv | 1.71 us | 114 s |
-| power | one slow frame after 1 us, then four fast frames, tone at the input | fast_mw, slow_mw, ratio, ota_fast_ua, ota_slow_ua, reference_uw | 2.97 us | 169 s |
-| loop | Middlebrook double injection at the OTA inputs and at the cmfb node, in the hold configuration with the real switches and capacitors | pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db | AC | 2 s |
-| startup | th_bias alone from a 100 ns supply ramp, with its loads | time_us | 10 us | 2 s |
-| sequencer | the RTL's self-checking testbench and reset test in Icarus | failures, reset_unknowns | RTL | 8 s |
+| Bench | What it runs | Figures | Simulated |
+|---|---|---|---|
+| step | a zero sample, a held -0.5 V, then +0.5 V whose hold is stretched by stopping the clock before sample falls; settle_mv is the change on the SAR capacitors from that instant to 200 ns later | settle_mv, offset_mv, start_mv, negative_mv, cm_error_mv (output common mode against vcm when the SAR samples), vbp_kick_mv (vbp against its quiet level at the start of each hold) | 0.52 us (10 MS/s), 2.71 us (1.25 MS/s) |
+| sfdr | 0.9 Vpp at 13/32 x 10 MHz, two frames in, then 32 held values | sfdr_db, sum_min_v, cm_error_mv | 3.51 us |
+| function | supply, references and input ramp from zero, reset released 1 us later, six DC levels from the first frame after reset on (+0.45 V first) | error_mv, first_mv | 1.71 us |
+| overrange | from reset: 0, a 1.6 V differential sample, +0.45 V, 0, -0.5 V, +0.45 V; memory_mv compares the two +0.45 V frames | memory_mv, over_mv, cm_error_mv | 0.71 us |
+| power | one slow frame after 1 us, then four fast frames, tone at the input | fast_mw, slow_mw, ratio, ota_fast_ua, ota_slow_ua, reference_uw | 2.97 us |
+| loop | Middlebrook double injection at the OTA inputs and at the cmfb node, in the hold configuration with the real switches and capacitors | pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db | AC |
+| startup | th_bias alone from a 100 ns supply ramp, with its loads | time_us, vpre_us, vgcm_us, vbcm_us, replica_us | 10 us |
+| cmfb | th_cmfb alone with both second-stage load gates on cmfb: refresh, then a 50 mV common-mode and a 100 mV differential step | cm_gain, dm_gain_mv | 100 ns |
+| caps | th_caps alone, AC at 1 MHz | cap_p_ff, cap_n_ff, cap_diff_ff and each node's capacitance to vssa | AC |
+| sequencer | the RTL's self-checking testbench and reset test in Icarus | failures, reset_unknowns | RTL |
 
-The whole circuit costs 0.8 to 1.6 CPU-minutes per simulated microsecond at tt on this machine (one
-thread a run), the most where the clock edges are densest for the time simulated. The power figures
-count the power that vcm and vcmi deliver as well as vdda. Note that the first hold after reset is
-not judged by the function bench: while reset is asserted every switch is open and the outputs float,
-and their return to vcm at the first track kicks the bias lines (see the pending list).
+The power figures count the power that vcm and vcmi deliver as well as vdda. CPU_COST
 
 ## Tools
 
 The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog 13
-(the one that matches ngspice's ivlng), Python 3, GNU make and `signoff`, the sign-off command of
-this machine. signoff judges every figure against the limits of the specification and ends with one
-verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
-in signoff/pending.
+(the one that matches ngspice's ivlng), Magic 8.3 with the kit's rc file and device generators,
+Netgen, KLayout and its Python module (in $PYTHON_EXE), Python 3, GNU make and `signoff`, the sign-off
+command of this machine. signoff runs DRC, LVS and the extraction of the drawn blocks, judges every
+figure against the limits of the specification and ends with one verdict line. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
+| `make layout` | writes the GDS of th_ota, th_cmfb and th_caps into build/layout/ |
+| `make png` | draws doc/th_ota.png, doc/th_cmfb.png and doc/th_caps.png from those GDS files |
 | `make sim` | runs the whole circuit (step, sfdr, function, power) at tt and prints its figures |
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
-| `make test` | CI: builds the sequencer, runs the unit tests and `signoff run signoff/trackhold.toml`, then prints signoff/pending |
+| `make crossed` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI (doc/crossed_corners.rst) |
+| `make test` | CI: builds the sequencer and the layouts, runs the unit tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
