@@ -189,3 +189,11 @@ way, against the netlists as built (R10 to R13). The first build's own runs rais
        source or drain junction breakdown of 12 V.
      - The README states the ratings; no device sees more than vdda + 69 mV between gate, drain
        and source (first build, schematic, ff_hot).
+   * - R19
+     - The crossings that the locked corners leave out (ss at 85 C, ff at 1.08 V and -40 C, sf and
+       fs at 1.08 V and both temperature ends, passives against transistors).
+     - moderate
+     - Each block's shortest bench runs there through ``make crossed``, outside CI. Every binding
+       row holds; the output common mode misses its 30 mV at sf_hot and fs_hot (36 and 38 mV) and
+       vbp its 2 mV at sf_cold and fs_cold. Both stand in the pending list.
+     - doc/crossed_corners.rst.
