@@ -137,6 +137,14 @@ Benches
      - The references, the SAR reference and the function bench's input ramp with the supplies,
        and the 1 TOhm shunt stays for the plates. The over-range bench at ss_cold also needs the
        shunt: without it its operating point failed too.
+   * - With the drawn core, 7 of the 76 whole-circuit runs at ss_cold (six mismatch samples of the
+       step bench and the over-range bench) reached their operating point only through ngspice's
+       transient fallback, shunt and all.
+     - Not traced. The extracted th_ota adds about 300 devices and 700 coupling capacitors, and at
+       time zero the sequencer's outputs are still unknown, so the bridges hold every switch gate
+       at half the supply.
+     - Not fixed. Every node is driven once reset is asserted, and the first hold comes more than
+       150 ns later. The figures of those runs lie within the spread of the other samples.
    * - The Miller capacitor fault (Miller capacitors one digit short in cells/th_ota.spice) no
        longer applies once th_ota is simulated as its extraction.
      - A patch to the schematic does not reach the extracted netlist.

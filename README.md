@@ -32,36 +32,53 @@ reset is held as accurately as any other.
 
 ## Results
 
-The table is spec/table.md of a `.ci/run` on a clean clone of commit 6fb5e11, on 2026-12-20, which ended
-SIGNOFF OPEN in 16 minutes of wall time on 8 cores (108 CPU-minutes). Every figure comes from the
-schematic, with estimated wire loads and MIM plate capacitance, since no block is drawn yet. The rows
-without a figure have no bench yet and stand in signoff/pending.
+The table comes from `signoff run signoff/trackhold.toml` and the three configurations of the drawn blocks, run on the tree of commit 2ff3a34 on 2026-12-20 (the whole circuit took 55 minutes on 6 cores). In the Netlist column, "core extracted" means that th_ota, th_cmfb and th_caps are
+simulated as their extracted layouts (capacitance only) and th_bias, th_switches, th_drivers and
+th_bootswitch as schematics with estimated junctions and wiring, with the routes between blocks
+estimated in th_core. signoff prints such a run as "met on the schematic", since not every block
+is drawn. The rows without a figure have no bench yet and stand in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 0.5 V differential step, error when the SAR samples, 46.9 ns into the 50 ns hold, OTA power-on included, both rates | at most 0.5 | 0.14423 | mV | ss_cold slow=0 | 0.0053261 | 0.14423 | met on the schematic |
-| SFDR, 0.9 Vpp at bin 13 of 32 coherent samples, 10 MS/s | at least 60 | 70.406 | dB | ss_cold | 70.406 | 93.38 | met on the schematic |
-| step settling, every one of 30 mismatch samples, 1.08 V slow, -40 and 85 C | at most 1 | 0.33363 | mV | ss_cold temp=-40 sample 6 | 0.0028326 | 0.33363 | met on the schematic |
-| input-referred offset sigma, untrimmed, from the mismatch run | at most 3 | 1.1139 | mV | ss_cold temp=85, sigma of 30 samples | 1.0936 | 1.1139 | met on the schematic |
-| OTA differential phase margin in the hold configuration | at least 55 | 59.883 | deg | ff_hot | 59.883 | 74.296 | met on the schematic |
-| analog-supply average power at 10 MS/s | at most 0.8 | 0.3559 | mW | tt | 0.3559 | 0.3559 | met on the schematic |
-| analog-supply power at 1.25 MS/s over that at 10 MS/s | at most 0.35 | 0.202 |  | tt | 0.202 | 0.202 | met on the schematic |
-| largest difference of the model's held values from the transistors over the 32-sample record | at most 1 |  | mV |  |  |  | not measured |
-| SFDR stretch on the transistors | at least 66 | 70.406 | dB | ss_cold | 70.406 | 93.38 | met on the schematic (stretch) |
-| SFDR of the model | at least 66 |  | dB |  |  |  | not measured (stretch) |
-| SNDR of the model, noise estimated from .noise | at least 58 |  | dB |  |  |  | not measured (stretch) |
-| from power-up, five held DC levels against the input, typical corner | at most 3 | 1.013 | mV | tt | 1.013 | 1.013 | met on the schematic |
-| from power-up, five held DC levels against the input, every corner | at most 3 | 1.2679 | mV | ff_hot | 1.013 | 1.2679 | met on the schematic |
-| common-mode loop phase margin in the hold configuration | at least 45 | 103.6 | deg | ss_cold | 103.6 | 105.81 | met on the schematic |
-| bias generator from a supply ramp to within 2% of its final current | at most 1 | 0.81178 | us | ss_cold | 0.4869 | 0.81178 | met on the schematic |
-| failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| routing and DRC violations after the OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| setup slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| power delivered by vcm and vcmi at 1.25 MS/s, which stays near zero only if every OTA current is cut while off | at most 5 | 0.79879 | uW | tt | 0.79879 | 0.79879 | met on the schematic |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| settle: 0.5 V step, error when the SAR samples, both rates | at most 0.5 mV | 0.269 mV | ss_cold, 10 MS/s | core extracted | met |
+| sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 82.1 dB | ss_cold | core extracted | met (stretch 66 dB met) |
+| settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.371 mV | -40 C, sample 21 | core extracted | met |
+| offset_sigma: input-referred, from those samples | at most 3 mV | 0.828 mV | -40 C | core extracted | met |
+| phase_margin: hold configuration | at least 55 deg | 61.4 deg | ff_hot | core extracted | met |
+| cm_phase_margin | at least 45 deg | 140.4 deg | ss_cold | core extracted | met |
+| power_fast: 10 MS/s | at most 0.8 mW | 0.461 mW | tt | core extracted | met |
+| power_ratio: 1.25 MS/s over 10 MS/s | at most 0.35 | 0.302 | tt | core extracted | met |
+| function_typical: from power-up, six DC levels from the first frame on | at most 3 mV | 1.12 mV | tt | core extracted | met |
+| function: the same at every corner | at most 3 mV | 1.54 mV | ff_hot | core extracted | met |
+| bias_startup | at most 1 us | 0.558 us | ss_cold | schematic | met |
+| sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
+| model_agreement, model_sfdr, model_sndr | | | | | not built (pending) |
+| flow_violations and the four slacks | | | | | not built (pending) |
+| output_common_mode (project): step bench, both rates | at most 30 mV | 23.3 mV | ff_hot, 10 MS/s | core extracted | met |
+| output_common_mode_tone (project): sfdr bench | at most 30 mV | 11.8 mV | ss_cold | core extracted | met |
+| tail_gate_kick (project): vbp at the start of each hold | at most 2 mV | 4.40 mV | ss_cold, 10 MS/s | core extracted | missed (pending) |
+| overrange_recovery (project) | at most 0.5 mV | 0.207 mV | ss_cold | core extracted | met |
+| replica_startup (project) | at most 1.15 us | 0.934 us | ss_cold | schematic | met |
+| reference_power (project) | at most 5 uW | 0.741 uW | tt | core extracted | met |
+| th_ota: phase_margin, th_ota's own configuration | at least 55 deg | 61.0 deg | ff_hot | th_ota, th_cmfb, th_caps extracted, th_bias and th_switches schematic | met as the item phase_margin/schematic; the row is pending (tool) |
+| th_cmfb: cm_gain | at least 0.68 | 0.708 | ff_hot | extracted | met |
+| th_cmfb: dm_gain | within 1 mV | 0.0097 mV | ff_hot | extracted | met |
+| th_caps: cap_p, cap_n | 880 to 1120 fF | 911 to 1111 fF | ff_hot, ss_cold | extracted | met |
+| th_caps: cap_diff | at most 2 fF | 0 fF | | extracted | met |
+
+DRC (the kit's KLayout deck) finds no error in th_ota, th_cmfb or th_caps, and each matches its
+schematic in LVS. The planted faults are caught: the sequencer with a nine-cycle OTA pulse
+(sequencer_bench), the tail gate line's copy of the tail one digit short in th_bias (phase_margin),
+and th_caps with its plate vias drawn on the p side only (LVS).
+
+Other figures of the same run: DC gain 57.0 dB at ff_hot (target 60 dB), the loop's unity-gain
+frequency 51 MHz at ss_cold (target 60 MHz), the first frame after reset (+0.45 V) held within 1.12
+to 1.54 mV of its input, which is the function bench's largest error at every corner, and over the
+60 mismatch samples the output common mode up to 33 mV from vcm at 85 C (the
+common-mode rows are judged at the corners only). Seven of the 76 whole-circuit runs at ss_cold (six
+mismatch samples of the step bench and the over-range bench) reached their operating point only
+through ngspice's transient fallback, which signoff notes; their figures lie within the spread of
+the other samples.
 
 ## Ports
 
@@ -111,10 +128,10 @@ the extraction).
 
 | Block | Area | Row on the block alone | How it is drawn |
 |---|---|---|---|
-| th_ota | AREA_OTA um2 | phase margin of the hold-configuration loop, th_ota drawn | input pair ABBA ABBA with shorted dummies in its own n-well; first-stage load segments as a checkerboard with dummies; the second stage, its switches, the Miller capacitors and the resistors mirrored about the axis |
-| th_cmfb | AREA_CMFB um2 | common-mode sense gain, and cmfb's response to a differential step | sense capacitors side by side, cmfb on the axis, refresh switches mirrored |
-| th_caps | AREA_CAPS um2 | capacitance of each side and their difference | 4 + 4 units in common centroid (P N N P over N P P N) inside a ring of 16 dummy units with both plates on vssa; the n side drawn as the p side's image through the centre |
-| core, drawn part | AREA_CORE um2 | | the sum of the three blocks; the top level is not drawn |
+| th_ota | 10357 um2 | phase margin of the hold-configuration loop, th_ota drawn | input pair ABBA ABBA with shorted dummies in its own n-well; first-stage load segments as a checkerboard with dummies; the second stage, its switches, the Miller capacitors and the resistors mirrored about the axis |
+| th_cmfb | 1443 um2 | common-mode sense gain, and cmfb's response to a differential step | sense capacitors side by side, cmfb on the axis, refresh switches mirrored |
+| th_caps | 5698 um2 | capacitance of each side and their difference | 4 + 4 units in common centroid (P N N P over N P P N) inside a ring of 16 dummy units with both plates on vssa, for which th_caps gained a vssa port; the n side drawn as the p side's image through the centre, so the two sides' routes are point-symmetric rather than mirrored |
+| core, drawn part | 17498 um2 | | the sum of the three blocks; the top level is not drawn |
 
 The areas are CELL.area_um2 of the run named under Results. The pictures are doc/th_ota.png,
 doc/th_cmfb.png and doc/th_caps.png (`make png`).
@@ -170,7 +187,10 @@ input plates have no DC path in reset, and the operating point at ss_cold fails 
 | caps | th_caps alone, AC at 1 MHz | cap_p_ff, cap_n_ff, cap_diff_ff and each node's capacitance to vssa | AC |
 | sequencer | the RTL's self-checking testbench and reset test in Icarus | failures, reset_unknowns | RTL |
 
-The power figures count the power that vcm and vcmi deliver as well as vdda. CPU_COST
+The power figures count the power that vcm and vcmi deliver as well as vdda. With the three drawn
+blocks extracted, the whole circuit costs about 5 CPU-minutes per simulated microsecond at tt (one
+thread a run; the step bench at 10 MS/s took 155 s), four to five times the schematic's cost,
+because the extraction gives every finger its own device and adds about 740 coupling capacitors.
 
 ## Tools
 
