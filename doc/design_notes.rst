@@ -205,7 +205,8 @@ Idle state, bias lines and output common mode
        bench, schematic).
      - They load the first-stage outputs at the loop's crossover.
      - Miller capacitors of 0.8 pF with the 4.2 kOhm nulling resistors: 62.0 deg at ff_hot on the
-       schematic, 61.0 deg with th_ota, th_cmfb and th_caps extracted.
+       schematic, 61.0 deg with th_ota, th_cmfb and th_caps extracted, and 61.4 deg once th_core's
+       estimates of the Miller plates, which the extraction also holds, were removed.
 
 Drawing
 -------

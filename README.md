@@ -28,14 +28,19 @@ No node that the amplifier, the CMFB or the bias sees floats in any state of the
 reset, clear and track_early stay high, so the outputs sit at vcm, the cmfb node at vbcm and the
 summing nodes at vcmi, while the OTA is off with its first stage preset. Only the input plates are
 left to the hold capacitors, and the first track drives them from the source. The first frame after
-reset is held as accurately as any other.
+reset (+0.45 V) is held within 0.07 to 0.32 mV of the same level five frames later (function bench,
+the run named under Results).
 
 ## Results
 
-The table comes from `signoff run signoff/trackhold.toml` and the three configurations of the drawn blocks, run on the tree of commit 2ff3a34 on 2026-12-20 (the whole circuit took 55 minutes on 6 cores). In the Netlist column, "core extracted" means that th_ota, th_cmfb and th_caps are
-simulated as their extracted layouts (capacitance only) and th_bias, th_switches, th_drivers and
-th_bootswitch as schematics with estimated junctions and wiring, with the routes between blocks
-estimated in th_core. signoff prints such a run as "met on the schematic", since not every block
+The table is the result of a `.ci/run` on a clean clone of commit 314ff7d on 2026-12-20, which ran
+`signoff run` on th_caps.toml (SIGNOFF PASS), th_cmfb.toml (SIGNOFF PASS), th_ota.toml (SIGNOFF OPEN)
+and trackhold.toml (SIGNOFF OPEN) and exited 0. It took 45 minutes of wall time on 8 cores and 318
+CPU-minutes, which misses the 30 minutes that CI aims at (see Benches for the cost of the extracted
+core). The same figures came from a `signoff run` on the tree of commit 2ff3a34. In the Netlist
+column, "core extracted" means that th_ota, th_cmfb and th_caps are simulated as their extracted
+layouts (capacitance only) and th_bias, th_switches, th_drivers and th_bootswitch as schematics with
+estimated junctions and wiring, with the routes between blocks estimated in th_core. signoff prints such a run as "met on the schematic", since not every block
 is drawn. The rows without a figure have no bench yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Where | Netlist | Status |
@@ -60,10 +65,10 @@ is drawn. The rows without a figure have no bench yet and stand in signoff/pendi
 | overrange_recovery (project) | at most 0.5 mV | 0.207 mV | ss_cold | core extracted | met |
 | replica_startup (project) | at most 1.15 us | 0.934 us | ss_cold | schematic | met |
 | reference_power (project) | at most 5 uW | 0.741 uW | tt | core extracted | met |
-| th_ota: phase_margin, th_ota's own configuration | at least 55 deg | 61.0 deg | ff_hot | th_ota, th_cmfb, th_caps extracted, th_bias and th_switches schematic | met as the item phase_margin/schematic; the row is pending (tool) |
+| th_ota: phase_margin, th_ota's own configuration | at least 55 deg | 61.4 deg | ff_hot | th_ota, th_cmfb, th_caps extracted, th_bias and th_switches schematic | met as the item phase_margin/schematic; the row is pending (tool) |
 | th_cmfb: cm_gain | at least 0.68 | 0.708 | ff_hot | extracted | met |
-| th_cmfb: dm_gain | within 1 mV | 0.0097 mV | ff_hot | extracted | met |
-| th_caps: cap_p, cap_n | 880 to 1120 fF | 911 to 1111 fF | ff_hot, ss_cold | extracted | met |
+| th_cmfb: dm_gain | within 1 mV | 0.0053 mV | ff_hot | extracted | met |
+| th_caps: cap_p, cap_n | 880 to 1120 fF | 911 to 1110 fF | ff_hot, ss_cold | extracted | met |
 | th_caps: cap_diff | at most 2 fF | 0 fF | | extracted | met |
 
 DRC (the kit's KLayout deck) finds no error in th_ota, th_cmfb or th_caps, and each matches its
