@@ -60,8 +60,10 @@ xpr_o g1 on_b pr_m vssa sg13_lv_nmos w=2u l=0.5u $ 0.5 um channel, conducts at v
 xpr_h pr_m hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ on the vpre side, so its charge at hold stays off g1
 
 * gate-line charge compensation
-* Each on edge moves the source nodes of the gated devices and pushes charge into vbp and cmfb.
-* These caps return the opposite charge from on_b. They are exact at tt only.
-xck_bp vbp on_b cap_cmim w=8.9u l=8.9u $ 120 fF, scales with the tail gate area
+* Each on edge moves the source nodes of the gated devices and pushes charge into vbp and cmfb, and
+* these devices return the opposite charge from on_b. On vbp a PMOS channel does it, since the tail's
+* charge follows its overdrive over the corners and a MIM's follows vdda. The MIM on cmfb is exact
+* at tt only.
+xck_bp on_b vbp on_b vdda sg13_lv_pmos w=34u l=2u ng=8 $ channel appears while the OTA is off, so its charge follows the tail's overdrive
 xck_cm cmfb on_b cap_cmim w=5u l=5u $ 37 fF
 .ends

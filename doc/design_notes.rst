@@ -171,18 +171,20 @@ Idle state, bias lines and output common mode
        keeps its diode node (vbc) to itself. The kick at the start of the hold fell to 0.7 to
        2.8 mV on the schematic, and to 1.2 to 4.4 mV with the drawn core (ss_cold at worst).
    * - vbp still stood 3.9 to 4.4 mV from its quiet level at the start of the hold at ss_cold
-       with the drawn core (step bench, 1.2 to 1.4 mV at tt and ff_hot). Unmet, in the pending
-       list.
-     - At ss_cold the MIM compensation on on_b pulls vbp down by about 100 mV at each ota_on
-       edge, and at ff_hot it leaves 12 mV the other way. It scales with vdda, while the tail's
-       own charge scales with its overdrive.
-     - Three attempts, each a run of the step bench's deck at the corner named with the netlist
-       edited and not kept: without the line's 0.5 pF decoupling, 3.7 mV at ss_cold and 1.0 mV at
-       ff_hot; with the compensation at 60 fF, 0.7 mV at ss_cold but 2.4 mV at tt and 2.9 mV at
-       ff_hot, where the output common mode then missed by 31 mV; at 85 fF, 1.8 mV at ss_cold and
-       2.1 mV at ff_hot. A copy at fifteen times the core current gave 1.9 mV at ss_cold but would
-       raise the slow-rate power ratio from 0.30 to about 0.34. A MOS compensation device in
-       th_ota, whose charge follows the overdrive, is the next step.
+       with the drawn core (step bench, 1.2 to 1.4 mV at tt and ff_hot).
+     - At ss_cold the MIM compensation on on_b pulled vbp down by about 100 mV at each ota_on
+       edge, and at ff_hot it left 12 mV the other way. Its charge scales with vdda, while the
+       tail's own charge scales with its overdrive.
+     - Three attempts that did not meet 2 mV everywhere, each a run of the step bench's deck at
+       the corner named with the netlist edited and not kept: without the line's 0.5 pF
+       decoupling, 3.7 mV at ss_cold; with the MIM at 60 fF, 0.7 mV at ss_cold but 2.4 mV at tt
+       and 2.9 mV at ff_hot; at 85 fF, 1.8 mV at ss_cold and 2.1 mV at ff_hot. (A copy at fifteen
+       times the core current gave 1.9 mV at ss_cold but would raise the slow-rate power ratio to
+       about 0.34.) The fourth, kept: the MIM gave way to a PMOS of 34/2 um whose gate is vbp and
+       whose source and drain are on_b, so its channel forms while the OTA is off and its charge
+       follows the tail's overdrive. With the drawn core and the device at 26, 30 and 34 um, the
+       step bench at 10 MS/s read at worst 3.6, 2.8 and 1.7 mV over tt, ss_cold, ff_hot and the
+       hot crossings (ss_hot, sf_hot, fs_hot); 80 um overcompensated everywhere.
    * - With vbp on the copy, the output common mode fell to 0.52 V at tt and 0.50 V at ff_hot
        during the hold, and settle_mv rose to 0.96 mV at ff_hot (step bench).
      - The copy's NMOS mirror stands at a higher drain voltage than the core diode, so the tail

@@ -165,8 +165,8 @@ way, against the netlists as built (R10 to R13). The first build's own runs rais
        exact at tt only, so the tail current at the start of the hold depended on the corner.
      - moderate
      - vbp is driven by a copy of the tail at ten times the core current, which recovers in a few
-       ns, and the core keeps a quiet line of its own. At ss_cold vbp still stands 3.9 to 4.4 mV
-       off at the start of the hold, which stays in the pending list.
+       ns, and the core keeps a quiet line of its own. The MIM compensation on on_b gave way to a
+       PMOS channel, whose charge follows the tail's overdrive over the corners.
      - tail_gate_kick (step bench, both rates, at most 2 mV).
    * - R17
      - ss_cold, an over-range sample followed by in-range levels: 0.8 mV in the next held value,

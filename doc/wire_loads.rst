@@ -50,33 +50,33 @@ Estimates inside the drawn cells
    * - th_ota
      - outp, outn
      - 60 fF (Miller capacitor plate)
-     - 45.1 fF, 42.4 fF
-     - 10.6 fF, 12.2 fF
+     - 45.6 fF, 43.0 fF
+     - 11.0 fF, 12.8 fF
    * - th_ota
      - d1p, d1n
      - 55 fF (10 fF wire, 45 fF resistor body)
-     - 72.5 fF, 73.8 fF
-     - 26.8 fF, 27.2 fF
+     - 72.2 fF, 73.5 fF
+     - 26.9 fF, 27.1 fF
    * - th_ota
      - g1
      - 110 fF
-     - 120.5 fF
+     - 120.1 fF
      - 77.1 fF
    * - th_ota
      - tail
      - 10 fF
-     - 48.8 fF
-     - 0.4 fF (plus the n-well, not extracted)
+     - 50.2 fF
+     - 0.8 fF (plus the n-well, not extracted)
    * - th_ota
      - on_b
      - 16 fF (compensation capacitor plate)
-     - 65.4 fF
-     - 11.1 fF
+     - 64.0 fF
+     - 10.6 fF
    * - th_ota
      - cmfb (inside the cell)
      - none
-     - 55.2 fF
-     - 5.8 fF
+     - 55.7 fF
+     - 5.6 fF
    * - th_cmfb
      - outp, outn
      - 20 fF each (sense capacitor plate)

@@ -18,7 +18,7 @@ set size {
     nulling        {w 1    l 16}
     miller         {w 23.1 l 23.1}
     bypass         {w 14.1 l 14.1}
-    comp_vbp       {w 8.9  l 8.9}
+    comp_vbp       {w 34   l 2    ng 8}
     comp_cmfb      {w 5    l 5}
 }
 
@@ -301,6 +301,11 @@ set y [row [list \
     [list m_tail_r sg13_lv_pmos $w $l $half [alternate $half tail tail_s] [repeat $half vbp] vdda]] \
     [expr {$y - 0.5}] 0]
 
+# vbp compensation device on the axis, its sources and drains all on on_b
+lassign [fingers comp_vbp] w l nf
+set y [row [list [list ck_bp sg13_lv_pmos $w $l $nf [repeat [expr {$nf + 1}] on_b] [repeat $nf vbp] vdda]] \
+    [expr {$y - 0.5}] 0]
+
 # input pair, common centroid in pairs of fingers, a dummy at each end
 lassign [fingers pair] w l nf
 set contacts {tail tail}
@@ -452,15 +457,12 @@ proc trunk_end {net x y} {
     dict lappend trunk_ends $net [list $x $y]
 }
 
-# charge compensation capacitors below the resistors, sense bypass capacitors below them
+# cmfb's charge compensation capacitor below the resistors, sense bypass capacitors below it
 set hb [expr {[dict get $size bypass w] / 2.0 + 0.6}]
-set hv [expr {[dict get $size comp_vbp w] / 2.0 + 0.6}]
 set hc [expr {[dict get $size comp_cmfb w] / 2.0 + 0.6}]
-set yk [snap [expr {$y - 1.0 - $hv}]]
-set y_onb [snap [expr {$yk - $hv - 1.5}]]
-mim ck_bp comp_vbp -15.5 $yk -12.4 [expr {$yk + $hv + 1.2 + 1.0}] -13.2 $y_onb
+set yk [snap [expr {$y - 1.0 - $hc}]]
+set y_onb [snap [expr {$yk - $hc - 1.5}]]
 mim ck_cm comp_cmfb 16.0 $yk 15.0 [expr {$yk + $hc + 1.2 + 1.0}] 17.5 $y_onb
-trunk_end vbp -12.4 [expr {$yk + $hv + 1.2 + 1.0}]
 
 # The cmfb trunk runs on the axis, clear of both outputs, and meets its
 # capacitor through a metal3 jog.
