@@ -7,8 +7,9 @@ crossings below, and ``make crossed`` runs each block's shortest bench once at e
 (benches/crossings.toml, benches/crossed.sh). The step bench runs at 10 MS/s, where the off time is
 shortest, and stands for the blocks that have no bench of their own (th_bootswitch, th_switches and
 th_drivers). th_ota, th_cmfb and th_caps are simulated as their extracted layouts, the other blocks
-as schematics. The figures below come from one such run on the design of commit 919b5f8, on
-2026-12-20. These runs are outside CI.
+as schematics. The figures below come from runs of those benches on the design of commit 53cfd8c,
+on 2026-12-20 (th_cmfb and th_caps from the run on commit 919b5f8, whose two blocks are the same).
+These runs are outside CI.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -85,12 +86,12 @@ Each row gives the worst crossing and the spread over all eight.
      - pm_deg (phase_margin)
      - at least 55 deg
      - 60.0 deg, ff_passives_slow
-     - 60.0 to 70.7 deg
+     - 60.0 to 70.6 deg
    * - loop
      - cm_pm_deg (cm_phase_margin)
      - at least 45 deg
-     - 135.3 deg, ss_passives_fast
-     - 135.3 to 149.9 deg
+     - 135.4 deg, ss_passives_fast
+     - 135.4 to 150.0 deg
    * - loop
      - dc_gain_db (no row; 60 dB is a target)
      -
@@ -99,18 +100,18 @@ Each row gives the worst crossing and the spread over all eight.
    * - step
      - settle_mv (settle)
      - at most 0.5 mV
-     - 0.141 mV, ss_hot
-     - 0.002 to 0.141 mV
+     - 0.137 mV, ss_hot
+     - 0.002 to 0.137 mV
    * - step
      - cm_error_mv (output_common_mode)
      - at most 30 mV
      - **37.8 mV, fs_hot (missed)**, and 36.2 mV at sf_hot (missed)
-     - 8.3 to 37.8 mV
+     - 11.0 to 37.8 mV
    * - step
      - vbp_kick_mv (tail_gate_kick)
      - at most 2 mV
-     - **2.54 mV, fs_cold (missed)**, and 2.30 mV at sf_cold (missed)
-     - 0.84 to 2.54 mV
+     - 1.74 mV, ss_hot
+     - 0.38 to 1.74 mV
    * - cmfb
      - cm_gain (th_cmfb's cm_gain)
      - at least 0.68
@@ -132,16 +133,16 @@ Each row gives the worst crossing and the spread over all eight.
      - 0 fF
      - 0 fF
 
-No block stopped working at a crossing. Two rows of the project's own were missed, and both stand
-in signoff/pending:
+No block stopped working at a crossing. One row of the project's own was missed, and it stands in
+signoff/pending:
 
 - The output common mode is 36 to 38 mV from vcm when the SAR samples at the skewed corners at 85 C
   and 1.08 V (sf_hot and fs_hot), against 23 mV at the worst locked corner. Its cause at these
   crossings was not traced. A suspect is the vbcm replica, whose NMOS and PMOS devices stand at
   other drain voltages than the second stage's, so that a skewed corner may move the two apart.
-- The tail gate line stands 2.3 and 2.5 mV from its quiet level at the start of the hold at sf_cold
-  and fs_cold, the same miss as at ss_cold (see the pending row tail_gate_kick).
 
-The step bench's settle row, the only binding row run here, is met at every crossing with 3.5 times
+With the MIM compensation that th_ota had before commit 53cfd8c, the tail gate line also missed at
+sf_cold and fs_cold (2.3 and 2.5 mV). The PMOS compensation that replaced it holds every crossing.
+The step bench's settle row, the only binding row run here, is met at every crossing with 3.6 times
 margin. No crossing was added to the project's configuration, because the locked corners apply to
 every row and a crossing there would rerun every bench.

@@ -194,6 +194,6 @@ way, against the netlists as built (R10 to R13). The first build's own runs rais
        fs at 1.08 V and both temperature ends, passives against transistors).
      - moderate
      - Each block's shortest bench runs there through ``make crossed``, outside CI. Every binding
-       row holds; the output common mode misses its 30 mV at sf_hot and fs_hot (36 and 38 mV) and
-       vbp its 2 mV at sf_cold and fs_cold. Both stand in the pending list.
+       row holds; the output common mode misses its 30 mV at sf_hot and fs_hot (36 and 38 mV), which
+       stands in the pending list.
      - doc/crossed_corners.rst.

@@ -133,10 +133,10 @@ the extraction).
 
 | Block | Area | Row on the block alone | How it is drawn |
 |---|---|---|---|
-| th_ota | 10357 um2 | phase margin of the hold-configuration loop, th_ota drawn | input pair ABBA ABBA with shorted dummies in its own n-well; first-stage load segments as a checkerboard with dummies; the second stage, its switches, the Miller capacitors and the resistors mirrored about the axis |
+| th_ota | 10575 um2 | phase margin of the hold-configuration loop, th_ota drawn | input pair ABBA ABBA with shorted dummies in its own n-well; first-stage load segments as a checkerboard with dummies; the second stage, its switches, the Miller capacitors and the resistors mirrored about the axis |
 | th_cmfb | 1443 um2 | common-mode sense gain, and cmfb's response to a differential step | sense capacitors side by side, cmfb on the axis, refresh switches mirrored |
 | th_caps | 5698 um2 | capacitance of each side and their difference | 4 + 4 units in common centroid (P N N P over N P P N) inside a ring of 16 dummy units with both plates on vssa, for which th_caps gained a vssa port; the n side drawn as the p side's image through the centre, so the two sides' routes are point-symmetric rather than mirrored |
-| core, drawn part | 17498 um2 | | the sum of the three blocks; the top level is not drawn |
+| core, drawn part | 17716 um2 | | the sum of the three blocks; the top level is not drawn |
 
 The areas are CELL.area_um2 of the run named under Results. The pictures are doc/th_ota.png,
 doc/th_cmfb.png and doc/th_caps.png (`make png`).
