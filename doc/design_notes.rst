@@ -137,9 +137,9 @@ Benches
      - The references, the SAR reference and the function bench's input ramp with the supplies,
        and the 1 TOhm shunt stays for the plates. The over-range bench at ss_cold also needs the
        shunt: without it its operating point failed too.
-   * - With the drawn core, 7 of the 76 whole-circuit runs at ss_cold (six mismatch samples of the
-       step bench and the over-range bench) reached their operating point only through ngspice's
-       transient fallback, shunt and all.
+   * - With the drawn core, 7 of the 76 whole-circuit runs at ss_cold reached their operating
+       point only through ngspice's transient fallback, shunt and all: mismatch samples of the
+       step bench and, from run to run, the over-range, sfdr or step bench at the corner.
      - Not traced. The extracted th_ota adds about 300 devices and 700 coupling capacitors, and at
        time zero the sequencer's outputs are still unknown, so the bridges hold every switch gate
        at half the supply.

@@ -28,16 +28,16 @@ No node that the amplifier, the CMFB or the bias sees floats in any state of the
 reset, clear and track_early stay high, so the outputs sit at vcm, the cmfb node at vbcm and the
 summing nodes at vcmi, while the OTA is off with its first stage preset. Only the input plates are
 left to the hold capacitors, and the first track drives them from the source. The first frame after
-reset (+0.45 V) is held within 0.07 to 0.32 mV of the same level five frames later (function bench,
+reset (+0.45 V) is held within 0.08 to 0.37 mV of the same level five frames later (function bench,
 the run named under Results).
 
 ## Results
 
-The table is the result of a `.ci/run` on a clean clone of commit 314ff7d on 2026-12-20, which ran
+The table is the result of a `.ci/run` on a clean clone of commit 53cfd8c on 2026-12-20, which ran
 `signoff run` on th_caps.toml (SIGNOFF PASS), th_cmfb.toml (SIGNOFF PASS), th_ota.toml (SIGNOFF OPEN)
-and trackhold.toml (SIGNOFF OPEN) and exited 0. It took 45 minutes of wall time on 8 cores and 318
-CPU-minutes, which misses the 30 minutes that CI aims at (see Benches for the cost of the extracted
-core). The same figures came from a `signoff run` on the tree of commit 2ff3a34. In the Netlist
+and trackhold.toml (SIGNOFF OPEN) and exited 0. It took 55 minutes of wall time on 8 cores, which
+other runs shared for part of it, and 348 CPU-minutes. That misses the 30 minutes that CI aims at
+(see Benches for the cost of the extracted core). In the Netlist
 column, "core extracted" means that th_ota, th_cmfb and th_caps are simulated as their extracted
 layouts (capacitance only) and th_bias, th_switches, th_drivers and th_bootswitch as schematics with
 estimated junctions and wiring, with the routes between blocks estimated in th_core. signoff prints such a run as "met on the schematic", since not every block
@@ -45,27 +45,27 @@ is drawn. The rows without a figure have no bench yet and stand in signoff/pendi
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| settle: 0.5 V step, error when the SAR samples, both rates | at most 0.5 mV | 0.269 mV | ss_cold, 10 MS/s | core extracted | met |
-| sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 82.1 dB | ss_cold | core extracted | met (stretch 66 dB met) |
-| settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.371 mV | -40 C, sample 21 | core extracted | met |
-| offset_sigma: input-referred, from those samples | at most 3 mV | 0.828 mV | -40 C | core extracted | met |
-| phase_margin: hold configuration | at least 55 deg | 61.4 deg | ff_hot | core extracted | met |
+| settle: 0.5 V step, error when the SAR samples, both rates | at most 0.5 mV | 0.286 mV | ss_cold, 10 MS/s | core extracted | met |
+| sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 79.1 dB | ss_cold | core extracted | met (stretch 66 dB met) |
+| settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.439 mV | -40 C, sample 30 | core extracted | met |
+| offset_sigma: input-referred, from those samples | at most 3 mV | 0.935 mV | 85 C | core extracted | met |
+| phase_margin: hold configuration | at least 55 deg | 61.3 deg | ff_hot | core extracted | met |
 | cm_phase_margin | at least 45 deg | 140.4 deg | ss_cold | core extracted | met |
-| power_fast: 10 MS/s | at most 0.8 mW | 0.461 mW | tt | core extracted | met |
+| power_fast: 10 MS/s | at most 0.8 mW | 0.462 mW | tt | core extracted | met |
 | power_ratio: 1.25 MS/s over 10 MS/s | at most 0.35 | 0.302 | tt | core extracted | met |
-| function_typical: from power-up, six DC levels from the first frame on | at most 3 mV | 1.12 mV | tt | core extracted | met |
-| function: the same at every corner | at most 3 mV | 1.54 mV | ff_hot | core extracted | met |
+| function_typical: from power-up, six DC levels from the first frame on | at most 3 mV | 1.14 mV | tt | core extracted | met |
+| function: the same at every corner | at most 3 mV | 1.53 mV | ff_hot | core extracted | met |
 | bias_startup | at most 1 us | 0.558 us | ss_cold | schematic | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
 | model_agreement, model_sfdr, model_sndr | | | | | not built (pending) |
 | flow_violations and the four slacks | | | | | not built (pending) |
-| output_common_mode (project): step bench, both rates | at most 30 mV | 23.3 mV | ff_hot, 10 MS/s | core extracted | met |
+| output_common_mode (project): step bench, both rates | at most 30 mV | 21.9 mV | ff_hot, 10 MS/s | core extracted | met |
 | output_common_mode_tone (project): sfdr bench | at most 30 mV | 11.8 mV | ss_cold | core extracted | met |
-| tail_gate_kick (project): vbp at the start of each hold | at most 2 mV | 4.40 mV | ss_cold, 10 MS/s | core extracted | missed (pending) |
-| overrange_recovery (project) | at most 0.5 mV | 0.207 mV | ss_cold | core extracted | met |
+| tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.914 mV | tt, 10 MS/s | core extracted | met |
+| overrange_recovery (project) | at most 0.5 mV | 0.204 mV | ss_cold | core extracted | met |
 | replica_startup (project) | at most 1.15 us | 0.934 us | ss_cold | schematic | met |
-| reference_power (project) | at most 5 uW | 0.741 uW | tt | core extracted | met |
-| th_ota: phase_margin, th_ota's own configuration | at least 55 deg | 61.4 deg | ff_hot | th_ota, th_cmfb, th_caps extracted, th_bias and th_switches schematic | met as the item phase_margin/schematic; the row is pending (tool) |
+| reference_power (project) | at most 5 uW | 0.771 uW | tt | core extracted | met |
+| th_ota: phase_margin, th_ota's own configuration | at least 55 deg | 61.3 deg | ff_hot | th_ota, th_cmfb, th_caps extracted, th_bias and th_switches schematic | met as the item phase_margin/schematic; the row is pending (tool) |
 | th_cmfb: cm_gain | at least 0.68 | 0.708 | ff_hot | extracted | met |
 | th_cmfb: dm_gain | within 1 mV | 0.0053 mV | ff_hot | extracted | met |
 | th_caps: cap_p, cap_n | 880 to 1120 fF | 911 to 1110 fF | ff_hot, ss_cold | extracted | met |
@@ -77,13 +77,13 @@ schematic in LVS. The planted faults are caught: the sequencer with a nine-cycle
 and th_caps with its plate vias drawn on the p side only (LVS).
 
 Other figures of the same run: DC gain 57.0 dB at ff_hot (target 60 dB), the loop's unity-gain
-frequency 51 MHz at ss_cold (target 60 MHz), the first frame after reset (+0.45 V) held within 1.12
-to 1.54 mV of its input, which is the function bench's largest error at every corner, and over the
-60 mismatch samples the output common mode up to 33 mV from vcm at 85 C (the
-common-mode rows are judged at the corners only). Seven of the 76 whole-circuit runs at ss_cold (six
-mismatch samples of the step bench and the over-range bench) reached their operating point only
-through ngspice's transient fallback, which signoff notes; their figures lie within the spread of
-the other samples.
+frequency 51 MHz at ss_cold (target 60 MHz), and the first frame after reset (+0.45 V) held within
+1.14 to 1.53 mV of its input, which is the function bench's largest error at every corner. Over the
+60 mismatch samples the output common mode comes up to 42 mV from vcm at 85 C; the common-mode rows
+are judged at the corners only. Seven of the 76 whole-circuit runs at ss_cold (the sfdr bench, the
+step bench at 10 MS/s and five mismatch samples) reached their operating point only through
+ngspice's transient fallback, which signoff notes. Their figures lie within the spread of the
+other runs.
 
 ## Ports
 
