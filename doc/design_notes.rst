@@ -137,6 +137,12 @@ Benches
      - The references, the SAR reference and the function bench's input ramp with the supplies,
        and the 1 TOhm shunt stays for the plates. The over-range bench at ss_cold also needs the
        shunt: without it its operating point failed too.
+   * - make crossed stopped with "the deck of bench loop never uses {slow}", and later stopped after
+       its first run that missed a row.
+     - --at slow=0 was given to the loop and startup benches too, and signoff sim exits non-zero on
+       a missed row, which set -e turned into a stop.
+     - The step bench runs on its own with --at slow=0, and every run goes ahead with the worst
+       exit status kept. The final script was run in its parts, not end to end.
    * - With the drawn core, 7 of the 76 whole-circuit runs at ss_cold reached their operating
        point only through ngspice's transient fallback, shunt and all: mismatch samples of the
        step bench and, from run to run, the over-range, sfdr or step bench at the corner.
