@@ -6,9 +6,9 @@ WHOLE := step sfdr function power
 LAYOUTS := th_caps th_cmfb th_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout png unit sim bench signoff test sequencer crossed clean
+.PHONY: all rtl layout merged png unit sim bench signoff test sequencer crossed clean
 
-all: rtl layout
+all: rtl layout merged
 
 rtl: build/rtl/th_sequencer.vvp
 
@@ -25,6 +25,15 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
 
+# Magic's extraction through signoff, with each device's parallel fingers merged into one instance
+# for the whole-circuit benches (signoff/trackhold.toml)
+merged: $(LAYOUTS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds signoff/%.toml cells/%.spice layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	mkdir -p build/merged
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
 # pictures of the drawn blocks for doc/, with KLayout's Python module
 png: layout
 	@for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/png.py $$cell || exit 1; done
@@ -36,22 +45,22 @@ sequencer: rtl
 	bash benches/sequencer.sh
 
 # whole circuit at one corner without mismatch, printing its figures
-sim: rtl layout
+sim: rtl layout merged
 	@for bench in $(WHOLE); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_cold
-bench: rtl layout
+bench: rtl layout merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: rtl layout
+signoff: rtl layout merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: rtl layout unit
+test: rtl layout merged unit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossed: rtl layout
+crossed: rtl layout merged
 	bash benches/crossed.sh
 
 clean:

@@ -14,5 +14,18 @@ aseq [seq_clk_d seq_rst_n_d seq_slow_d]
 
 * outputs
 aseq_dac [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d seq_clear_d]
-+ [seq_track seq_track_early seq_hold seq_ota_on seq_sample seq_clear] seq_dac
++ [seq_track_q seq_track_early_q seq_hold_q seq_ota_on_q seq_sample_q seq_clear_q] seq_dac
 .model seq_dac dac_bridge (out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)
+
+* reset levels for the operating point
+* ngspice finds the operating point before the sequencer's first event, with every bridge output
+* low, which no state of the sequencer gives: the outputs and cmfb float and the bias replicas
+* start far from their levels. Until 2 ns, when the sequencer has long taken its reset, each
+* phase is held at its level in reset, so the run starts from the reset state.
+.param treset_levels=2n
+bseq_track seq_track 0 v = time < {treset_levels} ? 0 : v(seq_track_q)
+bseq_track_early seq_track_early 0 v = time < {treset_levels} ? v(vddd) : v(seq_track_early_q)
+bseq_hold seq_hold 0 v = time < {treset_levels} ? 0 : v(seq_hold_q)
+bseq_ota_on seq_ota_on 0 v = time < {treset_levels} ? 0 : v(seq_ota_on_q)
+bseq_sample seq_sample 0 v = time < {treset_levels} ? 0 : v(seq_sample_q)
+bseq_clear seq_clear 0 v = time < {treset_levels} ? v(vddd) : v(seq_clear_q)

@@ -26,11 +26,14 @@ xsu_n sx vbn vssa vssa sg13_lv_nmos w=2u l=1u $ pulls sx low once vbn passes thr
 xsu_k vbc sx vssa vssa sg13_lv_nmos w=1u l=0.5u $ pulls vbc down while sx is high
 
 * vpre, replica of the first-stage load and its switch
+* The on edge pulls g1 down by 50 to 110 mV, which the two cycles before the hold only partly
+* recover. The stack runs at twice the load's current density, so vpre sits 40 to 90 mV above g1's
+* level in the hold and the preset meets that step. The vbcm replica keeps the exact copy (vgcm).
 xsw_p3 p3s vssa vdda vdda sg13_lv_pmos w=0.8u l=0.13u $ replica of the tail switch
 xm_p3 vpre vbp p3s vdda sg13_lv_pmos w=8u l=2u $ one fifth of a load current, on the tail's own gate line
-xm_n31 vpre vpre pre1 vssa sg13_lv_nmos w=4.8u l=0.8u ng=2 $ one fifth of a load segment
-xm_n32 pre1 vpre pre2 vssa sg13_lv_nmos w=4.8u l=0.8u ng=2 $ one fifth of a load segment
-xm_n33 pre2 vpre n3s vssa sg13_lv_nmos w=4.8u l=0.8u ng=2 $ one fifth of a load segment
+xm_n31 vpre vpre pre1 vssa sg13_lv_nmos w=2.4u l=0.8u $ half of one fifth of a load segment
+xm_n32 pre1 vpre pre2 vssa sg13_lv_nmos w=2.4u l=0.8u $ half of one fifth of a load segment
+xm_n33 pre2 vpre n3s vssa sg13_lv_nmos w=2.4u l=0.8u $ half of one fifth of a load segment
 xsw_n3 n3s vdda vssa vssa sg13_lv_nmos w=0.4u l=0.13u $ replica of the load switch
 
 * gate level for the vbcm replica, a copy of the vpre branch

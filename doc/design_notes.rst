@@ -146,11 +146,24 @@ Benches
    * - With the drawn core, 7 of the 76 whole-circuit runs at ss_cold reached their operating
        point only through ngspice's transient fallback, shunt and all: mismatch samples of the
        step bench and, from run to run, the over-range, sfdr or step bench at the corner.
-     - Not traced. The extracted th_ota adds about 300 devices and 700 coupling capacitors, and at
-       time zero the sequencer's outputs are still unknown, so the bridges hold every switch gate
-       at half the supply.
-     - Not fixed. Every node is driven once reset is asserted, and the first hold comes more than
-       150 ns later. The figures of those runs lie within the spread of the other samples.
+     - ngspice solves the operating point before the sequencer's first event, and there the
+       bridges' outputs are not the reset state: with the benches' supplies up from time zero,
+       the outputs stood at 1.05 V at sf_hot and 0.28 V at fs_hot at time zero and came to vcm
+       only within the first nanosecond, so clear was low. The outputs and the cmfb node floated,
+       and vpre and vbcm started 50 to 140 mV from their levels and took over 100 ns to return.
+     - The harness holds each phase at its level in reset until 2 ns, when the sequencer has
+       long taken its reset, so the operating point is the reset state. The seven ss_cold runs
+       at the corner (step at both rates, sfdr, function, overrange, loop, startup) then found
+       their operating point directly.
+   * - CI took 55 minutes on 8 cores (348 CPU-minutes), against its aim of 30.
+     - Magic writes every gate finger as its own transistor: the extracted th_ota holds 299
+       transistors against the schematic's 27 instances, and the whole circuit cost about
+       5 CPU-minutes per simulated microsecond.
+     - The whole-circuit configuration simulates the extraction with each device's parallel
+       fingers merged into one instance with m set to their count (layout/merge_fingers.py),
+       which leaves currents and charges unchanged: 29 transistors in th_ota. The loop bench gave
+       the same phase margin to five digits with either netlist (61.332 deg at ff_hot), and the
+       step bench at ss_cold and 10 MS/s ran in 79 s instead of 167 s.
    * - The Miller capacitor fault (Miller capacitors one digit short in cells/th_ota.spice) no
        longer applies once th_ota is simulated as its extraction.
      - A patch to the schematic does not reach the extracted netlist.
@@ -215,6 +228,22 @@ Idle state, bias lines and output common mode
      - Miller capacitors of 0.8 pF with the 4.2 kOhm nulling resistors: 62.0 deg at ff_hot on the
        schematic, 61.0 deg with th_ota, th_cmfb and th_caps extracted, and 61.4 deg once th_core's
        estimates of the Miller plates, which the extraction also holds, were removed.
+   * - The output common mode stood 36.2 and 37.8 mV from vcm when the SAR sampled at the
+       crossings sf_hot and fs_hot (step bench at 10 MS/s, drawn core, make crossed), against
+       30 mV.
+     - Each run's first frame came out 10 to 20 mV worse than its second. The operating point
+       was not the reset state (see Benches), and the on edge pulls g1 down by 50 to 110 mV,
+       which the two cycles before the hold recover only in part. The first stage then starts
+       the hold below its level, its common mode drifts up through the hold, and the second
+       stage carries that to the output. With vpre at the replica's quiet level (the first frame
+       after a long reset) the shortfall is largest.
+     - Two attempts, each run as the step bench at 10 MS/s over the three corners and the
+       eight crossings. First, the harness starts from the reset state: 16.1 to 19.2 mV at the
+       corners, but 31.5 mV at fs_hot and 30.4 mV at ss_passives_fast. Second, kept: vpre's
+       replica stack at half its width, so vpre sits 40 to 90 mV above g1's level in the hold
+       and the preset meets the step of the on edge: 8.2 to 14.6 mV at the corners and 7.1 to
+       23.9 mV at the crossings. vpre now takes 1.10 us to come within 5 mV at ss_cold (startup
+       bench), against 0.93 us before and the 1.15 us of the row replica_startup.
 
 Drawing
 -------
