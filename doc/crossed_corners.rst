@@ -7,9 +7,8 @@ crossings below, and ``make crossed`` runs each block's shortest bench once at e
 (benches/crossings.toml, benches/crossed.sh). The step bench runs at 10 MS/s, where the off time is
 shortest, and stands for the blocks that have no bench of their own (th_bootswitch, th_switches and
 th_drivers). th_ota, th_cmfb and th_caps are simulated as their extracted layouts, the other blocks
-as schematics. The figures below come from runs of those benches on the design of commit 53cfd8c,
-on 2026-12-20 (th_cmfb and th_caps from the run on commit 919b5f8, whose two blocks are the same).
-These runs are outside CI.
+as schematics. The figures below come from one ``make crossed`` on commit 9572199, on 2026-12-20,
+which ran end to end in 3.2 minutes with eight jobs and exited 0. These runs are outside CI.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -80,8 +79,8 @@ Each row gives the worst crossing and the spread over all eight.
    * - startup
      - replica_us (replica_startup)
      - at most 1.15 us
-     - 0.842 us, ss_hot
-     - 0.518 to 0.842 us
+     - 1.046 us, ss_hot
+     - 0.647 to 1.046 us
    * - loop
      - pm_deg (phase_margin)
      - at least 55 deg
@@ -100,18 +99,18 @@ Each row gives the worst crossing and the spread over all eight.
    * - step
      - settle_mv (settle)
      - at most 0.5 mV
-     - 0.137 mV, ss_hot
-     - 0.002 to 0.137 mV
+     - 0.145 mV, ss_hot
+     - 0.006 to 0.145 mV
    * - step
      - cm_error_mv (output_common_mode)
      - at most 30 mV
-     - **37.8 mV, fs_hot (missed)**, and 36.2 mV at sf_hot (missed)
-     - 11.0 to 37.8 mV
+     - 23.9 mV, ss_passives_fast
+     - 7.1 to 23.9 mV
    * - step
      - vbp_kick_mv (tail_gate_kick)
      - at most 2 mV
-     - 1.74 mV, ss_hot
-     - 0.38 to 1.74 mV
+     - 1.33 mV, fs_hot
+     - 0.39 to 1.33 mV
    * - cmfb
      - cm_gain (th_cmfb's cm_gain)
      - at least 0.68
@@ -133,16 +132,17 @@ Each row gives the worst crossing and the spread over all eight.
      - 0 fF
      - 0 fF
 
-No block stopped working at a crossing. One row of the project's own was missed, and it stands in
-signoff/pending:
+No block stopped working at a crossing, and every row was met.
 
-- The output common mode is 36 to 38 mV from vcm when the SAR samples at the skewed corners at 85 C
-  and 1.08 V (sf_hot and fs_hot), against 23 mV at the worst locked corner. Its cause at these
-  crossings was not traced. A suspect is the vbcm replica, whose NMOS and PMOS devices stand at
-  other drain voltages than the second stage's, so that a skewed corner may move the two apart.
+The first run of these benches, on commit 53cfd8c, missed the output common mode at sf_hot and
+fs_hot (36.2 and 37.8 mV). Each run's first frame came out 10 to 20 mV worse than its second,
+because ngspice's operating point was not the reset state and because the on edge pulls the
+first-stage load gate g1 below its level in the hold. The harness now starts from the reset state,
+and vpre sits above g1's level in the hold so that the preset meets that step (Design notes, section
+"Idle state, bias lines and output common mode"). With the MIM compensation that th_ota had before commit
+53cfd8c, the tail gate line also missed at sf_cold and fs_cold (2.3 and 2.5 mV).
 
-With the MIM compensation that th_ota had before commit 53cfd8c, the tail gate line also missed at
-sf_cold and fs_cold (2.3 and 2.5 mV). The PMOS compensation that replaced it holds every crossing.
-The step bench's settle row, the only binding row run here, is met at every crossing with 3.6 times
-margin. No crossing was added to the project's configuration, because the locked corners apply to
-every row and a crossing there would rerun every bench.
+vpre now comes within 5 mV of its level 1.046 us after the supply ramp at ss_hot, 104 ns inside
+the row replica_startup, and the worst phase margin (60.0 deg at ff_passives_slow) stands 5 degrees
+above its row. No crossing was added to the project's configuration, because the locked corners
+apply to every row and a crossing there would rerun every bench.

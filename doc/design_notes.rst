@@ -152,9 +152,14 @@ Benches
        only within the first nanosecond, so clear was low. The outputs and the cmfb node floated,
        and vpre and vbcm started 50 to 140 mV from their levels and took over 100 ns to return.
      - The harness holds each phase at its level in reset until 2 ns, when the sequencer has
-       long taken its reset, so the operating point is the reset state. The seven ss_cold runs
-       at the corner (step at both rates, sfdr, function, overrange, loop, startup) then found
-       their operating point directly.
+       long taken its reset, so the operating point is the reset state. In the CI run of commit
+       9572199 every whole-circuit run, the 60 mismatch samples included, found its operating
+       point through gmin stepping, and none through the transient fallback. The 1 TOhm shunt was
+       then no longer needed: without it the step, sfdr, function and overrange benches at
+       ss_cold and the 60 mismatch samples found their operating points through gmin stepping,
+       with figures within 6 uV of those with the shunt, so it was removed. Four of the mismatch
+       samples warn of a singular matrix at nodes inside th_ota's rppd resistors before gmin
+       stepping succeeds.
    * - CI took 55 minutes on 8 cores (348 CPU-minutes), against its aim of 30.
      - Magic writes every gate finger as its own transistor: the extracted th_ota holds 299
        transistors against the schematic's 27 instances, and the whole circuit cost about
@@ -163,7 +168,8 @@ Benches
        fingers merged into one instance with m set to their count (layout/merge_fingers.py),
        which leaves currents and charges unchanged: 29 transistors in th_ota. The loop bench gave
        the same phase margin to five digits with either netlist (61.332 deg at ff_hot), and the
-       step bench at ss_cold and 10 MS/s ran in 79 s instead of 167 s.
+       step bench at ss_cold and 10 MS/s ran in 79 s instead of 167 s. CI on a clean clone of
+       commit 9572199 then took 22.8 minutes and 151 CPU-minutes.
    * - The Miller capacitor fault (Miller capacitors one digit short in cells/th_ota.spice) no
        longer applies once th_ota is simulated as its extraction.
      - A patch to the schematic does not reach the extracted netlist.

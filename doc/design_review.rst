@@ -193,7 +193,8 @@ way, against the netlists as built (R10 to R13). The first build's own runs rais
      - The crossings that the locked corners leave out (ss at 85 C, ff at 1.08 V and -40 C, sf and
        fs at 1.08 V and both temperature ends, passives against transistors).
      - moderate
-     - Each block's shortest bench runs there through ``make crossed``, outside CI. Every binding
-       row holds; the output common mode misses its 30 mV at sf_hot and fs_hot (36 and 38 mV), which
-       stands in the pending list.
+     - Each block's shortest bench runs there through ``make crossed``, outside CI. The output
+       common mode first missed its 30 mV at sf_hot and fs_hot (36 and 38 mV). With the harness
+       starting from the reset state and vpre set above g1's level in the hold, every row holds at
+       every crossing (23.9 mV at worst for the output common mode).
      - doc/crossed_corners.rst.

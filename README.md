@@ -28,43 +28,43 @@ No node that the amplifier, the CMFB or the bias sees floats in any state of the
 reset, clear and track_early stay high, so the outputs sit at vcm, the cmfb node at vbcm and the
 summing nodes at vcmi, while the OTA is off with its first stage preset. Only the input plates are
 left to the hold capacitors, and the first track drives them from the source. The first frame after
-reset (+0.45 V) is held within 0.08 to 0.37 mV of the same level five frames later (function bench,
+reset (+0.45 V) is held within 0.05 to 0.39 mV of the same level five frames later (function bench,
 the run named under Results).
 
 ## Results
 
-The table is the result of a `.ci/run` on a clean clone of commit 53cfd8c on 2026-12-20, which ran
+The table is the result of a `.ci/run` on a clean clone of commit 9572199 on 2026-12-20, which ran
 `signoff run` on th_caps.toml (SIGNOFF PASS), th_cmfb.toml (SIGNOFF PASS), th_ota.toml (SIGNOFF OPEN)
-and trackhold.toml (SIGNOFF OPEN) and exited 0. It took 55 minutes of wall time on 8 cores, which
-other runs shared for part of it, and 348 CPU-minutes. That misses the 30 minutes that CI aims at
-(see Benches for the cost of the extracted core). In the Netlist
-column, "core extracted" means that th_ota, th_cmfb and th_caps are simulated as their extracted
-layouts (capacitance only) and th_bias, th_switches, th_drivers and th_bootswitch as schematics with
-estimated junctions and wiring, with the routes between blocks estimated in th_core. signoff prints such a run as "met on the schematic", since not every block
-is drawn. The rows without a figure have no bench yet and stand in signoff/pending.
+and trackhold.toml (SIGNOFF OPEN) and exited 0. It took 22.8 minutes of wall time on 8 cores and
+151 CPU-minutes, with nothing else running. In the Netlist column, "core extracted" means that
+th_ota, th_cmfb and th_caps are simulated as their extracted layouts (capacitance only, parallel
+fingers merged as described under Benches) and th_bias, th_switches, th_drivers and th_bootswitch as
+schematics with estimated junctions and wiring, with the routes between blocks estimated in th_core.
+signoff prints such a run as "met on the schematic", since not every block is drawn. The rows
+without a figure have no bench yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| settle: 0.5 V step, error when the SAR samples, both rates | at most 0.5 mV | 0.286 mV | ss_cold, 10 MS/s | core extracted | met |
-| sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 79.1 dB | ss_cold | core extracted | met (stretch 66 dB met) |
-| settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.439 mV | -40 C, sample 30 | core extracted | met |
-| offset_sigma: input-referred, from those samples | at most 3 mV | 0.935 mV | 85 C | core extracted | met |
+| settle: 0.5 V step, error when the SAR samples, both rates | at most 0.5 mV | 0.292 mV | ss_cold, 10 MS/s | core extracted | met |
+| sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 78.2 dB | ss_cold | core extracted | met (stretch 66 dB met) |
+| settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.541 mV | -40 C, sample 22 | core extracted | met |
+| offset_sigma: input-referred, from those samples | at most 3 mV | 1.12 mV | 85 C | core extracted | met |
 | phase_margin: hold configuration | at least 55 deg | 61.3 deg | ff_hot | core extracted | met |
 | cm_phase_margin | at least 45 deg | 140.4 deg | ss_cold | core extracted | met |
-| power_fast: 10 MS/s | at most 0.8 mW | 0.462 mW | tt | core extracted | met |
-| power_ratio: 1.25 MS/s over 10 MS/s | at most 0.35 | 0.302 | tt | core extracted | met |
-| function_typical: from power-up, six DC levels from the first frame on | at most 3 mV | 1.14 mV | tt | core extracted | met |
-| function: the same at every corner | at most 3 mV | 1.53 mV | ff_hot | core extracted | met |
-| bias_startup | at most 1 us | 0.558 us | ss_cold | schematic | met |
+| power_fast: 10 MS/s | at most 0.8 mW | 0.457 mW | tt | core extracted | met |
+| power_ratio: 1.25 MS/s over 10 MS/s | at most 0.35 | 0.303 | tt | core extracted | met |
+| function_typical: from power-up, six DC levels from the first frame on | at most 3 mV | 1.11 mV | tt | core extracted | met |
+| function: the same at every corner | at most 3 mV | 1.44 mV | ff_hot | core extracted | met |
+| bias_startup | at most 1 us | 0.560 us | ss_cold | schematic | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
 | model_agreement, model_sfdr, model_sndr | | | | | not built (pending) |
 | flow_violations and the four slacks | | | | | not built (pending) |
-| output_common_mode (project): step bench, both rates | at most 30 mV | 21.9 mV | ff_hot, 10 MS/s | core extracted | met |
-| output_common_mode_tone (project): sfdr bench | at most 30 mV | 11.8 mV | ss_cold | core extracted | met |
-| tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.914 mV | tt, 10 MS/s | core extracted | met |
-| overrange_recovery (project) | at most 0.5 mV | 0.204 mV | ss_cold | core extracted | met |
-| replica_startup (project) | at most 1.15 us | 0.934 us | ss_cold | schematic | met |
-| reference_power (project) | at most 5 uW | 0.771 uW | tt | core extracted | met |
+| output_common_mode (project): step bench, both rates | at most 30 mV | 14.6 mV | ss_cold, 1.25 MS/s | core extracted | met |
+| output_common_mode_tone (project): sfdr bench | at most 30 mV | 10.4 mV | ss_cold | core extracted | met |
+| tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.898 mV | ss_cold, 10 MS/s | core extracted | met |
+| overrange_recovery (project) | at most 0.5 mV | 0.291 mV | ss_cold | core extracted | met |
+| replica_startup (project) | at most 1.15 us | 1.098 us | ss_cold | schematic | met |
+| reference_power (project) | at most 5 uW | 0.381 uW | tt | core extracted | met |
 | th_ota: phase_margin, th_ota's own configuration | at least 55 deg | 61.3 deg | ff_hot | th_ota, th_cmfb, th_caps extracted, th_bias and th_switches schematic | met as the item phase_margin/schematic; the row is pending (tool) |
 | th_cmfb: cm_gain | at least 0.68 | 0.708 | ff_hot | extracted | met |
 | th_cmfb: dm_gain | within 1 mV | 0.0053 mV | ff_hot | extracted | met |
@@ -73,17 +73,21 @@ is drawn. The rows without a figure have no bench yet and stand in signoff/pendi
 
 DRC (the kit's KLayout deck) finds no error in th_ota, th_cmfb or th_caps, and each matches its
 schematic in LVS. The planted faults are caught: the sequencer with a nine-cycle OTA pulse
-(sequencer_bench), the tail gate line's copy of the tail one digit short in th_bias (phase_margin),
-and th_caps with its plate vias drawn on the p side only (LVS).
+(sequencer_bench), the tail gate line's copy of the tail one digit short in th_bias (phase_margin,
+35.7 deg at ss_cold), and th_caps with its plate vias drawn on the p side only (LVS).
 
-Other figures of the same run: DC gain 57.0 dB at ff_hot (target 60 dB), the loop's unity-gain
+Other figures of the same run: DC gain 56.9 dB at ff_hot (target 60 dB), the loop's unity-gain
 frequency 51 MHz at ss_cold (target 60 MHz), and the first frame after reset (+0.45 V) held within
-1.14 to 1.53 mV of its input, which is the function bench's largest error at every corner. Over the
-60 mismatch samples the output common mode comes up to 42 mV from vcm at 85 C; the common-mode rows
-are judged at the corners only. Seven of the 76 whole-circuit runs at ss_cold (the sfdr bench, the
-step bench at 10 MS/s and five mismatch samples) reached their operating point only through
-ngspice's transient fallback, which signoff notes. Their figures lie within the spread of the
-other runs.
+1.11 to 1.44 mV of its input, the function bench's largest error at every corner and within 0.05 to
+0.39 mV of the same level five frames later. Over the 60 mismatch samples the output common mode
+comes up to 31.9 mV from vcm at 85 C; the common-mode rows are judged at the corners only. Every
+whole-circuit run found its operating point through gmin stepping, none through ngspice's transient
+fallback.
+
+The merged netlists that trackhold.toml simulates are checked by the unit tests of
+layout/merge_fingers.py and by the loop bench, which gives the same phase margin on them, within
+0.001 deg, as th_ota.toml gives on Magic's netlist at every corner and crossing. signoff does not compare them
+with the schematic in trackhold's run, which has no layout checks.
 
 ## Ports
 
@@ -126,7 +130,8 @@ th_ota with its gating switches, th_cmfb and th_caps are drawn by one Magic scri
 (layout/CELL.tcl) from the kit's device generators, and `make layout` writes their GDS into
 build/layout/. Each has a configuration of kind analog in signoff/ with zero DRC errors, an LVS
 match, a capacitance-only extraction and one row on that block alone. The whole-circuit benches and
-the loop bench simulate the three extracted netlists at every corner. th_bias, th_switches,
+the loop bench simulate the three extracted netlists at every corner, with each device's parallel
+fingers merged into one instance (`make merged`, below). th_bias, th_switches,
 th_drivers and th_bootswitch are still schematics, with estimated junction areas and wiring, and
 the routes between blocks are estimates in th_core (doc/wire_loads.rst compares the estimates with
 the extraction).
@@ -159,11 +164,11 @@ breakdown at 12 V, so the oxide and the junction both stay within the kit's rati
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block: th_bootswitch, th_switches, th_caps, th_ota, th_cmfb, th_bias, th_drivers, and th_core above them with the estimated routes between blocks (th_wires) |
-| layout/ | one Magic script a drawn block (th_ota, th_cmfb, th_caps), the EXTBlock step for th_ota's rppd resistors and png.py, which draws doc/CELL.png |
+| layout/ | one Magic script a drawn block (th_ota, th_cmfb, th_caps), the EXTBlock step for th_ota's rppd resistors, merge_fingers.py, which merges the extraction's parallel fingers, and png.py, which draws doc/CELL.png |
 | rtl/ | th_sequencer.sv |
 | benches/ | ngspice decks, the whole circuit's harness, the SAR input model, the d_cosim hook of the sequencer, measure.py (figures from the waveforms), the crossings and their script |
 | signoff/ | trackhold.toml (the whole circuit), th_ota.toml, th_cmfb.toml and th_caps.toml (the drawn blocks), the locked limits trackhold.limits.toml, the corners and the pending list |
-| tests/ | unit tests of measure.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
+| tests/ | unit tests of measure.py and merge_fingers.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
 | doc/ | design_review.rst, design_notes.rst, wire_loads.rst, crossed_corners.rst and the pictures of the drawn blocks |
 
 ## Benches
@@ -176,8 +181,8 @@ driven by sample) and 1 pF per side. Its capacitors keep their charge while samp
 DAC does, and are cleared to vcm only while the ADC is in reset. A held value is read on the SAR's
 capacitors where the fall of sample begins, so the charge that the SAR's own gate injects is not
 counted against the track-and-hold. benches/measure.py turns each deck's waveforms into figures. The
-harness needs no initial conditions. It keeps a 1 TOhm shunt from every node to ground, because the
-input plates have no DC path in reset, and the operating point at ss_cold fails without it.
+harness needs no initial conditions and no shunt resistors. The input plates, which have no DC path
+in reset, find their level through ngspice's gmin stepping.
 
 | Bench | What it runs | Figures | Simulated |
 |---|---|---|---|
@@ -192,10 +197,25 @@ input plates have no DC path in reset, and the operating point at ss_cold fails 
 | caps | th_caps alone, AC at 1 MHz | cap_p_ff, cap_n_ff, cap_diff_ff and each node's capacitance to vssa | AC |
 | sequencer | the RTL's self-checking testbench and reset test in Icarus | failures, reset_unknowns | RTL |
 
-The power figures count the power that vcm and vcmi deliver as well as vdda. With the three drawn
-blocks extracted, the whole circuit costs about 5 CPU-minutes per simulated microsecond at tt (one
-thread a run; the step bench at 10 MS/s took 155 s), four to five times the schematic's cost,
-because the extraction gives every finger its own device and adds about 740 coupling capacitors.
+The power figures count the power that vcm and vcmi deliver as well as vdda.
+
+ngspice solves the operating point before the sequencer's first event, when the bridges' outputs
+are not yet the reset state, so the harness holds each phase at its level in reset until 2 ns. The
+run then starts from the state in which the circuit waits out a reset.
+
+Magic's extraction gives every gate finger its own transistor (299 in th_ota, against 27 instances
+in its schematic), which made the whole circuit four to five times as slow as its schematic. The
+whole-circuit configuration therefore simulates the extraction with each device's parallel fingers
+merged into one instance with m set to their count (layout/merge_fingers.py): same model, gate, bulk,
+width and length between the same two nets, with the mean of their junction areas and perimeters.
+That leaves every current and charge as it was, and the loop bench gives the same phase margin with
+either netlist (61.332 deg at ff_hot). The configurations of the drawn blocks simulate Magic's
+netlist as signoff extracts it. In a mismatch run the merged device draws one threshold and one
+mobility deviation with the sigma of its whole area, where the unmerged netlist draws one a finger
+with the sigma of the finger's area, which averages to the same. It also draws one width and one
+length deviation (sigma 4 and 2 nm in the kit) for all its fingers together, which makes that
+small term larger than finger by finger. The step bench at ss_cold and 10 MS/s takes 79 s of one thread,
+against 167 s unmerged.
 
 ## Tools
 
@@ -209,6 +229,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 | Command | What it does |
 |---|---|
 | `make layout` | writes the GDS of th_ota, th_cmfb and th_caps into build/layout/ |
+| `make merged` | extracts the three blocks with `signoff extract` and writes their netlists with merged fingers into build/merged/ |
 | `make png` | draws doc/th_ota.png, doc/th_cmfb.png and doc/th_caps.png from those GDS files |
 | `make sim` | runs the whole circuit (step, sfdr, function, power) at tt and prints its figures |
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
