@@ -9,6 +9,8 @@ shortest, and stands for the blocks that have no bench of their own (th_bootswit
 th_drivers). th_ota, th_cmfb and th_caps are simulated as their extracted layouts, the other blocks
 as schematics. The figures below come from one ``make crossed`` on commit 9572199, on 2026-12-20,
 which ran end to end in 3.2 minutes with eight jobs and exited 0. These runs are outside CI.
+Commit 74c4f4e then removed the 1 TOhm shunt from the simulator options, which moved the figures
+at ss_cold by less than 10 uV. The crossings were not run again after it.
 
 .. list-table:: Crossings
    :header-rows: 1

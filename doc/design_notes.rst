@@ -157,9 +157,9 @@ Benches
        point through gmin stepping, and none through the transient fallback. The 1 TOhm shunt was
        then no longer needed: without it the step, sfdr, function and overrange benches at
        ss_cold and the 60 mismatch samples found their operating points through gmin stepping,
-       with figures within 6 uV of those with the shunt, so it was removed. Four of the mismatch
-       samples warn of a singular matrix at nodes inside th_ota's rppd resistors before gmin
-       stepping succeeds.
+       with figures within 7 uV of those with the shunt, so it was removed. Four of the mismatch
+       samples, and the loop bench at ss_cold and ff_hot, warn of a singular matrix at nodes
+       inside th_ota's rppd resistors before gmin stepping succeeds.
    * - CI took 55 minutes on 8 cores (348 CPU-minutes), against its aim of 30.
      - Magic writes every gate finger as its own transistor: the extracted th_ota holds 299
        transistors against the schematic's 27 instances, and the whole circuit cost about

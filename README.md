@@ -33,10 +33,10 @@ the run named under Results).
 
 ## Results
 
-The table is the result of a `.ci/run` on a clean clone of commit 9572199 on 2026-12-20, which ran
+The table is the result of a `.ci/run` on a clean clone of commit 74c4f4e on 2026-12-20, which ran
 `signoff run` on th_caps.toml (SIGNOFF PASS), th_cmfb.toml (SIGNOFF PASS), th_ota.toml (SIGNOFF OPEN)
-and trackhold.toml (SIGNOFF OPEN) and exited 0. It took 22.8 minutes of wall time on 8 cores and
-151 CPU-minutes, with nothing else running. In the Netlist column, "core extracted" means that
+and trackhold.toml (SIGNOFF OPEN) and exited 0. It took 23.5 minutes of wall time on 8 cores and
+162 CPU-minutes, with nothing else running. In the Netlist column, "core extracted" means that
 th_ota, th_cmfb and th_caps are simulated as their extracted layouts (capacitance only, parallel
 fingers merged as described under Benches) and th_bias, th_switches, th_drivers and th_bootswitch as
 schematics with estimated junctions and wiring, with the routes between blocks estimated in th_core.
@@ -59,10 +59,10 @@ without a figure have no bench yet and stand in signoff/pending.
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
 | model_agreement, model_sfdr, model_sndr | | | | | not built (pending) |
 | flow_violations and the four slacks | | | | | not built (pending) |
-| output_common_mode (project): step bench, both rates | at most 30 mV | 14.6 mV | ss_cold, 1.25 MS/s | core extracted | met |
+| output_common_mode (project): step bench, both rates | at most 30 mV | 14.5 mV | ss_cold, 1.25 MS/s | core extracted | met |
 | output_common_mode_tone (project): sfdr bench | at most 30 mV | 10.4 mV | ss_cold | core extracted | met |
-| tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.898 mV | ss_cold, 10 MS/s | core extracted | met |
-| overrange_recovery (project) | at most 0.5 mV | 0.291 mV | ss_cold | core extracted | met |
+| tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.899 mV | ss_cold, 10 MS/s | core extracted | met |
+| overrange_recovery (project) | at most 0.5 mV | 0.285 mV | ss_cold | core extracted | met |
 | replica_startup (project) | at most 1.15 us | 1.098 us | ss_cold | schematic | met |
 | reference_power (project) | at most 5 uW | 0.381 uW | tt | core extracted | met |
 | th_ota: phase_margin, th_ota's own configuration | at least 55 deg | 61.3 deg | ff_hot | th_ota, th_cmfb, th_caps extracted, th_bias and th_switches schematic | met as the item phase_margin/schematic; the row is pending (tool) |
@@ -82,7 +82,8 @@ frequency 51 MHz at ss_cold (target 60 MHz), and the first frame after reset (+0
 0.39 mV of the same level five frames later. Over the 60 mismatch samples the output common mode
 comes up to 31.9 mV from vcm at 85 C; the common-mode rows are judged at the corners only. Every
 whole-circuit run found its operating point through gmin stepping, none through ngspice's transient
-fallback.
+fallback. Four mismatch samples and the loop bench at ss_cold and ff_hot warn of a singular matrix at
+nodes inside th_ota's rppd resistors before gmin stepping succeeds.
 
 The merged netlists that trackhold.toml simulates are checked by the unit tests of
 layout/merge_fingers.py and by the loop bench, which gives the same phase margin on them, within
