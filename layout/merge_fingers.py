@@ -44,7 +44,7 @@ def parse_device(line):
 
 
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         if line.startswith("+"):
             raise ValueError(f"continuation lines are not read: {line}")
@@ -65,7 +65,6 @@ def merge(lines):
         key = (model, drain, gate, source, bulk, others)
         if key not in groups:
             groups[key] = {"name": name, "count": 0.0, **{k: 0.0 for k in JUNCTION}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += count
