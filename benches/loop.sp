@@ -115,5 +115,11 @@ let cm_pm_deg = 180 + cm_phase_at_ugf
 let cm_ugf_mhz = cm_ugf/1e6
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
+alter ijc ac = 0
+
+* output noise on the SAR capacitors, loop closed, for the model's noise estimate
+noise v(sar_p, sar_n) vjp dec 20 1k 100g
+let hold_noise_uv = onoise_total*1e6
+echo "hold_noise_uv = $&hold_noise_uv"
 .endc
 .end
