@@ -6,7 +6,7 @@ WHOLE := step sfdr function power
 LAYOUTS := th_caps th_cmfb th_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout merged png unit sim bench signoff test sequencer crossed clean
+.PHONY: all rtl layout merged png unit sim bench signoff test sequencer flow crossed clean
 
 all: rtl layout merged
 
@@ -43,6 +43,10 @@ unit:
 
 sequencer: rtl
 	bash benches/sequencer.sh
+
+# the sequencer through the OpenROAD flow into build/flow, printing its figures
+flow:
+	bash benches/flow.sh
 
 # whole circuit at one corner without mismatch, printing its figures
 sim: rtl layout merged
