@@ -306,3 +306,32 @@ Drawing
        (SG13G2 Process Specification, section 2.12).
      - Rows of 880 to 1120 fF, the kit's spread and 2% of the array's own. They were set before
        the cell's configuration first ran in full.
+
+Logic flow
+----------
+
+Figures here come from the sequencer's flow (flow/flow.sh) on ihp-sg13g2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - ORFS's ``make drc`` found 15 errors on a layout that the router had left clean: AFil.g/g1,
+       AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d.
+     - Each is a density rule, judged over the whole layout or in 800 um tiles. A 96 um block
+       of standard cells without fill has too little Activ, GatPoly and metal, and no fill of
+       Activ or GatPoly comes with the flow.
+     - The same deck runs with densityRules=false, and density is left to the chip once it is
+       filled. Every other rule of the deck finds nothing.
+   * - The timing report counted one problem in check_setup on constraints that left nothing
+       unconstrained.
+     - check_setup returns 1 when the check passes, not a count of problems.
+     - report.tcl captures the warnings that check_setup prints and counts their lines.
+   * - report_parasitic_annotation found one driver without parasitics after the SPEF was read
+       (clkload0/X).
+     - clkload0 is a dummy load that the clock tree step adds to balance a branch, and its
+       output drives no net.
+     - Drivers without a net are left out of the count of unannotated nets.

@@ -58,7 +58,7 @@ without a figure have no bench yet and stand in signoff/pending.
 | bias_startup | at most 1 us | 0.560 us | ss_cold | schematic | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
 | model_agreement, model_sfdr, model_sndr | | | | | not built (pending) |
-| flow_violations and the four slacks | | | | | not built (pending) |
+| flow_violations and the four slacks | 0, at least 0 ns | 0 violations, 0.063 ns hold slack | fast Liberty corner | routed layout | met in the run under Logic flow, not yet in a CI run |
 | output_common_mode (project): step bench, both rates | at most 30 mV | 14.5 mV | ss_cold, 1.25 MS/s | core extracted | met |
 | output_common_mode_tone (project): sfdr bench | at most 30 mV | 10.4 mV | ss_cold | core extracted | met |
 | tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.899 mV | ss_cold, 10 MS/s | core extracted | met |
@@ -160,6 +160,65 @@ device sees more than vdda + 69 mV (1.39 V) between its gate, drain and source. 
 Specification, section 2.1 (NMOS), rates VGS at 1.65 V at 125 C and the source or drain junction's
 breakdown at 12 V, so the oxide and the junction both stay within the kit's ratings.
 
+## Logic flow
+
+th_sequencer is taken through the stock OpenROAD-flow-scripts (ORFS) flow of the ihp-sg13g2 platform
+with sg13g2_stdcell, from rtl/th_sequencer.sv to a routed and filled layout, by flow/flow.sh. The
+script runs ORFS in a work folder outside the sources (build/flow, or $SIGNOFF_DIR under signoff)
+with flow/config.mk and flow/constraint.sdc, on two cores. It then runs the platform's KLayout DRC
+deck on the final GDS and times the routed design in OpenROAD's STA once for each Liberty corner,
+with only that corner loaded and the flow's extracted SPEF. benches/flow_figures.py reads the
+reports and prints the figures. `make flow` runs all of it, and signoff runs it as the command
+bench flow.
+
+The library has no falling-edge flip-flop, so Yosys maps the four falling-edge registers (track,
+track_early, clear and sample_cut) onto rising-edge sg13g2_dfrbpq_1 cells behind an inverter of
+clk, and the clock tree step places a copy of that inverter beside each of them. The timing
+reports show these registers on the inverted clock (clk'), half a period from the others.
+
+The flow repairs timing at both corners (CORNERS = slow fast) to a 50 ps margin, with the clock
+tree's clusters held to the Liberty fanout limit of 8, routing tracks on the cells' grid and a
+limit of 20 detailed-routing iterations. The constraints are:
+
+| Constraint | Value | Reason |
+|---|---|---|
+| clock clk | 6.25 ns (160 MHz) | |
+| clock uncertainty | 0.10 ns setup, 0.05 ns hold | cycle jitter of the clock source, and margin in hold |
+| derate | 1.05 late, 0.95 early, cells and wires | on-chip variation |
+| inputs (rst_n and every other input but clk) | driven by sg13g2_buf_4, input delay 1.5 ns max and 0 min | registers of the microcontroller's logic |
+| rst_n and the rate pins | at most 6.25 ns to the first flop (clock latency ignored), no hold check | each passes a two-flop synchroniser, and the bits of a multi-bit rate select are taken in the same or the next cycle |
+| outputs | 10 fF load | first inverter of a th_drivers chain (about 7 fF) and its route |
+| outputs | output delay 1.0 ns max against both edges of clk, 0 min | a phase settles 1 ns before the opposite edge, which keeps 1 ns of every half-cycle gap for the drivers' skew |
+
+The rate pins are named in the SDC only as the inputs other than clk and rst_n, so the same file
+serves the one pin slow and a rate select of two pins or a two-bit port. A unit test reads it on a
+netlist with a two-bit rate port and checks that both bits are constrained.
+
+The figures of the run on commit cfc86c9 (`make flow`, and `signoff sim signoff/trackhold.toml flow`,
+which gave the same figures) are:
+
+| Figure | Slow corner (1.08 V, 125 C) | Fast corner (1.32 V, -40 C) | Worst path |
+|---|---|---|---|
+| setup slack | 1.177 ns | 1.668 ns | clear, from its register to the pin |
+| hold slack | 0.216 ns | 0.063 ns | reset_meta_n to reset_sync_n, the reset synchroniser |
+
+| Figure | Value |
+|---|---|
+| violations | 0: detailed routing 0, antenna 0, KLayout DRC 0 |
+| standard-cell area | 1613 um2 in 91 cells (20 flip-flops, 7 clock buffers, 4 clock inverters, 11 buffers of the timing repair, 49 other gates), fillers not counted |
+| core | 60.00 x 56.70 um, 47% used |
+| die | 95.69 x 95.69 um, with the power ring around the core |
+| run time | 114 s of wall time for `make flow` (111 s of user CPU), and 99 s for the bench under signoff |
+
+violations adds the router's count after its last iteration, the net violations of the antenna
+check after routing and the errors of the KLayout deck sg13g2_minimal.lydrc, the one that ORFS's
+`make drc` runs. The deck runs without its density rules. ORFS's own `make drc` on the same layout
+finds 15 errors, each a density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2,
+globally or in 800 um tiles), which a block of 96 um without fill cannot meet and which belong to
+the chip once it is filled. Every endpoint is constrained (check_setup reports nothing) and every
+driven net carries the SPEF at both corners. The bench exits non-zero, without figures, when a step
+of the flow fails or a report is missing or cannot be read.
+
 ## Files
 
 | Folder | Contents |
@@ -167,9 +226,10 @@ breakdown at 12 V, so the oxide and the junction both stay within the kit's rati
 | cells/ | one subcircuit a block: th_bootswitch, th_switches, th_caps, th_ota, th_cmfb, th_bias, th_drivers, and th_core above them with the estimated routes between blocks (th_wires) |
 | layout/ | one Magic script a drawn block (th_ota, th_cmfb, th_caps), the EXTBlock step for th_ota's rppd resistors, merge_fingers.py, which merges the extraction's parallel fingers, and png.py, which draws doc/CELL.png |
 | rtl/ | th_sequencer.sv |
-| benches/ | ngspice decks, the whole circuit's harness, the SAR input model, the d_cosim hook of the sequencer, measure.py (figures from the waveforms), the crossings and their script |
+| flow/ | flow.sh, which runs ORFS, the DRC and the timing, its config.mk and constraint.sdc, the tracks and global-routing settings, and report.tcl, the timing at one corner |
+| benches/ | ngspice decks, the whole circuit's harness, the SAR input model, the d_cosim hook of the sequencer, measure.py (figures from the waveforms), the crossings and their script, the flow bench and flow_figures.py (figures from the flow's reports) |
 | signoff/ | trackhold.toml (the whole circuit), th_ota.toml, th_cmfb.toml and th_caps.toml (the drawn blocks), the locked limits trackhold.limits.toml, the corners and the pending list |
-| tests/ | unit tests of measure.py and merge_fingers.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
+| tests/ | unit tests of measure.py, merge_fingers.py, flow_figures.py and the flow's SDC, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
 | doc/ | design_review.rst, design_notes.rst, wire_loads.rst, crossed_corners.rst and the pictures of the drawn blocks |
 
 ## Benches
@@ -222,8 +282,9 @@ against 167 s unmerged.
 
 The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog 13
 (the one that matches ngspice's ivlng), Magic 8.3 with the kit's rc file and device generators,
-Netgen, KLayout and its Python module (in $PYTHON_EXE), Python 3, GNU make and `signoff`, the sign-off
-command of this machine. signoff runs DRC, LVS and the extraction of the drawn blocks, judges every
+Netgen, KLayout and its Python module (in $PYTHON_EXE), Yosys with read_slang, OpenROAD and
+OpenROAD-flow-scripts with the ihp-sg13g2 platform under FLOW_HOME, Python 3, GNU make and `signoff`,
+the sign-off command of this machine. signoff runs DRC, LVS and the extraction of the drawn blocks, judges every
 figure against the limits of the specification and ends with one verdict line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -234,5 +295,6 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 | `make png` | draws doc/th_ota.png, doc/th_cmfb.png and doc/th_caps.png from those GDS files |
 | `make sim` | runs the whole circuit (step, sfdr, function, power) at tt and prints its figures |
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
+| `make flow` | runs the sequencer through the OpenROAD flow in build/flow and prints its figures |
 | `make crossed` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI (doc/crossed_corners.rst) |
 | `make test` | CI: builds the sequencer and the layouts, runs the unit tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
