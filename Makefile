@@ -6,7 +6,7 @@ WHOLE := step sfdr function power
 LAYOUTS := th_caps th_cmfb th_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout merged png unit sim bench signoff test sequencer flow crossed clean
+.PHONY: all rtl layout merged png unit sim bench signoff test sequencer flow model records crossed clean
 
 all: rtl layout merged
 
@@ -43,6 +43,16 @@ unit:
 
 sequencer: rtl
 	bash benches/sequencer.sh
+
+# the model's command bench at one corner, leaving its parameters in build/model
+model: rtl layout merged
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
+
+# records too long for the transistors, on the model with the parameters of the typical corner:
+# a ramp of 1024 DC levels and a 1024-point spectrum
+records: CORNER = tt
+records: model
+	python3 benches/model.py records build/model/spec/model/tt/th_hold.params build/records
 
 # the sequencer through the OpenROAD flow into build/flow, printing its figures
 flow:

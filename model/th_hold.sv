@@ -11,7 +11,7 @@ module th_hold #(
     parameter real OFFSET = 0.0,
     parameter real SQUARE = 0.0,
     parameter real CUBE = 0.0,
-    // sampling instant after the fall of track_early (ns)
+    // sampling instant after the fall of track_early (ns), negative when before it
     parameter real APERTURE = 0.3,
     // settling: start of the trajectory after hold rises (ns), slew rate (V/ns), time constant
     // (ns). The lag is fitted so that the error passes 1 mV when the transistors' does, and it is
@@ -36,6 +36,12 @@ module th_hold #(
     realtime hold_time = 0.0;
     integer state = SEED;
     logic holding = 1'b0;
+    realtime edge_time = 0.0;
+
+    localparam int HISTORY = 4096;
+    realtime change_time[HISTORY];
+    real change_value[HISTORY];
+    int newest = 0;
 
     initial held = 0.0;
 
@@ -68,9 +74,30 @@ module th_hold #(
         return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
     endfunction
 
+    // Input history, so that a negative aperture (the input network lagging more than the
+    // switches' delay) can take the input from before the edge.
+    always @(vin) begin
+        newest = (newest + 1) % HISTORY;
+        change_time[newest] = $realtime;
+        change_value[newest] = vin;
+    end
+
+    function automatic real input_at(input realtime when);
+        int index;
+        index = newest;
+        for (int step = 0; step < HISTORY - 1; step++) begin
+            if (change_time[index] <= when)
+                return change_value[index];
+            index = (index + HISTORY - 1) % HISTORY;
+        end
+        return change_value[index];
+    endfunction
+
     always @(negedge track_early) begin
-        #(APERTURE);
-        sampled = vin;
+        edge_time = $realtime;
+        if (APERTURE > 0.0)
+            #(APERTURE);
+        sampled = input_at(edge_time + APERTURE);
     end
 
     always @(posedge hold) begin

@@ -1,0 +1,116 @@
+Model of the hold
+=================
+
+model/th_hold.sv is a real-number SystemVerilog model of the track-and-hold as the SAR sees it,
+for simulating the ADC and the chip around it. It takes the phases from th_sequencer and the
+differential input as a real, and gives the differential value that the SAR holds when sample
+falls. Per frame it computes
+
+.. code-block:: text
+
+   vs     = vin(fall of track_early + APERTURE)
+   target = GAIN vs + OFFSET + SQUARE vs^2 + CUBE vs^3
+   held   = settle(previous held, target, t_sample - t_hold - LAG) + NOISE n
+
+where settle() slews at SLEW while the distance to the target exceeds SLEW TAU and then decays
+with the time constant TAU, and n is a unit Gaussian from a generator with a fixed seed. The
+previous held value is what the SAR's capacitors carry into the hold, since they keep their charge
+while sample is low.
+
+Parameters
+----------
+
+Every parameter comes from a block run at the corner being simulated, made by the command bench
+`model` (benches/model.py) through signoff's header and netlist, with th_ota, th_cmfb and th_caps
+extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+     - How
+   * - GAIN, OFFSET, SQUARE, CUBE
+     - transfer (benches/transfer.sp), whole core at 10 MS/s
+     - least-squares cubic through the held values of seven DC levels from -0.45 to +0.45 V
+   * - APERTURE
+     - transfer, two more frames
+     - two ramps of +10 and -10 mV/ns that cross zero at the sequencer's fall of track_early;
+       half their difference over the gain and the slope is the delay to the instant that is held
+   * - SLEW, TAU, LAG
+     - step (benches/step.sp), 10 MS/s
+     - the +0.5 V hold: SLEW as the secant from 40 to 55% of the step, TAU from the log of the
+       error between 10 mV and 0.05 mV, LAG so that the model's error passes 1 mV when the
+       transistors' does
+   * - NOISE
+     - loop (benches/loop.sp) and track_noise (benches/track_noise.sp), .noise
+     - the loop's output noise on the SAR capacitors in hold, and the noise that each hold
+       capacitor keeps in track, added as variances
+
+LAG is a fitted alignment, not a dead time. The SAR's capacitors share their charge with the reset
+outputs as the hold begins, which moves the output a quarter of the way before the OTA slews, so
+LAG comes out negative at tt (-6.9 ns).
+
+The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the transistor records carry no noise at all. The model adds NOISE to each held value,
+and the model's agreement with the transistors is measured with the noise set to zero.
+
+Results at tt
+-------------
+
+From the model bench at tt on commit fbfacd3 (`signoff sim signoff/trackhold.toml model --corner tt`),
+core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or figure
+     - Value
+   * - GAIN, OFFSET
+     - 0.99787, -0.063 mV
+   * - SQUARE, CUBE
+     - 4.4e-5 /V, -5.1e-4 /V^2
+   * - APERTURE
+     - 0.026 ns
+   * - SLEW, TAU, LAG
+     - 96 V/us, 4.83 ns, -6.93 ns
+   * - NOISE (estimate)
+     - 254 uV rms differential (237 uV from the loop in hold, 64 uV a side from the track)
+   * - agree_mv, the largest difference over the 32 held values of the sfdr record
+     - 0.020 mV (the row allows 1 mV)
+   * - sfdr_db and sndr_db of the model's record with noise
+     - 70.6 dB and 64.3 dB (stretch rows 66 and 58 dB)
+   * - the transistors' SFDR over the same record
+     - 93.6 dB
+
+With 32 samples the noise alone puts its largest bin about 70 dB below the tone, so the model's
+SFDR on this record is set by the noise estimate, not by distortion.
+
+Long records
+------------
+
+Records that are too long for the transistors run on the model, with the parameters of the typical
+corner: `make records` runs the model bench at tt, then benches/model.py records, which prints the
+figures below. The run on commit fbfacd3 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Figure
+     - Value
+   * - Ramp, 1024 DC levels from -0.5 to +0.5 V, noise off
+     - largest held error against the input
+     - -1.18 mV (the gain error at full scale)
+   * -
+     - largest distance from the line through the end points
+     - 0.038 mV (0.039 LSB of a 10-bit ADC at 1 V full scale)
+   * - Tone, 1024 points, bin 417 (4.07 MHz), 0.9 Vpp, noise off
+     - SFDR, SNDR
+     - 91.2 dB, 90.6 dB
+   * - The same with noise
+     - SFDR, SNDR, ENOB
+     - 81.3 dB, 62.2 dB, 10.03 bits
+
+No record failed. The ramp and the tone on the model say what the model holds, which is only as
+good as its agreement with the transistors on the 32-sample record and as its noise estimate.

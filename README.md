@@ -160,6 +160,22 @@ device sees more than vdda + 69 mV (1.39 V) between its gate, drain and source. 
 Specification, section 2.1 (NMOS), rates VGS at 1.65 V at 125 C and the source or drain junction's
 breakdown at 12 V, so the oxide and the junction both stay within the kit's ratings.
 
+## Model of the hold
+
+model/th_hold.sv is a real-number SystemVerilog model of the track-and-hold for simulating the ADC
+around it. It takes the sequencer's phases and the differential input, and gives the value that the
+SAR holds when sample falls: the input at the fall of track_early plus an aperture delay, through a
+cubic static transfer, settled from the SAR's previous value at a slew rate and then with one time
+constant, plus noise from a seeded generator. The command bench model (benches/model.py) sets every
+parameter from block runs at the corner being simulated, with the core extracted: the transfer of
+seven DC levels and two ramps (benches/transfer.sp), the step bench, and two .noise runs (the loop
+in hold and the hold capacitors in track, benches/track_noise.sp). It then runs the model and the
+transistors over the sfdr bench's 32-sample record and prints agree_mv, the largest difference of
+the held values, with the model's noise set to zero because the transistors' transient has none,
+and the model's sfdr_db and sndr_db with its noise. The noise is an estimate from .noise.
+doc/model.rst gives the equations, the parameters at tt and the long records that run on the model
+(`make records`: a ramp of 1024 DC levels and a 1024-point spectrum).
+
 ## Logic flow
 
 th_sequencer is taken through the stock OpenROAD-flow-scripts (ORFS) flow of the ihp-sg13g2 platform
@@ -226,6 +242,7 @@ of the flow fails or a report is missing or cannot be read.
 | cells/ | one subcircuit a block: th_bootswitch, th_switches, th_caps, th_ota, th_cmfb, th_bias, th_drivers, and th_core above them with the estimated routes between blocks (th_wires) |
 | layout/ | one Magic script a drawn block (th_ota, th_cmfb, th_caps), the EXTBlock step for th_ota's rppd resistors, merge_fingers.py, which merges the extraction's parallel fingers, and png.py, which draws doc/CELL.png |
 | rtl/ | th_sequencer.sv |
+| model/ | th_hold.sv, the real-number model of the hold, and th_record_tb.sv, which runs it behind the sequencer with the harness's clock and reset timing |
 | flow/ | flow.sh, which runs ORFS, the DRC and the timing, its config.mk and constraint.sdc, the tracks and global-routing settings, and report.tcl, the timing at one corner |
 | benches/ | ngspice decks, the whole circuit's harness, the SAR input model, the d_cosim hook of the sequencer, measure.py (figures from the waveforms), the crossings and their script, the flow bench and flow_figures.py (figures from the flow's reports) |
 | signoff/ | trackhold.toml (the whole circuit), th_ota.toml, th_cmfb.toml and th_caps.toml (the drawn blocks), the locked limits trackhold.limits.toml, the corners and the pending list |
@@ -252,7 +269,10 @@ in reset, find their level through ngspice's gmin stepping.
 | function | supply, references and input ramp from zero, reset released 1 us later, six DC levels from the first frame after reset on (+0.45 V first) | error_mv, first_mv | 1.71 us |
 | overrange | from reset: 0, a 1.6 V differential sample, +0.45 V, 0, -0.5 V, +0.45 V; memory_mv compares the two +0.45 V frames | memory_mv, over_mv, cm_error_mv | 0.71 us |
 | power | one slow frame after 1 us, then four fast frames, tone at the input | fast_mw, slow_mw, ratio, ota_fast_ua, ota_slow_ua, reference_uw | 2.97 us |
-| loop | Middlebrook double injection at the OTA inputs and at the cmfb node, in the hold configuration with the real switches and capacitors | pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db | AC |
+| loop | Middlebrook double injection at the OTA inputs and at the cmfb node, in the hold configuration with the real switches and capacitors, then .noise on the SAR capacitors | pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db, hold_noise_uv | AC, noise |
+| model | command: transfer, step, loop and track_noise for the model's parameters, then the sfdr record on the model and on the transistors | agree_mv, sfdr_db, sndr_db, bench_sfdr_db and the parameters | 1.2 + 0.52 + 3.51 us and the model |
+| transfer | run by model: two zero frames, seven DC levels from -0.45 to +0.45 V, then ramps of +10 and -10 mV/ns through zero at the fall of track_early | (read by model) | 1.23 us |
+| track_noise | run by model: the hold capacitors and th_switches in track, .noise across one capacitor | track_noise_uv | noise |
 | startup | th_bias alone from a 100 ns supply ramp, with its loads | time_us, vpre_us, vgcm_us, vbcm_us, replica_us | 10 us |
 | cmfb | th_cmfb alone with both second-stage load gates on cmfb: refresh, then a 50 mV common-mode and a 100 mV differential step | cm_gain, dm_gain_mv | 100 ns |
 | caps | th_caps alone, AC at 1 MHz | cap_p_ff, cap_n_ff, cap_diff_ff and each node's capacitance to vssa | AC |
@@ -295,6 +315,8 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 | `make png` | draws doc/th_ota.png, doc/th_cmfb.png and doc/th_caps.png from those GDS files |
 | `make sim` | runs the whole circuit (step, sfdr, function, power) at tt and prints its figures |
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
+| `make model` | runs the model's command bench at CORNER (default tt) into build/model and prints its parameters and figures |
+| `make records` | the model bench at tt, then the model over a 1024-level ramp and a 1024-point tone (doc/model.rst) |
 | `make flow` | runs the sequencer through the OpenROAD flow in build/flow and prints its figures |
 | `make crossed` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI (doc/crossed_corners.rst) |
 | `make test` | CI: builds the sequencer and the layouts, runs the unit tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
