@@ -2,11 +2,12 @@
 CONFIG := signoff/trackhold.toml
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 4
 WHOLE := step sfdr function power
 LAYOUTS := th_caps th_cmfb th_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout merged png unit sim bench signoff test sequencer crossed clean
+.PHONY: all rtl layout merged png plots unit sim bench signoff test sequencer crossed clean
 
 all: rtl layout merged
 
@@ -38,15 +39,27 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml cells/%.spice layout/mer
 png: layout
 	@for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/png.py $$cell || exit 1; done
 
+# datasheet curves in doc/ from one run at tt, outside CI, with matplotlib from PyPI in build/venv
+VENV := build/venv
+
+$(VENV)/.matplotlib:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
+
+plots: rtl layout merged $(VENV)/.matplotlib
+	signoff sim $(CONFIG) step sfdr power --corner tt --samples 0 -j $(JOBS) --out build/plots
+	$(VENV)/bin/python doc/plots.py build/plots
+
 unit:
 	python3 tests/run.py
 
 sequencer: rtl
 	bash benches/sequencer.sh
 
-# whole circuit at one corner without mismatch, printing its figures
+# whole circuit at one corner without mismatch, JOBS runs at a time, printing its figures
 sim: rtl layout merged
-	@for bench in $(WHOLE); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
+	signoff sim $(CONFIG) $(WHOLE) --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_cold
 bench: rtl layout merged

@@ -90,6 +90,26 @@ layout/merge_fingers.py and by the loop bench, which gives the same phase margin
 0.001 deg, as th_ota.toml gives on Magic's netlist at every corner and crossing. signoff does not compare them
 with the schematic in trackhold's run, which has no layout checks.
 
+## Curves
+
+doc/plots.py generates the four pictures below from the runs of `make plots` at tt, with th_ota,
+th_cmfb and th_caps extracted, on the circuit of commit b783778. The bottom line of each picture
+names the bench, the corner and the netlist that it comes from.
+
+| Picture | What it shows | At tt |
+|---|---|---|
+| doc/spectrum.png | bins 1 to 16 of the sfdr bench's 32 held values, relative to the tone in bin 13 | SFDR 93.6 dB, set by bin 7, where the third harmonic folds |
+| doc/settling.png | distance of the held value from its final value in the step bench's stretched hold, at both rates | 0.028 mV (10 MS/s) and 0.024 mV (1.25 MS/s) when the SAR samples, 46.9 ns into the hold |
+| doc/power.png | average analog power of the power bench against sample rate | 0.457 mW at 10 MS/s, 0.138 mW at 1.25 MS/s |
+| doc/core.png | th_ota, th_cmfb and th_caps side by side at one scale | 57.3 x 184.6 um, 41.0 x 35.2 um and 91.6 x 62.2 um |
+
+The power picture draws the line P = 93 uW + 36.4 pJ x f through the two fastest rates. A fixed OTA
+pulse a sample means a fixed energy a sample, so every rate should lie on that line, and a third
+rate's point (slowest_mw, once the power bench prints it) shows how well that holds.
+
+![spectrum](doc/spectrum.png) ![settling](doc/settling.png)
+![power](doc/power.png) ![core](doc/core.png)
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -145,7 +165,8 @@ the extraction).
 | core, drawn part | 17716 um2 | | the sum of the three blocks; the top level is not drawn |
 
 The areas are CELL.area_um2 of the run named under Results. The pictures are doc/th_ota.png,
-doc/th_cmfb.png and doc/th_caps.png (`make png`).
+doc/th_cmfb.png and doc/th_caps.png (`make png`), and doc/core.png shows the three at one scale
+(under Curves).
 
 ![th_ota](doc/th_ota.png) ![th_cmfb](doc/th_cmfb.png) ![th_caps](doc/th_caps.png)
 
@@ -169,8 +190,8 @@ breakdown at 12 V, so the oxide and the junction both stay within the kit's rati
 | rtl/ | th_sequencer.sv |
 | benches/ | ngspice decks, the whole circuit's harness, the SAR input model, the d_cosim hook of the sequencer, measure.py (figures from the waveforms), the crossings and their script |
 | signoff/ | trackhold.toml (the whole circuit), th_ota.toml, th_cmfb.toml and th_caps.toml (the drawn blocks), the locked limits trackhold.limits.toml, the corners and the pending list |
-| tests/ | unit tests of measure.py and merge_fingers.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
-| doc/ | design_review.rst, design_notes.rst, wire_loads.rst, crossed_corners.rst and the pictures of the drawn blocks |
+| tests/ | unit tests of measure.py, merge_fingers.py and doc/plots.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
+| doc/ | design_review.rst, design_notes.rst, wire_loads.rst, crossed_corners.rst, the pictures of the drawn blocks, and plots.py with the curves that it draws |
 
 ## Benches
 
@@ -232,7 +253,32 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 | `make layout` | writes the GDS of th_ota, th_cmfb and th_caps into build/layout/ |
 | `make merged` | extracts the three blocks with `signoff extract` and writes their netlists with merged fingers into build/merged/ |
 | `make png` | draws doc/th_ota.png, doc/th_cmfb.png and doc/th_caps.png from those GDS files |
-| `make sim` | runs the whole circuit (step, sfdr, function, power) at tt and prints its figures |
+| `make sim` | runs the whole circuit (step, sfdr, function, power) at tt in one `signoff sim`, JOBS runs at a time (4 unless set), and prints their figures |
+| `make plots` | draws the curves of doc/ from a fresh run of step, sfdr and power at tt, outside CI (below) |
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
 | `make crossed` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI (doc/crossed_corners.rst) |
 | `make test` | CI: builds the sequencer and the layouts, runs the unit tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+`make sim` makes five runs, since the step bench runs at both rates. signoff prints nothing while
+they run, then one line of figures a run, one line a row with its worst value, and a last line
+saying that this is no sign-off and which blocks are still schematics. At tt it prints, for example:
+
+```
+step tt slow=0: settle_mv=0.027727, offset_mv=-0.1143, start_mv=39.766, negative_mv=-498.93, cm_error_mv=8.8045, vbp_kick_mv=0.47134
+sfdr tt: sfdr_db=93.568, sum_min_v=0.032734, cm_error_mv=2.7563
+row settle, met on the schematic: 0.0277272 mV (at most 0.5) at tt slow=0; 2 values from 0.024092 to 0.027727
+Not a sign-off. Schematic of th_drivers, th_bootswitch, th_switches, th_bias; runs in build/signoff/trackhold.sim.step+sfdr+function+power/spec
+```
+
+Each run takes one core. At tt the runs took 1.4 min (step at 10 MS/s), 3.7 min (step at
+1.25 MS/s), 10.0 min (sfdr), 4.4 min (power) and 3.0 min (function). `make sim JOBS=2` took
+11.5 min of wall time and 22 CPU-minutes on the 8-core machine, which other jobs shared at a load
+of 4 to 6. One after another the runs add up to 22.5 min. The sfdr run alone takes 10 min, so no
+number of jobs brings the target below that.
+
+`make plots` creates a virtual environment in build/venv with matplotlib from PyPI, runs step, sfdr
+and power at tt into build/plots and then doc/plots.py, which rewrites the four curves under
+Curves. doc/plots.py reads the waveforms with benches/measure.py and stops with an error if its
+SFDR or settling error differs from what the bench printed. The core picture needs KLayout's
+module, which it takes from $PYTHON_EXE when the environment lacks it. `make plots JOBS=2` took
+12.9 min of wall time on the same shared machine, of which doc/plots.py took 6 s.
