@@ -114,3 +114,45 @@ figures below. The run on commit fbfacd3 gave:
 
 No record failed. The ramp and the tone on the model say what the model holds, which is only as
 good as its agreement with the transistors on the 32-sample record and as its noise estimate.
+
+Slips that the model follows, and one that it cannot
+----------------------------------------------------
+
+The model takes its parameters from the same circuit as the record, so a slip that only moves the
+gain, the offset or the delay of the input network moves the model with it. Two such slips in
+th_bootswitch were run through the model bench at tt, each on a patched copy of commit d51ba65 with
+the model of commit 667f23e. For the first, the bench's own model run predates the model's input
+history and misread the negative aperture, so the model was run again on that bench's block runs
+and record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - APERTURE
+     - Transistors' SFDR
+     - agree_mv
+   * - none
+     - 0.026 ns
+     - 93.6 dB
+     - 0.020 mV
+   * - boost capacitor 2.3 um wide instead of 23 um (a tenth of its area)
+     - -0.291 ns
+     - 66.1 dB
+     - 0.357 mV
+   * - sampling switch 2.4 um wide instead of 24 um
+     - -0.385 ns
+     - 92.4 dB
+     - 0.074 mV
+
+Neither is caught by model_agreement, which is right for a model: the held values still follow the
+input through a delay and a static transfer that the block runs measure. The first would be caught
+at the slow corner by the sfdr row, since it already costs 27 dB at tt; the second leaves every row
+at tt met. Neither is a planted fault.
+
+The planted fault of the model is tests/faults/boost_bottom_grounded.patch: the boost capacitor's
+bottom plate written on vssa, so the switch's gate never rises above vdda. The switch then stops
+conducting near the top of the input range and its resistance depends steeply on the input, which
+the DC levels and the ramps through zero cannot describe. Run in the same way it gave agree_mv =
+27.4 mV, with the model's sfdr_db at 25.3 dB (the transistors' 24.3 dB), and signoff's fault check
+runs the model bench at tt on a patched copy and expects the model_agreement row to fail.
