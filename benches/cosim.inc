@@ -4,11 +4,12 @@
 * dead outputs, so every bench that includes this must see the sequencer's edges.
 
 * inputs
-aseq_adc [clk rst_n slow] [seq_clk_d seq_rst_n_d seq_slow_d] seq_adc
+aseq_adc [clk rst_n slowest slow] [seq_clk_d seq_rst_n_d seq_slowest_d seq_slow_d] seq_adc
 .model seq_adc adc_bridge (in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
 
-* sequencer, ports in module order
-aseq [seq_clk_d seq_rst_n_d seq_slow_d]
+* Sequencer, ports in module order. d_cosim takes the vector port rate bit by bit, most
+* significant first, so slowest comes before slow.
+aseq [seq_clk_d seq_rst_n_d seq_slowest_d seq_slow_d]
 + [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d seq_clear_d] null seq_rtl
 .model seq_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/th_sequencer.vvp"] delay=100p)
 

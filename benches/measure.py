@@ -9,6 +9,7 @@ import sys
 CLOCK_NS = 6.25
 FAST_CYCLES = 16
 SLOW_CYCLES = 128
+SLOWEST_CYCLES = 1024
 RECORD = 32
 TONE_BIN = 13
 LEAD_FRAMES = 2
@@ -228,25 +229,70 @@ def ota_current(waves, hold):
     return on - off
 
 
+def always_on_power(waves, frame):
+    """vdda power over the second half of a slowest frame's track, less its last 64 cycles, where
+    no phase moves and the bias lines have long recovered from the pulse before."""
+    start, stop = frame
+    return -average(waves, "pdd", (start + stop) / 2, stop - 64 * CLOCK_NS * 1e-9)
+
+
+def ota_pulse(waves, hold):
+    """The OTA pulse around a hold: ota_on rises two cycles before it and falls eight after."""
+    period = CLOCK_NS * 1e-9
+    rises = [when for when in edges(waves, "ota_on", rising=True) if hold - 3 * period < when < hold]
+    falls = [when for when in edges(waves, "ota_on", rising=False) if hold < when < hold + 9 * period]
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"no single OTA pulse around the hold at {hold * 1e9:.3f} ns")
+    return rises[0], falls[0]
+
+
+def pulse_energy(waves, hold, always_on):
+    """vdda energy above the always-on level from a quarter cycle before ota_on rises to a quarter
+    cycle after it falls, before track rises at k = 8.5."""
+    rise, fall = ota_pulse(waves, hold)
+    start, stop = rise - CLOCK_NS * 1e-9 / 4, fall + CLOCK_NS * 1e-9 / 4
+    return (-average(waves, "pdd", start, stop) - always_on) * (stop - start)
+
+
+def energy_spread(fast, others):
+    """Largest relative distance of the other rates' pulse energies from the fast rate's, in %."""
+    if fast <= 0:
+        raise MeasureError(f"the fast rate's pulse energy is {fast * 1e12:.3g} pJ, not positive")
+    return max(abs(energy / fast - 1) for energy in others) * 100
+
+
 def power(waves):
-    """Slow frames first, then fast ones: the first whole slow frame after 1 us, and the last four fast frames."""
+    """Fast frames, then one slowest frame, one slow frame and fast frames again: the slowest and
+    the slow frame and the last four fast frames are measured."""
     holds = edges(waves, "hold", rising=True)
+    slowest = [frame for frame in frames(holds, SLOWEST_CYCLES) if frame[0] >= 1e-6]
     slow = [frame for frame in frames(holds, SLOW_CYCLES) if frame[0] >= 1e-6]
     fast = frames(holds, FAST_CYCLES)
-    if not slow or len(fast) < 4:
-        raise MeasureError(f"found {len(slow)} slow and {len(fast)} fast frames; one and four are needed")
+    if len(slowest) != 1 or len(slow) != 1 or len(fast) < 4:
+        raise MeasureError(f"found {len(slowest)} slowest, {len(slow)} slow and {len(fast)} fast frames; "
+                           "one, one and four are needed")
     fast = fast[-4:]
-    if fast[0][0] < slow[0][1]:
-        raise MeasureError("the fast frames must come after the slow one")
+    if not slowest[0][1] <= slow[0][0] < slow[0][1] <= fast[0][0]:
+        raise MeasureError("the frames must run slowest, slow, then fast")
+    slowest_w = supply_power(waves, *slowest[0])
     slow_w = supply_power(waves, *slow[0])
     fast_w = supply_power(waves, fast[0][0], fast[-1][1])
+    always_on = always_on_power(waves, slowest[0])
+    energy_fast = pulse_energy(waves, fast[-1][0], always_on)
+    energy_slow = pulse_energy(waves, slow[0][1], always_on)
+    energy_slowest = pulse_energy(waves, slowest[0][1], always_on)
     return {
         "fast_mw": fast_w * 1e3,
         "slow_mw": slow_w * 1e3,
+        "slowest_mw": slowest_w * 1e3,
         "ratio": slow_w / fast_w,
         "ota_fast_ua": ota_current(waves, fast[-1][0]) * 1e6,
         "ota_slow_ua": ota_current(waves, slow[0][1]) * 1e6,
         "reference_uw": reference_power(waves, *slow[0]) * 1e6,
+        "energy_fast_pj": energy_fast * 1e12,
+        "energy_slow_pj": energy_slow * 1e12,
+        "energy_slowest_pj": energy_slowest * 1e12,
+        "energy_spread_pct": energy_spread(energy_fast, [energy_slow, energy_slowest]),
     }
 
 

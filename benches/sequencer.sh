@@ -26,7 +26,7 @@ run_bench() {
     rm -f "$work/$name.vvp" "$work/$name.log"
     iverilog -g2012 -Wall -o "$work/$name.vvp" "$rtl" "$tests/$name.sv" \
         >"$work/$name.compile.log" 2>&1 || die "$name does not compile (see $work/$name.compile.log)"
-    timeout 120 vvp -n "$work/$name.vvp" >"$work/$name.log" 2>&1 || die "$name crashed or timed out (see $work/$name.log)"
+    timeout 300 vvp -n "$work/$name.vvp" >"$work/$name.log" 2>&1 || die "$name crashed or timed out (see $work/$name.log)"
 }
 
 # summary FILE PATTERN: the figure from the one summary line that matches

@@ -1,32 +1,32 @@
 `timescale 1ns / 1ps
 
-// Phase sequencer for the dual-rate track-and-hold. A frame counter runs 16 cycles (fast) or
-// 128 cycles (slow) of the 160 MHz clock, and the rate pin is synchronised and taken only at
-// the frame start. Every phase is a register, hold and ota_on on the rising edge and the track
-// phases on the falling edge, which gives a half-cycle non-overlap. Reset opens the input and flip
-// switches and turns the OTA off, while clear and track_early stay high so that the outputs, the
-// cmfb node and the summing nodes sit at their references. The first frame after release begins
-// at k = 8 with a whole track.
+// Phase sequencer for the track-and-hold. A frame counter runs 16, 128 or 1024 cycles of the
+// 160 MHz clock for rate 00, 01 or 10 (11 runs 1024 like 10), and the synchronised rate is taken
+// only at the frame start. Every phase is a register, hold and ota_on on the rising edge and the
+// track phases on the falling edge, which gives a half-cycle non-overlap. Reset opens the input and
+// flip switches and turns the OTA off, while clear and track_early stay high so that the outputs,
+// the cmfb node and the summing nodes sit at their references, and the first frame after release
+// begins at k = 8 with a whole track.
 module th_sequencer (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic slow,
-    output logic track,
-    output logic track_early,
-    output logic hold,
-    output logic ota_on,
-    output logic sample,
-    output logic clear
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [1:0] rate,
+    output logic       track,
+    output logic       track_early,
+    output logic       hold,
+    output logic       ota_on,
+    output logic       sample,
+    output logic       clear
 );
 
-    localparam logic [6:0] HOLD_CYCLES = 7'd8;
-    localparam logic [6:0] FAST_LAST = 7'd15;
-    localparam logic [6:0] SLOW_LAST = 7'd127;
+    localparam logic [9:0] HOLD_CYCLES = 10'd8;
+    localparam logic [9:0] FAST_LAST = 10'd15;
+    localparam logic [9:0] SLOW_LAST = 10'd127;
+    localparam logic [9:0] SLOWEST_LAST = 10'd1023;
 
     logic reset_meta_n, reset_sync_n;
-    logic slow_meta, slow_sync;
-    logic frame_slow;
-    logic [6:0] count, count_next, frame_last;
+    logic [1:0] rate_meta, rate_sync, frame_rate;
+    logic [9:0] count, count_next, frame_last;
     logic last;
     logic sample_cut, sample_clear_n;
     logic rate_open;
@@ -42,14 +42,15 @@ module th_sequencer (
         end
     end
 
-    // rate synchroniser
+    // Rate synchroniser. The bits pass it one by one, so a change that straddles a clock edge can
+    // be taken as a mix of the old and new codes for one frame, which is still a whole frame.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            slow_meta <= 1'b0;
-            slow_sync <= 1'b0;
+            rate_meta <= 2'b00;
+            rate_sync <= 2'b00;
         end else begin
-            slow_meta <= slow;
-            slow_sync <= slow_meta;
+            rate_meta <= rate;
+            rate_sync <= rate_meta;
         end
     end
 
@@ -65,15 +66,22 @@ module th_sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            frame_slow <= 1'b0;
+            frame_rate <= 2'b00;
         else if (rate_open || last)
-            frame_slow <= slow_sync;
+            frame_rate <= rate_sync;
     end
 
     // frame counter
-    assign frame_last = frame_slow ? SLOW_LAST : FAST_LAST;
+    always_comb begin
+        case (frame_rate)
+            2'b00: frame_last = FAST_LAST;
+            2'b01: frame_last = SLOW_LAST;
+            default: frame_last = SLOWEST_LAST;
+        endcase
+    end
+
     assign last = (count == frame_last);
-    assign count_next = last ? 7'd0 : count + 7'd1;
+    assign count_next = last ? 10'd0 : count + 10'd1;
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n)
@@ -89,7 +97,7 @@ module th_sequencer (
             ota_on <= 1'b0;
         end else begin
             hold <= (count_next < HOLD_CYCLES);
-            ota_on <= (count_next < HOLD_CYCLES) || (count_next >= frame_last - 7'd1);
+            ota_on <= (count_next < HOLD_CYCLES) || (count_next >= frame_last - 10'd1);
         end
     end
 
@@ -102,9 +110,9 @@ module th_sequencer (
             sample_cut <= 1'b0;
         end else begin
             track <= (count >= HOLD_CYCLES) && !last;
-            track_early <= (count >= HOLD_CYCLES) && (count < frame_last - 7'd1);
+            track_early <= (count >= HOLD_CYCLES) && (count < frame_last - 10'd1);
             clear <= (count >= HOLD_CYCLES) && !last;
-            sample_cut <= (count == HOLD_CYCLES - 7'd1);
+            sample_cut <= (count == HOLD_CYCLES - 10'd1);
         end
     end
 

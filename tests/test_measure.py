@@ -296,49 +296,134 @@ class Function(unittest.TestCase):
             measure.function(data)
 
 
+def power_waves(fast_amps, slow_amps, slowest_amps, vdd=1.2, cm_amps=0.0, track_amps=0.0, ota=True,
+                step=0.25e-9):
+    """Fast frames from 162.5 ns, then one slowest, one slow and five fast frames. Each *_amps is
+    (always-on current, OTA current) for the frames of that rate, the OTA current flowing while
+    ota_on is high, from two cycles before each hold to eight after. track_amps flows for a cycle
+    from each rise of track (k = 8.5), which no pulse energy may count."""
+    early, _ = frame_pulses(162.5e-9, 9, 16)
+    long_start = early[-1][0] + 16 * T
+    long_holds, _ = frame_pulses(long_start, 1, 1024)
+    slow_holds, _ = frame_pulses(long_start + 1024 * T, 1, 128)
+    late, _ = frame_pulses(long_start + 1152 * T, 6, 16)
+    holds = early + long_holds + slow_holds + late
+    pulses = [(start - 2 * T, start + 8 * T) for start, stop in holds]
+    bounds = [(late[0][0], fast_amps), (slow_holds[0][0], slow_amps), (long_start, slowest_amps), (0.0, fast_amps)]
+
+    def amps(t):
+        """The current of the frame that t falls in. The pulse around a hold belongs to the frame
+        that the hold closes, whose off time it follows."""
+        for bound, value in bounds:
+            if t >= bound + 8.5 * T:
+                return value
+        return fast_amps
+
+    # Currents ramp over 1 ns, so the trapezoid rule integrates them exactly at any step.
+    def share(t, start, stop):
+        return min(max((t - start) / 1e-9, 0.0), 1.0) - min(max((t - stop) / 1e-9, 0.0), 1.0)
+
+    def idd(t):
+        base, pulse_amps = amps(t)
+        inside = sum(share(t, start, stop) for start, stop in pulses if start - T < t < stop + T)
+        tracking = sum(share(t, start + 8.5 * T, start + 9.5 * T) for start, stop in holds if start < t < start + 11 * T)
+        return -(base + pulse_amps * inside + track_amps * tracking)
+
+    signals = {"hold": pulse(holds), "idd": idd}
+    if ota:
+        signals["ota_on"] = pulse(pulses)
+    data = waves(late[-1][0] + 20e-9, step, **signals)
+    data["pdd"] = [vdd * value for value in data["idd"]]
+    data["pcm"] = [-0.6 * cm_amps for value in data["idd"]]
+    data["pcmi"] = [0.0 for value in data["idd"]]
+    return data
+
+
 class Power(unittest.TestCase):
-    def power_waves(self, slow_amps, fast_amps, vdd=1.2, cm_amps=0.0):
-        slow_holds, _ = frame_pulses(770e-9, 3, 128)
-        fast_start = slow_holds[-1][0] + 128 * T
-        fast_holds, _ = frame_pulses(fast_start, 6, 16)
-        holds = slow_holds + fast_holds
-
-        def idd(t):
-            amps = slow_amps if t < fast_start else fast_amps
-            inside = any(start - 2 * T <= t < start + 8 * T for start, stop in holds)
-            return -(amps[0] + (amps[1] if inside else 0.0))
-
-        data = waves(fast_holds[-1][0] + 20e-9, 0.1e-9, hold=pulse(holds), idd=idd)
-        data["pdd"] = [vdd * value for value in data["idd"]]
-        data["pcm"] = [-0.6 * cm_amps for value in data["idd"]]
-        data["pcmi"] = [0.0 for value in data["idd"]]
-        return measure.power(data)
-
     def test_known_power_and_ratio(self):
-        figures = self.power_waves(slow_amps=(30e-6, 350e-6), fast_amps=(30e-6, 350e-6))
+        figures = measure.power(power_waves((30e-6, 350e-6), (30e-6, 350e-6), (30e-6, 350e-6)))
         self.assertAlmostEqual(figures["fast_mw"], 1.2 * (30e-6 + 350e-6 * 10 / 16) * 1e3, delta=1e-3)
         self.assertAlmostEqual(figures["slow_mw"], 1.2 * (30e-6 + 350e-6 * 10 / 128) * 1e3, delta=1e-3)
+        self.assertAlmostEqual(figures["slowest_mw"], 1.2 * (30e-6 + 350e-6 * 10 / 1024) * 1e3, delta=1e-4)
         self.assertAlmostEqual(figures["ratio"], figures["slow_mw"] / figures["fast_mw"], places=9)
         self.assertAlmostEqual(figures["ota_fast_ua"], 350.0, delta=0.5)
         self.assertAlmostEqual(figures["ota_slow_ua"], 350.0, delta=0.5)
 
+    def test_known_pulse_energy(self):
+        figures = measure.power(power_waves((30e-6, 350e-6), (30e-6, 350e-6), (30e-6, 350e-6)))
+        for name in ("energy_fast_pj", "energy_slow_pj", "energy_slowest_pj"):
+            self.assertAlmostEqual(figures[name], 1.2 * 350e-6 * 10 * T * 1e12, delta=0.01)
+        self.assertAlmostEqual(figures["energy_spread_pct"], 0.0, delta=0.01)
+
+    def test_energy_leaves_out_the_always_on_level_and_the_track_edge(self):
+        figures = measure.power(power_waves((30e-6, 350e-6), (30e-6, 350e-6), (30e-6, 350e-6), track_amps=2e-3))
+        self.assertAlmostEqual(figures["energy_fast_pj"], 1.2 * 350e-6 * 10 * T * 1e12, delta=0.01)
+        figures = measure.power(power_waves((80e-6, 350e-6), (80e-6, 350e-6), (80e-6, 350e-6)))
+        self.assertAlmostEqual(figures["energy_slowest_pj"], 1.2 * 350e-6 * 10 * T * 1e12, delta=0.01)
+
     def test_rates_are_not_swapped(self):
-        figures = self.power_waves(slow_amps=(30e-6, 200e-6), fast_amps=(30e-6, 400e-6))
+        figures = measure.power(power_waves((30e-6, 400e-6), (30e-6, 200e-6), (30e-6, 300e-6)))
         self.assertAlmostEqual(figures["ota_fast_ua"], 400.0, delta=0.5)
         self.assertAlmostEqual(figures["ota_slow_ua"], 200.0, delta=0.5)
+        self.assertAlmostEqual(figures["energy_fast_pj"], 1.2 * 400e-6 * 10 * T * 1e12, delta=0.01)
+        self.assertAlmostEqual(figures["energy_slow_pj"], 1.2 * 200e-6 * 10 * T * 1e12, delta=0.01)
+        self.assertAlmostEqual(figures["energy_slowest_pj"], 1.2 * 300e-6 * 10 * T * 1e12, delta=0.01)
+        self.assertAlmostEqual(figures["energy_spread_pct"], 50.0, delta=0.01)
         self.assertLess(figures["ratio"], 0.35)
 
+    def test_energy_spread_in_both_orders(self):
+        figures = measure.power(power_waves((30e-6, 350e-6), (30e-6, 385e-6), (30e-6, 343e-6)))
+        self.assertAlmostEqual(figures["energy_spread_pct"], 10.0, delta=0.01)
+        figures = measure.power(power_waves((30e-6, 350e-6), (30e-6, 343e-6), (30e-6, 385e-6)))
+        self.assertAlmostEqual(figures["energy_spread_pct"], 10.0, delta=0.01)
+        figures = measure.power(power_waves((30e-6, 350e-6), (30e-6, 315e-6), (30e-6, 357e-6)))
+        self.assertAlmostEqual(figures["energy_spread_pct"], 10.0, delta=0.01)
+
+    def test_energy_spread_known_answers(self):
+        self.assertAlmostEqual(measure.energy_spread(20e-12, [21e-12, 19.6e-12]), 5.0, places=9)
+        self.assertAlmostEqual(measure.energy_spread(20e-12, [19.6e-12, 21e-12]), 5.0, places=9)
+        self.assertAlmostEqual(measure.energy_spread(20e-12, [18e-12, 20.2e-12]), 10.0, places=9)
+
+    def test_no_fast_energy_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "not positive"):
+            measure.energy_spread(0.0, [20e-12, 20e-12])
+        with self.assertRaisesRegex(measure.MeasureError, "not positive"):
+            measure.energy_spread(-1e-12, [20e-12, 20e-12])
+
     def test_reference_power_counts(self):
-        plain = self.power_waves(slow_amps=(30e-6, 350e-6), fast_amps=(30e-6, 350e-6))
-        loaded = self.power_waves(slow_amps=(30e-6, 350e-6), fast_amps=(30e-6, 350e-6), cm_amps=100e-6)
+        plain = measure.power(power_waves((30e-6, 350e-6), (30e-6, 350e-6), (30e-6, 350e-6)))
+        loaded = measure.power(power_waves((30e-6, 350e-6), (30e-6, 350e-6), (30e-6, 350e-6), cm_amps=100e-6))
         self.assertAlmostEqual(loaded["fast_mw"] - plain["fast_mw"], 0.06, delta=1e-4)
+        self.assertAlmostEqual(loaded["slowest_mw"] - plain["slowest_mw"], 0.06, delta=1e-4)
         self.assertAlmostEqual(loaded["reference_uw"], 60.0, delta=0.1)
         self.assertAlmostEqual(plain["reference_uw"], 0.0, delta=1e-9)
+        self.assertAlmostEqual(loaded["energy_fast_pj"], plain["energy_fast_pj"], delta=1e-6)
 
-    def test_missing_fast_frames_fail(self):
+    def test_missing_ota_on_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "ota_on"):
+            measure.power(power_waves((30e-6, 350e-6), (30e-6, 350e-6), (30e-6, 350e-6), ota=False))
+
+    def test_pulse_away_from_the_hold_fails(self):
+        data = power_waves((30e-6, 350e-6), (30e-6, 350e-6), (30e-6, 350e-6))
+        holds = measure.edges(data, "hold", rising=True)
+        with self.assertRaisesRegex(measure.MeasureError, "OTA pulse"):
+            measure.ota_pulse(data, holds[-1] + 4 * T)
+
+    def test_missing_slowest_frame_fails(self):
         slow_holds, _ = frame_pulses(770e-9, 3, 128)
-        data = waves(slow_holds[-1][1] + 10e-9, 0.5e-9, hold=pulse(slow_holds), idd=lambda t: -1e-4)
+        fast_holds, _ = frame_pulses(slow_holds[-1][0] + 128 * T, 6, 16)
+        holds = slow_holds + fast_holds
+        data = waves(fast_holds[-1][0] + 20e-9, 0.5e-9, hold=pulse(holds),
+                     ota_on=pulse([(start - 2 * T, start + 8 * T) for start, stop in holds]), idd=lambda t: -1e-4)
         data["pdd"] = data["pcm"] = data["pcmi"] = data["idd"]
+        with self.assertRaisesRegex(measure.MeasureError, "frames"):
+            measure.power(data)
+
+    def test_frames_out_of_order_fail(self):
+        data = power_waves((30e-6, 350e-6), (30e-6, 350e-6), (30e-6, 350e-6))
+        late = [t for t in data["time"] if t < 8.4e-6]
+        for name in data:
+            data[name] = data[name][:len(late)]
         with self.assertRaisesRegex(measure.MeasureError, "frames"):
             measure.power(data)
 

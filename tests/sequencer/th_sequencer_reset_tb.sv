@@ -10,7 +10,7 @@ module th_sequencer_reset_tb;
     // Every register starts unknown, and rst_n is unknown until it is asserted at power-up.
     logic clk = 1'b0;
     logic rst_n;
-    logic slow = 1'b1;
+    logic [1:0] rate = 2'b01;
     logic track, track_early, hold, ota_on, sample, clear;
 
     bit armed = 1'b0;
@@ -51,19 +51,25 @@ module th_sequencer_reset_tb;
     end
 
     // Power-up with the clock stopped: rst_n is asserted and released before the first clock
-    // edge, at each rate. Every output must be known from the assertion on, and the first frame
-    // must run at the selected rate, so the first hold rises 2 + N - 8 edges after the clock starts.
-    logic [1:0] cold_clk = 2'b00;
-    logic cold_rst_n;
-    logic [1:0] cold_slow = 2'b10;
-    logic [5:0] cold_out [2];
-    int cold_edges [2] = '{0, 0};
-    int cold_first_hold [2] = '{-1, -1};
-    bit cold_armed = 1'b0;
+    // edge, at each rate code. Every output must be known from the assertion on, and the first
+    // frame must run at the selected rate, so the first hold rises 2 + N - 8 edges after the clock
+    // starts.
+    localparam int CODES = 4;
+    localparam int COLD_CYCLES = 1100;
 
-    for (genvar i = 0; i < 2; i++) begin : cold
+    function automatic int frame_length(input int code);
+        return (code == 0) ? 16 : (code == 1) ? 128 : 1024;
+    endfunction
+
+    logic [CODES-1:0] cold_clk = '0;
+    logic cold_rst_n;
+    logic [5:0] cold_out [CODES];
+    int cold_edges [CODES] = '{0, 0, 0, 0};
+    int cold_first_hold [CODES] = '{-1, -1, -1, -1};
+
+    for (genvar i = 0; i < CODES; i++) begin : cold
         th_sequencer dut (
-            .clk(cold_clk[i]), .rst_n(cold_rst_n), .slow(cold_slow[i]),
+            .clk(cold_clk[i]), .rst_n(cold_rst_n), .rate(2'(i)),
             .track(cold_out[i][5]), .track_early(cold_out[i][4]), .hold(cold_out[i][3]),
             .ota_on(cold_out[i][2]), .sample(cold_out[i][1]), .clear(cold_out[i][0])
         );
@@ -75,8 +81,8 @@ module th_sequencer_reset_tb;
             if (^cold_out[i] === 1'bx) begin
                 unknowns++;
                 if (unknowns <= PRINT_LIMIT)
-                    $display("UNKNOWN %.3f ns (clock-stopped power-up, slow %b): outputs %b",
-                             $realtime, cold_slow[i], cold_out[i]);
+                    $display("UNKNOWN %.3f ns (clock-stopped power-up, rate %b): outputs %b",
+                             $realtime, 2'(i), cold_out[i]);
             end
         end
 
@@ -88,19 +94,21 @@ module th_sequencer_reset_tb;
     initial begin
         #(0.3 * PERIOD) cold_rst_n = 1'b0;
         #(0.01);
-        if (^cold_out[0] === 1'bx || ^cold_out[1] === 1'bx) begin
-            unknowns++;
-            $display("UNKNOWN %.3f ns (clock-stopped power-up): outputs %b and %b in reset",
-                     $realtime, cold_out[0], cold_out[1]);
+        for (int i = 0; i < CODES; i++) begin
+            if (^cold_out[i] === 1'bx) begin
+                unknowns++;
+                $display("UNKNOWN %.3f ns (clock-stopped power-up): outputs %b in reset at rate %b",
+                         $realtime, cold_out[i], 2'(i));
+            end
         end
         #(0.5 * PERIOD) cold_rst_n = 1'b1;
         #(0.7 * PERIOD);
-        repeat (2 * 300) #(PERIOD / 2) cold_clk = ~cold_clk;
-        for (int i = 0; i < 2; i++) begin
-            if (cold_first_hold[i] != 2 + (cold_slow[i] ? 128 : 16) - 8) begin
+        repeat (2 * COLD_CYCLES) #(PERIOD / 2) cold_clk = ~cold_clk;
+        for (int i = 0; i < CODES; i++) begin
+            if (cold_first_hold[i] != 2 + frame_length(i) - 8) begin
                 unknowns++;
-                $display("th_sequencer_reset_tb: clock-stopped power-up at slow %b: first hold on edge %0d, expected %0d",
-                         cold_slow[i], cold_first_hold[i], 2 + (cold_slow[i] ? 128 : 16) - 8);
+                $display("th_sequencer_reset_tb: clock-stopped power-up at rate %b: first hold on edge %0d, expected %0d",
+                         2'(i), cold_first_hold[i], 2 + frame_length(i) - 8);
             end
         end
     end
@@ -110,25 +118,27 @@ module th_sequencer_reset_tb;
         rst_n = 1'b0;
         armed = 1'b1;
 
-        // slow start, then fast
+        // slow start, then fast and slowest
         repeat (6) @(posedge clk);
         #(0.4 * PERIOD) rst_n = 1'b1;
         repeat (300) @(posedge clk);
-        #(0.2 * PERIOD) slow = 1'b0;
+        #(0.2 * PERIOD) rate = 2'b00;
         repeat (100) @(posedge clk);
+        #(0.2 * PERIOD) rate = 2'b10;
+        repeat (1100) @(posedge clk);
 
-        // mid-frame resets at both rates, pin moving during reset
-        for (int j = 0; j < 60; j++) begin
-            repeat (7 + 13 * j % 150) @(posedge clk);
+        // mid-frame resets at every rate, the code moving during reset
+        for (int j = 0; j < 80; j++) begin
+            repeat (7 + 13 * j % 150 + (rate[1] ? 97 * j % 1000 : 0)) @(posedge clk);
             #(0.3 * PERIOD) rst_n = 1'b0;
             if (j % 4 == 1)
-                slow = ~slow;
+                rate = rate + 2'd1;
             repeat (1 + j % 3) @(posedge clk);
             #(0.6 * PERIOD) rst_n = 1'b1;
             if (j % 5 == 2)
-                slow = ~slow;
+                rate = rate + 2'd1;
         end
-        repeat (400) @(posedge clk);
+        repeat (1100) @(posedge clk);
 
         if (samples < MIN_SAMPLES) begin
             $display("th_sequencer_reset_tb: only %0d samples taken", samples);

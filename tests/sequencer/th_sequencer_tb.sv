@@ -6,11 +6,16 @@ module th_sequencer_tb;
     localparam realtime PERIOD = 6.25;
     localparam realtime TOLERANCE = 0.001;
     localparam int PRINT_LIMIT = 40;
-    localparam int MIN_CHECKS = 100000;
+    localparam int MIN_CHECKS = 1000000;
+    localparam int GUARD_STEPS = 100;
+
+    localparam logic [1:0] FAST = 2'b00;
+    localparam logic [1:0] SLOW = 2'b01;
+    localparam logic [1:0] SLOWEST = 2'b10;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic slow = 1'b0;
+    logic [1:0] rate = FAST;
     logic track, track_early, hold, ota_on, sample, clear;
 
     int checks = 0;
@@ -21,7 +26,7 @@ module th_sequencer_tb;
     int model_length = 16;
     int release_edges = 0;
     bit model_fresh = 1'b0;
-    logic [1:0] pin_history = 2'b00;
+    logic [3:0] pin_history = {FAST, FAST};
     realtime last_rise_time = 0.0;
     realtime last_fall_time = 0.0;
     realtime last_reset_time = 0.0;
@@ -38,12 +43,13 @@ module th_sequencer_tb;
             $display("FAIL further failures not printed");
     endtask
 
-    task automatic expect_level(input string name, input logic value, input logic expected);
-        checks++;
-        if (value !== expected)
-            fail($sformatf("%s is %b, expected %b (k = %0d, half %0d, N = %0d)",
-                           name, value, expected, model_count, model_half, model_length));
-    endtask
+    function automatic int frame_length(input logic [1:0] code);
+        case (code)
+            FAST: return 16;
+            SLOW: return 128;
+            default: return 1024;
+        endcase
+    endfunction
 
     task automatic expect_time(input string what, input realtime measured, input realtime expected);
         checks++;
@@ -51,10 +57,10 @@ module th_sequencer_tb;
             fail($sformatf("%s: %.3f ns, expected %.3f ns", what, measured, expected));
     endtask
 
-    // Reference frame model. The rate pin passes two flops and is taken at k = 0, so a frame
-    // runs at the pin value seen on the edge two cycles before its start. After release the
-    // reset passes two flops and the next cycle is k = 8, a frame at the pin value seen on the
-    // first edge after release. Until the falling edge of that cycle, clear and track_early are
+    // Reference frame model. The rate code passes two flops and is taken at k = 0, so a frame
+    // runs at the code seen on the edge two cycles before its start. After release the reset
+    // passes two flops and the next cycle is k = 8, a frame at the code seen on the first edge
+    // after release. Until the falling edge of that cycle, clear and track_early are
     // still high from reset.
     always @(negedge rst_n) begin
         model_count = -1;
@@ -70,17 +76,17 @@ module th_sequencer_tb;
             if (release_edges == 2) begin
                 model_count = 8;
                 model_fresh = 1'b1;
-                model_length = pin_history[0] ? 128 : 16;
+                model_length = frame_length(pin_history[1:0]);
             end else if (model_count >= 0) begin
                 if (model_count == model_length - 1) begin
                     model_count = 0;
-                    model_length = pin_history[1] ? 128 : 16;
+                    model_length = frame_length(pin_history[3:2]);
                 end else begin
                     model_count++;
                 end
             end
         end
-        pin_history = {pin_history[0], slow};
+        pin_history = {pin_history[1:0], rate};
     end
 
     always @(negedge clk) begin
@@ -105,17 +111,29 @@ module th_sequencer_tb;
         return {expected_track, expected_early, expected_hold, expected_ota, expected_sample, expected_track};
     endfunction
 
-    // level checks a quarter cycle after every edge
+    // Level checks a quarter cycle after every edge, one per output. In the long track of a slow
+    // or slowest frame every expected level is constant, so we stop sampling there and count any
+    // output change in that stretch as a failure, which halves the run time. A wrong level cannot
+    // enter the stretch unseen. Both tests allow for the model moving on the same edge: sampling
+    // stops from k = 12 to N - 9 as seen at the edge, and a change fails from k = 11 to N - 7.
     always @(clk) begin
-        logic [5:0] expected;
-        #(PERIOD / 4);
-        expected = expected_levels(model_count, model_half, model_length, model_fresh);
-        expect_level("track", track, expected[5]);
-        expect_level("track_early", track_early, expected[4]);
-        expect_level("hold", hold, expected[3]);
-        expect_level("ota_on", ota_on, expected[2]);
-        expect_level("sample", sample, expected[1]);
-        expect_level("clear", clear, expected[0]);
+        logic [5:0] expected, outputs;
+        if (!(rst_n === 1'b1 && model_count >= 12 && model_count <= model_length - 9)) begin
+            #(PERIOD / 4);
+            expected = expected_levels(model_count, model_half, model_length, model_fresh);
+            outputs = {track, track_early, hold, ota_on, sample, clear};
+            checks += 6;
+            if (outputs !== expected)
+                fail($sformatf("track track_early hold ota_on sample clear are %b, expected %b (k = %0d, half %0d, N = %0d)",
+                               outputs, expected, model_count, model_half, model_length));
+        end
+    end
+
+    always @(track or track_early or hold or ota_on or sample or clear) begin
+        checks++;
+        if (rst_n === 1'b1 && model_count >= 11 && model_count <= model_length - 7)
+            fail($sformatf("an output changed to %b in the long track (k = %0d, N = %0d)",
+                           {track, track_early, hold, ota_on, sample, clear}, model_count, model_length));
     end
 
     // Edge alignment and pulse widths. A pulse cut by reset is not timed.
@@ -204,40 +222,66 @@ module th_sequencer_tb;
                            {track, track_early, hold, ota_on, sample, clear}));
     end
 
-    // Stimulus steps resume 10 ps after the rising edge, once the model has moved.
+    // Stimulus steps resume 10 ps after the rising edge, once the model has moved. From there a
+    // wait of whole periods lands 10 ps after a later rising edge, which saves waking on every
+    // cycle of a long frame.
     task automatic step;
         @(posedge clk);
         #0.01;
     endtask
 
+    task automatic skip(input int cycles);
+        #(cycles * PERIOD);
+    endtask
+
     task automatic wait_cycles(input int cycles);
-        repeat (cycles) step;
+        if (cycles > 0) begin
+            step;
+            skip(cycles - 1);
+        end
+    endtask
+
+    // next frame start, or the next cycle while the model waits out a reset
+    task automatic next_frame;
+        if (model_count >= 0)
+            skip(model_length - model_count);
+        else
+            step;
     endtask
 
     task automatic wait_position(input int length, input int count);
         int guard;
         guard = 0;
         step;
-        while (!(model_length == length && model_count == count) && guard < 1000) begin
-            step;
+        while (!(model_length == length && model_count == count) && guard < GUARD_STEPS) begin
+            if (model_length == length && model_count >= 0 && model_count < count)
+                skip(count - model_count);
+            else
+                next_frame;
             guard++;
         end
-        if (guard >= 1000)
+        if (guard >= GUARD_STEPS)
             fail($sformatf("position k = %0d of N = %0d never reached", count, length));
     endtask
 
     task automatic wait_rate(input int length);
         int guard;
         guard = 0;
-        while (!(model_length == length && model_count == 0) && guard < 1000) begin
-            step;
+        while (!(model_length == length && model_count == 0) && guard < GUARD_STEPS) begin
+            next_frame;
             guard++;
         end
-        if (guard >= 1000)
+        if (guard >= GUARD_STEPS)
             fail($sformatf("rate N = %0d never reached", length));
     endtask
 
+    function automatic logic [1:0] code_of(input int length);
+        return (length == 16) ? FAST : (length == 128) ? SLOW : SLOWEST;
+    endfunction
+
     // stimulus
+    int lengths [3] = '{16, 128, 1024};
+    int from_length, to_length;
     int position;
     int delay;
     realtime offset;
@@ -247,50 +291,61 @@ module th_sequencer_tb;
         #(0.3 * PERIOD) rst_n = 1'b1;
         wait_cycles(3 * 16 + 8);
 
-        // Rate pin changed at every cycle of a slow frame and every cycle of a fast frame, in
-        // the first or second half of the cycle.
-        for (int j = 0; j < 128; j++) begin
-            offset = ((j / 16) % 2) ? 0.7 * PERIOD : 0.2 * PERIOD;
-            slow = 1'b1;
-            wait_rate(128);
-            wait_position(128, j);
-            #(offset) slow = 1'b0;
-            wait_rate(16);
-            wait_cycles(16);
-            wait_position(16, j % 16);
-            #(offset) slow = 1'b1;
-            wait_rate(128);
-            slow = 1'b0;
-            wait_rate(16);
+        // Rate code changed from each rate to each other one at every cycle of the first rate's
+        // frame, in the first or second half of the cycle.
+        for (int from = 0; from < 3; from++) begin
+            from_length = lengths[from];
+            for (int j = 0; j < from_length; j++) begin
+                offset = ((j / 16) % 2) ? 0.7 * PERIOD : 0.2 * PERIOD;
+                for (int to = 0; to < 3; to++) begin
+                    if (to == from)
+                        continue;
+                    to_length = lengths[to];
+                    rate = code_of(from_length);
+                    wait_rate(from_length);
+                    wait_position(from_length, j);
+                    #(offset) rate = code_of(to_length);
+                    wait_rate(to_length);
+                end
+            end
         end
 
-        // random pin activity, times kept off the clock edges
+        // random codes, 11 included, times kept off the clock edges
         for (int j = 0; j < 400; j++) begin
             delay = $urandom_range(0, 40);
             offset = (0.1 + 0.8 * ($urandom_range(0, 1000) / 1000.0)) * PERIOD;
             wait_cycles(delay);
-            #(offset) slow = ~slow;
+            #(offset) rate = $urandom_range(0, 3);
         end
-        wait_cycles(300);
+        wait_cycles(2100);
 
         // Reset asserted at every half cycle of a fast frame and at a spread of half cycles in a
-        // slow frame, held one to five cycles, and released mid-cycle at either rate.
-        for (int j = 0; j < 32 + 64; j++) begin
-            slow = (j >= 32);
-            wait_rate(slow ? 128 : 16);
-            position = (j < 32) ? j : 4 * (j - 32) + j % 2;
-            wait_position(slow ? 128 : 16, position / 2);
+        // slow and a slowest frame, held one to five cycles, and released mid-cycle at any rate.
+        for (int j = 0; j < 32 + 64 + 64; j++) begin
+            if (j < 32) begin
+                from_length = 16;
+                position = j;
+            end else if (j < 96) begin
+                from_length = 128;
+                position = 4 * (j - 32) + j % 2;
+            end else begin
+                from_length = 1024;
+                position = 32 * (j - 96) + j % 2;
+            end
+            rate = code_of(from_length);
+            wait_rate(from_length);
+            wait_position(from_length, position / 2);
             #((position % 2) ? 0.6 * PERIOD : 0.15 * PERIOD) rst_n = 1'b0;
-            slow = $urandom_range(0, 1);
+            rate = $urandom_range(0, 3);
             wait_cycles($urandom_range(1, 5));
             #(0.45 * PERIOD) rst_n = 1'b1;
             wait_cycles($urandom_range(20, 300));
         end
 
-        // reset during random pin activity
+        // reset during random codes
         for (int j = 0; j < 100; j++) begin
             wait_cycles($urandom_range(0, 150));
-            #((0.1 + 0.8 * ($urandom_range(0, 1000) / 1000.0)) * PERIOD) slow = ~slow;
+            #((0.1 + 0.8 * ($urandom_range(0, 1000) / 1000.0)) * PERIOD) rate = $urandom_range(0, 3);
             if (j % 3 == 0) begin
                 wait_cycles($urandom_range(0, 20));
                 #(0.33 * PERIOD) rst_n = 1'b0;
@@ -298,7 +353,7 @@ module th_sequencer_tb;
                 #(0.4 * PERIOD) rst_n = 1'b1;
             end
         end
-        wait_cycles(300);
+        wait_cycles(2100);
 
         if (checks < MIN_CHECKS)
             fail($sformatf("only %0d checks ran", checks));
@@ -307,7 +362,7 @@ module th_sequencer_tb;
     end
 
     initial begin
-        #(2_000_000 * PERIOD);
+        #(4_000_000 * PERIOD);
         $display("th_sequencer_tb watchdog: simulation did not finish");
         $fatal(1);
     end
