@@ -176,6 +176,14 @@ Benches
      - The circuit fault is now a slip in th_bias, which stays a schematic: the tail gate line's
        copy of the tail written 8 um wide instead of 80 um. The phase_margin row catches it
        (40.7 deg at tt, 35.8 deg at ss_cold).
+   * - The sequencer testbench took 113 s once it changed the rate between every pair of the three
+       rates at every cycle of the first rate's frame, against about a minute.
+     - The changes out of a 1024-cycle frame alone need 2048 such frames, 2.6 million cycles in
+       all. Icarus spends about 13 us on each cycle of the sequencer itself, and the bench sampled
+       every output a quarter cycle after every edge and woke its stimulus on every cycle.
+     - In the long track of a slow or slowest frame (k = 12 to N - 8) the bench stops sampling and
+       fails any output change instead, and the stimulus waits whole periods in one step: 56 s,
+       with the planted nine-cycle OTA pulse still caught (16015 failures).
 
 Idle state, bias lines and output common mode
 ---------------------------------------------

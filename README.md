@@ -1,11 +1,12 @@
 # Dual-rate differential track-and-hold (IHP SG13G2)
 
 This is a differential track-and-hold for the capacitive DAC of a 10-bit SAR ADC in a low-power
-microcontroller. It samples at 10 MS/s or 1.25 MS/s, selected by one pin, and settles a 0.5 V
-differential step to 0.5 mV within its 50 ns hold. The OTA is powered only for a fixed ten-cycle
-pulse around each hold, with the same bias and the same pulse at both rates, so at 1.25 MS/s it
-spends an eighth of the amplifier energy that it spends at 10 MS/s. Only the bias generator stays
-on. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cmim and rppd.
+microcontroller. It samples at 10 MS/s, 1.25 MS/s or 156.25 kS/s, selected by a two-bit code, and
+settles a 0.5 V differential step to 0.5 mV within its 50 ns hold. The OTA is powered only for a
+fixed ten-cycle pulse around each hold, with the same bias and the same pulse at every rate, so a
+slower rate only lengthens the off time between holds. At 1.25 MS/s the amplifier spends an eighth
+of the energy that it spends at 10 MS/s, and at 156.25 kS/s a sixty-fourth. Only the bias generator
+stays on. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cmim and rppd.
 
 ```
          50 ohm       th_bootswitch        th_caps (1 pF per side)
@@ -14,7 +15,7 @@ vinn ---/\/\/---+---[gate-boosted NMOS]---plate_n ||---- sum_n ---+---(+)       
                                              |                   |                     |
                           th_switches: plate to vout on hold, sum to vcmi on track_early,
                                        vout to vcm on clear            th_cmfb (switched capacitor) -> cmfb
-th_bias (always on, start-up) -> vbn vbp vbcm vpre      th_drivers <- th_sequencer (clk 160 MHz, rst_n, slow)
+th_bias (always on, start-up) -> vbn vbp vbcm vpre      th_drivers <- th_sequencer (clk 160 MHz, rst_n, rate[1:0])
                                                         track track_early hold ota_on clear, sample to the SAR
 ```
 
@@ -65,6 +66,7 @@ without a figure have no bench yet and stand in signoff/pending.
 | overrange_recovery (project) | at most 0.5 mV | 0.285 mV | ss_cold | core extracted | met |
 | replica_startup (project) | at most 1.15 us | 1.098 us | ss_cold | schematic | met |
 | reference_power (project) | at most 5 uW | 0.381 uW | tt | core extracted | met |
+| ota_energy_per_sample (project): OTA energy per sample at 1.25 MS/s and 156.25 kS/s against 10 MS/s | at most 5% | 0.51% | tt, 1.25 MS/s | core extracted | met in the run of 35df6ca (Power by rate, below) |
 | th_ota: phase_margin, th_ota's own configuration | at least 55 deg | 61.3 deg | ff_hot | th_ota, th_cmfb, th_caps extracted, th_bias and th_switches schematic | met as the item phase_margin/schematic; the row is pending (tool) |
 | th_cmfb: cm_gain | at least 0.68 | 0.708 | ff_hot | extracted | met |
 | th_cmfb: dm_gain | within 1 mV | 0.0053 mV | ff_hot | extracted | met |
@@ -85,6 +87,27 @@ whole-circuit run found its operating point through gmin stepping, none through 
 fallback. Four mismatch samples and the loop bench at ss_cold and ff_hot warn of a singular matrix at
 nodes inside th_ota's rppd resistors before gmin stepping succeeds.
 
+### Power by rate
+
+These figures come from one run of the power bench at tt on commit 35df6ca, with th_ota, th_cmfb
+and th_caps extracted (merged fingers) and the other blocks as schematics, the netlist of the table
+above (`signoff sim signoff/trackhold.toml power --corner tt --samples 0`). The run simulates
+8.77 us and took 13.4 minutes of wall time on one thread. Its fast_mw, ratio and reference_uw equal
+those of the table to three digits.
+
+| Rate | Frame | Average power | OTA energy per sample |
+|---|---|---|---|
+| 10 MS/s | 16 cycles | 0.457 mW | 35.18 pJ |
+| 1.25 MS/s | 128 cycles | 0.138 mW | 35.36 pJ |
+| 156.25 kS/s | 1024 cycles | 0.0981 mW | 35.12 pJ |
+
+The average power counts vdda, vcm and vcmi over one whole frame. The energy per sample is the vdda
+energy above the always-on level from a quarter cycle before ota_on rises to a quarter cycle after
+it falls, so it ends before track rises. The always-on level is the mean vdda power over the second
+half of the 1024-cycle frame's track, away from every phase edge: 92.4 uW, the bias generator and
+leakage. The pulse costs the same at every rate, within 0.51% of the fast rate's, so the rates
+differ only in their off time. At 156.25 kS/s the always-on level is 94% of the power.
+
 The merged netlists that trackhold.toml simulates are checked by the unit tests of
 layout/merge_fingers.py and by the loop bench, which gives the same phase margin on them, within
 0.001 deg, as th_ota.toml gives on Magic's netlist at every corner and crossing. signoff does not compare them
@@ -100,15 +123,15 @@ with the schematic in trackhold's run, which has no layout checks.
 | vcmi | in | summing-node level, 0.25 V |
 | clk | in | 160 MHz |
 | rst_n | in | asynchronous assert, synchronous release; every switch open and the OTA off while low |
-| slow | in | 0 for 10 MS/s, 1 for 1.25 MS/s, taken at the start of a frame |
+| rate[1:0] | in | 00 for 10 MS/s, 01 for 1.25 MS/s, 10 for 156.25 kS/s (11 runs like 10), taken at the start of a frame |
 | sample | out | high while the SAR may sample; it falls 46.9 ns into the hold |
 | vdda, vssa | supply | 1.08 to 1.32 V analog; the sequencer runs on vddd, equal to vdda |
 
 ## Timing
 
-One fast frame is 16 cycles of the 160 MHz clock and a slow frame is 128. Cycle k = 0 is the first hold
-cycle, and N is the frame length. Every phase comes straight from a flip-flop, the track phases and
-clear from falling-edge flops.
+A frame is N = 16 cycles of the 160 MHz clock at 10 MS/s, 128 at 1.25 MS/s and 1024 at
+156.25 kS/s. Cycle k = 0 is the first hold cycle. Every phase comes straight from a flip-flop, the
+track phases and clear from falling-edge flops.
 
 | Phase | Rises | Falls | In reset |
 |---|---|---|---|
@@ -120,10 +143,15 @@ clear from falling-edge flops.
 | sample | k = 0 | k = 7.5 | low |
 
 The first frame after release starts at k = 8, where clear and track_early are already high, so the
-release makes no edge on the output side. The rate pin passes a two-flop synchroniser and is taken at
-k = 0. The rate registers are reset with rst_n, and the first frame after release takes the rate seen
-on the first clock edge after release, so a reset released before the clock starts still runs its
-first frame at the selected rate.
+release makes no edge on the output side. The rate code passes a two-flop synchroniser and is taken
+at k = 0, so a change never shortens a track, a hold or the OTA pulse. The rate registers are reset
+with rst_n, and the first frame after release takes the rate seen on the first clock edge after
+release, so a reset released before the clock starts still runs its first frame at the selected
+rate.
+
+Both bits of rate should change together, away from a rising clock edge. The bits are synchronised
+one by one, so a change from 01 to 10 that straddles an edge can be taken as 00 or 11 for one frame.
+That frame is a whole frame of the other length, with every phase intact.
 
 ## Drawn core
 
@@ -191,7 +219,7 @@ in reset, find their level through ngspice's gmin stepping.
 | sfdr | 0.9 Vpp at 13/32 x 10 MHz, two frames in, then 32 held values | sfdr_db, sum_min_v, cm_error_mv | 3.51 us |
 | function | supply, references and input ramp from zero, reset released 1 us later, six DC levels from the first frame after reset on (+0.45 V first) | error_mv, first_mv | 1.71 us |
 | overrange | from reset: 0, a 1.6 V differential sample, +0.45 V, 0, -0.5 V, +0.45 V; memory_mv compares the two +0.45 V frames | memory_mv, over_mv, cm_error_mv | 0.71 us |
-| power | one slow frame after 1 us, then four fast frames, tone at the input | fast_mw, slow_mw, ratio, ota_fast_ua, ota_slow_ua, reference_uw | 2.97 us |
+| power | fast frames for 1 us, one 1024-cycle frame, one slow frame, then five fast frames, tone at the input; the fast figures come from the last four | fast_mw, slow_mw, slowest_mw, ratio, ota_fast_ua, ota_slow_ua, reference_uw, energy_fast_pj, energy_slow_pj, energy_slowest_pj, energy_spread_pct | 8.77 us |
 | loop | Middlebrook double injection at the OTA inputs and at the cmfb node, in the hold configuration with the real switches and capacitors | pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db | AC |
 | startup | th_bias alone from a 100 ns supply ramp, with its loads | time_us, vpre_us, vgcm_us, vbcm_us, replica_us | 10 us |
 | cmfb | th_cmfb alone with both second-stage load gates on cmfb: refresh, then a 50 mV common-mode and a 100 mV differential step | cm_gain, dm_gain_mv | 100 ns |
