@@ -361,6 +361,13 @@ class Power(unittest.TestCase):
         figures = measure.power(power_waves((80e-6, 350e-6), (80e-6, 350e-6), (80e-6, 350e-6)))
         self.assertAlmostEqual(figures["energy_slowest_pj"], 1.2 * 350e-6 * 10 * T * 1e12, delta=0.01)
 
+    def test_always_on_level(self):
+        data = power_waves((30e-6, 350e-6), (30e-6, 350e-6), (80e-6, 350e-6))
+        frame = measure.frames(measure.edges(data, "hold", rising=True), measure.SLOWEST_CYCLES)[0]
+        self.assertAlmostEqual(measure.always_on_power(data, frame) * 1e6, 96.0, delta=1e-6)
+        with self.assertRaisesRegex(measure.MeasureError, "not recorded"):
+            measure.always_on_power(data, (frame[0] + 2e-6, frame[1] + 2e-6))
+
     def test_rates_are_not_swapped(self):
         figures = measure.power(power_waves((30e-6, 400e-6), (30e-6, 200e-6), (30e-6, 300e-6)))
         self.assertAlmostEqual(figures["ota_fast_ua"], 400.0, delta=0.5)
