@@ -5,6 +5,7 @@ set -euo pipefail
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/sequencer}
 rtl=$root/rtl/th_sequencer.sv
+model=$root/model/th_hold.sv
 tests=$root/tests/sequencer
 
 die() {
@@ -15,7 +16,7 @@ die() {
 for tool in iverilog vvp timeout; do
     command -v "$tool" >/dev/null || die "$tool not found"
 done
-for file in "$rtl" "$tests/th_sequencer_tb.sv" "$tests/th_sequencer_reset_tb.sv"; do
+for file in "$rtl" "$model" "$tests/th_sequencer_tb.sv" "$tests/th_sequencer_reset_tb.sv"; do
     [[ -f $file ]] || die "missing $file"
 done
 mkdir -p "$work"
@@ -24,7 +25,7 @@ mkdir -p "$work"
 run_bench() {
     local name=$1
     rm -f "$work/$name.vvp" "$work/$name.log"
-    iverilog -g2012 -Wall -o "$work/$name.vvp" "$rtl" "$tests/$name.sv" \
+    iverilog -g2012 -Wall -s "$name" -o "$work/$name.vvp" "$rtl" "$model" "$tests/$name.sv" \
         >"$work/$name.compile.log" 2>&1 || die "$name does not compile (see $work/$name.compile.log)"
     timeout 300 vvp -n "$work/$name.vvp" >"$work/$name.log" 2>&1 || die "$name crashed or timed out (see $work/$name.log)"
 }

@@ -17,7 +17,7 @@ module th_record_tb;
     parameter integer SEED = 1;
 
     // stimulus: a coherent tone (TONE_BIN of POINTS at 10 MS/s) or LEVELS equal DC steps
-    parameter int SLOW = 0;
+    parameter logic [1:0] RATE = 2'b00;
     parameter int SAMPLES = 34;
     parameter int TONE_BIN = 13;
     parameter int POINTS = 32;
@@ -36,7 +36,7 @@ module th_record_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic slow = SLOW[0];
+    logic [1:0] rate = RATE;
     logic track, track_early, hold, ota_on, sample, clear;
     real vin = 0.0;
     real held;

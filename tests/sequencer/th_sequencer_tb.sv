@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench for th_sequencer
+// Self-checking testbench for th_sequencer, driving the real-number model of the hold. Every
+// phase is checked against a reference frame model, and every held value against the input that
+// the reference says the frame samples, for DC levels and a tone across every rate change.
 module th_sequencer_tb;
 
     localparam realtime PERIOD = 6.25;
@@ -32,6 +34,23 @@ module th_sequencer_tb;
     realtime last_reset_time = 0.0;
 
     th_sequencer dut (.*);
+
+    // The hold's model with ideal gain and no offset, so a held value equals the sampled input
+    // but for a settling residue far below HELD_TOLERANCE.
+    localparam real APERTURE = 0.3;
+    localparam real HELD_TOLERANCE = 1.0e-4;
+    localparam real TONE_MHZ = 1.3;
+    localparam real PI = 3.14159265358979;
+    localparam int MIN_HELD_CHECKS = 2000;
+    localparam int QUEUE = 8;
+
+    real vin = 0.0;
+    real held;
+
+    th_hold #(
+        .GAIN(1.0), .OFFSET(0.0), .SQUARE(0.0), .CUBE(0.0), .APERTURE(APERTURE),
+        .LAG(3.0), .SLEW(0.05), .TAU(3.0), .NOISE(0.0)
+    ) hold_model (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -213,6 +232,59 @@ module th_sequencer_tb;
         end
     end
 
+    // Held values. At each fall of track_early that the reference expects, the input takes its
+    // value for this frame just before the sampling instant and another one just after it, so a
+    // model that samples at any other time holds the wrong value. Tone frames and DC frames
+    // alternate in runs of 50 samples; a DC level lasts three frames.
+    real expected_held [QUEUE];
+    int queue_head = 0;
+    int queue_count = 0;
+    int samples_taken = 0;
+    int held_checks = 0;
+    real levels [5] = '{-0.45, -0.2, 0.0, 0.25, 0.45};
+
+    function automatic real frame_input(input int index, input realtime when);
+        if ((index / 50) % 2 == 0)
+            return 0.45 * $sin(2.0 * PI * TONE_MHZ * 1.0e-3 * when);
+        return levels[(index / 3) % 5];
+    endfunction
+
+    always @(negedge clk) begin
+        realtime edge_time;
+        real value;
+        if (rst_n === 1'b1 && !model_fresh && model_count == model_length - 2) begin
+            edge_time = $realtime;
+            value = frame_input(samples_taken, edge_time + APERTURE);
+            samples_taken++;
+            if (queue_count == QUEUE)
+                fail("more samples taken than held");
+            else begin
+                expected_held[(queue_head + queue_count) % QUEUE] = value;
+                queue_count++;
+            end
+            #(APERTURE - 0.05) vin = value;
+            #0.1 vin = value + 0.1;
+        end
+    end
+
+    always @(negedge rst_n) queue_count = 0;
+
+    always @(negedge sample) begin
+        if (rst_n === 1'b1 && !cut_by_reset(sample_rise)) begin
+            #0.002;
+            held_checks++;
+            checks++;
+            if (queue_count == 0)
+                fail("a value was held that no frame sampled");
+            else begin
+                if (held > expected_held[queue_head] + HELD_TOLERANCE || held < expected_held[queue_head] - HELD_TOLERANCE)
+                    fail($sformatf("held %.6f V, expected %.6f V (N = %0d)", held, expected_held[queue_head], model_length));
+                queue_head = (queue_head + 1) % QUEUE;
+                queue_count--;
+            end
+        end
+    end
+
     // asynchronous reset
     always @(negedge rst_n) begin
         #(TOLERANCE);
@@ -357,6 +429,9 @@ module th_sequencer_tb;
 
         if (checks < MIN_CHECKS)
             fail($sformatf("only %0d checks ran", checks));
+        if (held_checks < MIN_HELD_CHECKS)
+            fail($sformatf("only %0d held values were checked", held_checks));
+        $display("th_sequencer_tb held values checked: %0d", held_checks);
         $display("th_sequencer_tb summary: checks = %0d failures = %0d", checks, failures);
         $finish;
     end

@@ -325,7 +325,7 @@ in reset, find their level through ngspice's gmin stepping.
 | startup | th_bias alone from a 100 ns supply ramp, with its loads | time_us, vpre_us, vgcm_us, vbcm_us, replica_us | 10 us |
 | cmfb | th_cmfb alone with both second-stage load gates on cmfb: refresh, then a 50 mV common-mode and a 100 mV differential step | cm_gain, dm_gain_mv | 100 ns |
 | caps | th_caps alone, AC at 1 MHz | cap_p_ff, cap_n_ff, cap_diff_ff and each node's capacitance to vssa | AC |
-| sequencer | the RTL's self-checking testbench and reset test in Icarus | failures, reset_unknowns | RTL |
+| sequencer | in Icarus, the RTL's self-checking testbench around the model of the hold (every phase against a reference frame model, and every held value against the input that the frame samples, for DC levels and a tone, at all three rates and across rate changes at every cycle offset), and the reset test | failures, reset_unknowns | RTL |
 
 The power figures count the power that vcm and vcmi deliver as well as vdda.
 
