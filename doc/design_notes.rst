@@ -181,9 +181,9 @@ Benches
      - The changes out of a 1024-cycle frame alone need 2048 such frames, 2.6 million cycles in
        all. Icarus spends about 13 us on each cycle of the sequencer itself, and the bench sampled
        every output a quarter cycle after every edge and woke its stimulus on every cycle.
-     - In the long track of a slow or slowest frame (k = 12 to N - 8) the bench stops sampling and
-       fails any output change instead, and the stimulus waits whole periods in one step: 56 s,
-       with the planted nine-cycle OTA pulse still caught (16015 failures).
+     - In the long track of a slow or slowest frame (k = 12 to N - 8) the sampler sleeps and any
+       output change fails instead, and the stimulus waits whole periods in one step: 55 s, with
+       the planted nine-cycle OTA pulse still caught (16015 failures).
 
 Idle state, bias lines and output common mode
 ---------------------------------------------

@@ -112,13 +112,23 @@ module th_sequencer_tb;
     endfunction
 
     // Level checks a quarter cycle after every edge, one per output. In the long track of a slow
-    // or slowest frame every expected level is constant, so we stop sampling there and count any
-    // output change in that stretch as a failure, which halves the run time. A wrong level cannot
-    // enter the stretch unseen. Both tests allow for the model moving on the same edge: sampling
-    // stops from k = 12 to N - 9 as seen at the edge, and a change fails from k = 11 to N - 7.
-    always @(clk) begin
+    // or slowest frame every expected level is constant, so the sampler sleeps there until
+    // k = N - 10 or a reset, and any output change in that stretch fails instead. A wrong level
+    // cannot enter the stretch unseen, and the bench runs in half the time. Both tests allow for
+    // the model moving on the same edge: sampling stops from k = 12 to N - 9 as seen at the edge,
+    // and a change fails from k = 11 to N - 7.
+    initial forever begin
         logic [5:0] expected, outputs;
-        if (!(rst_n === 1'b1 && model_count >= 12 && model_count <= model_length - 9)) begin
+        @(clk);
+        if (rst_n === 1'b1 && model_count >= 12 && model_count <= model_length - 9) begin
+            if (model_count < model_length - 10) begin
+                fork
+                    #((model_length - 10 - model_count) * PERIOD);
+                    @(negedge rst_n);
+                join_any
+                disable fork;
+            end
+        end else begin
             #(PERIOD / 4);
             expected = expected_levels(model_count, model_half, model_length, model_fresh);
             outputs = {track, track_early, hold, ota_on, sample, clear};

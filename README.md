@@ -108,6 +108,10 @@ half of the 1024-cycle frame's track, away from every phase edge: 92.4 uW, the b
 leakage. The pulse costs the same at every rate, within 0.51% of the fast rate's, so the rates
 differ only in their off time. At 156.25 kS/s the always-on level is 94% of the power.
 
+The step bench also runs at 156.25 kS/s (`--at slowest=1`), though no row asks for it. At tt it
+reads settle_mv 0.024 mV, cm_error_mv 8.80 mV and vbp_kick_mv 0.47 mV, as at 1.25 MS/s, so the
+hold after a 6.3 us off time settles like the others. Each run simulates 19.5 us and took 23 minutes.
+
 The merged netlists that trackhold.toml simulates are checked by the unit tests of
 layout/merge_fingers.py and by the loop bench, which gives the same phase margin on them, within
 0.001 deg, as th_ota.toml gives on Magic's netlist at every corner and crossing. signoff does not compare them
