@@ -7,23 +7,15 @@ import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError as FigureError  # noqa: E402
+from measure import read_text  # noqa: E402
+
 RUN = os.path.join("ihp-sg13g2", "th_sequencer", "base")
 CORNERS = ("slow", "fast")
 
 # OpenSTA gives 1e30 for a slack when no path is timed.
 SLACK_LIMIT_NS = 1000.0
-
-
-class FigureError(Exception):
-    pass
-
-
-def read_text(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise FigureError(f"cannot read {path}: {error.strerror}") from None
 
 
 def last_count(text, pattern, path):

@@ -23,13 +23,22 @@ class MeasureError(Exception):
     pass
 
 
-def read_waves(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+def read_text(path):
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            return handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
+def read_rows(path):
+    """The words of each line that is not blank."""
+    return [line.split() for line in read_text(path).splitlines() if line.strip()]
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = read_rows(path)
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no waveform")
     names = lines[0]

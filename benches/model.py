@@ -170,13 +170,8 @@ def sndr_db(samples, tone=measure.TONE_BIN):
 
 def read_record(path):
     """Times and values that the model's testbench writes, a line per held value."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
     times, values = [], []
-    for number, words in enumerate(lines, start=1):
+    for number, words in enumerate(measure.read_rows(path), start=1):
         try:
             if len(words) != 2:
                 raise ValueError
@@ -264,8 +259,7 @@ def run_deck(name, folder):
                                     stderr=subprocess.STDOUT, timeout=RUN_MINUTES * 60)
         except subprocess.TimeoutExpired:
             raise MeasureError(f"{name} timed out after {RUN_MINUTES} minutes") from None
-    with open(log) as handle:
-        text = handle.read()
+    text = measure.read_text(log)
     errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         raise MeasureError(f"{name} failed ({errors[0].strip() if errors else f'exit {result.returncode}'}); see {log}")
@@ -309,11 +303,7 @@ def model_parameters(transfer_fit, settle, noise):
 
 def read_parameters(path):
     parameters = {}
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line for line in measure.read_text(path).splitlines() if line.strip()]
     for number, line in enumerate(lines, start=1):
         words = line.split("=")
         try:

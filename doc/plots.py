@@ -26,13 +26,6 @@ DPI = 100
 
 # Run folders of signoff sim
 
-def read_text(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-
 
 def runs(root, bench):
     """Every run folder of a bench under signoff sim's --out folder. Each must hold the bench's
@@ -53,13 +46,13 @@ def runs(root, bench):
 
 def run_info(folder):
     """Corner, deck parameters and netlist of one run, from the deck and cells that signoff wrote."""
-    deck = read_text(os.path.join(folder, "run.sp"))
+    deck = measure.read_text(os.path.join(folder, "run.sp"))
     match = re.match(r"\* run at (\w+), ", deck)
     if not match:
         raise MeasureError(f"{folder}/run.sp does not name its corner on its first line")
     params = dict(re.findall(r"^\.param (\w+)=(\S+)\s*$", deck, re.MULTILINE))
 
-    cells = read_text(os.path.join(folder, "cells.spice"))
+    cells = measure.read_text(os.path.join(folder, "cells.spice"))
     if not re.search(r"^\.subckt ", cells, re.MULTILINE):
         raise MeasureError(f"{folder}/cells.spice holds no subcircuit")
     extracted = set(re.findall(r"^\* (\w+), extracted", cells, re.MULTILINE))
@@ -75,7 +68,7 @@ def run_info(folder):
 def read_figures(path):
     """Figures that a bench's script printed, one "name = value" a line."""
     figures = {}
-    for number, line in enumerate(read_text(path).splitlines(), start=1):
+    for number, line in enumerate(measure.read_text(path).splitlines(), start=1):
         if not line.strip():
             continue
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)

@@ -3,22 +3,14 @@
 import math
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 import model  # noqa: E402
-from tests.test_measure import EDGE, T, frame_pulses, held_waves, pulse, waves  # noqa: E402
+from tests.test_measure import EDGE, T, frame_pulses, held_waves, pulse, waves, write  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
-def write(text):
-    handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
-    handle.write(text)
-    handle.close()
-    return handle.name
 
 
 class FitTransfer(unittest.TestCase):
