@@ -343,3 +343,40 @@ Figures here come from the sequencer's flow (flow/flow.sh) on ihp-sg13g2.
      - clkload0 is a dummy load that the clock tree step adds to balance a branch, and its
        output drives no net.
      - Drivers without a net are left out of the count of unannotated nets.
+
+Model of the hold
+-----------------
+
+Figures here come from the model bench (benches/model.py) at tt, core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The ramp of 1024 levels on the model showed an error of one level step (0.98 mV) at one
+       end, and its last two held values were equal.
+     - Icarus takes the change of hold from unknown to low in reset as a falling edge, so the
+       testbench moved to the next level one frame early.
+     - Levels move only at falls of hold that follow a rise.
+   * - The fitted slew rate came out at 1.1 V/ns, and the dead time of the settling at -4.8 ns.
+     - The SAR's capacitors share their charge with the reset outputs as the hold begins, a jump
+       of a quarter of the step in 0.5 ns, which the steepest slope measured.
+     - The slew rate is the secant from 40 to 55% of the step (96 V/us), and the start of the
+       trajectory is called a lag, fitted so that the error passes 1 mV when the transistors' does.
+       It is negative (-6.9 ns) and is no dead time.
+   * - Under a planted slip in th_bootswitch the model's record gave 449 mV of disagreement and
+       an SFDR of -4.7 dB.
+     - The slip moved the aperture to -0.29 ns, and a negative delay statement in Verilog does not
+       wait backwards.
+     - The model keeps a history of its input and takes the value from before the edge when the
+       aperture is negative. With it the same runs agree within 0.36 mV.
+   * - The first two slips planted for the model (the boost capacitor a tenth of its area, the
+       sampling switch a tenth of its width) were not caught by model_agreement (0.36 and
+       0.074 mV).
+     - The model takes its gain, offset and aperture from the same circuit, so it follows any
+       slip that leaves the input network linear. That is what a model should do.
+     - The planted fault is a slip that makes the switch's resistance depend steeply on the input
+       (the boost capacitor's bottom plate on vssa): 27.4 mV. doc/model.rst records all three.

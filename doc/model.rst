@@ -58,8 +58,8 @@ and the model's agreement with the transistors is measured with the noise set to
 Results at tt
 -------------
 
-From the model bench at tt on commit fbfacd3 (`signoff sim signoff/trackhold.toml model --corner tt`),
-core extracted:
+From the model bench at tt in the `.ci/run` on a clean clone of commit d1b760d, core extracted
+(the same figures as `signoff sim signoff/trackhold.toml model --corner tt` gives):
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,9 @@ Long records
 
 Records that are too long for the transistors run on the model, with the parameters of the typical
 corner: `make records` runs the model bench at tt, then benches/model.py records, which prints the
-figures below. The run on commit fbfacd3 gave:
+figures below. They were run on commit d1b760d with the parameters that the model bench of the
+CI run named above wrote (th_hold.params), which is what `make records` does after its own model
+bench:
 
 .. list-table::
    :header-rows: 1

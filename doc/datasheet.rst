@@ -1,0 +1,430 @@
+Dual-rate differential track-and-hold, IHP SG13G2
+==================================================
+
+The IP is a differential track-and-hold that drives the capacitive DAC of a 10-bit SAR ADC in a
+low-power microcontroller. It samples a 1.0 Vpp differential input at 10 MS/s, 1.25 MS/s or
+156.25 kS/s, chosen by a two-bit code, and hands the SAR a held value that has settled to 0.5 mV
+within a 50 ns hold. The amplifier is a two-stage Miller OTA that is powered only for a ten-cycle
+pulse around each hold, with the same bias and the same pulse at every rate, so the OTA energy per
+sample is fixed and a slower rate only lengthens the off time. Only the bias generator stays on.
+
+The analog blocks are hand-written SPICE subcircuits on the kit's sg13_lv devices, cap_cmim
+capacitors and rppd resistors. The sequencer is synthesisable SystemVerilog. The OTA with its
+power gating, the CMFB and the hold capacitors are drawn in Magic and extracted.
+
+.. code-block:: text
+
+            50 ohm       th_bootswitch        th_caps (1 pF per side)
+   vinp ---/\/\/---+---[gate-boosted NMOS]---plate_p ||---- sum_p ---+---(-) th_ota (+)--+--- voutp --- SAR 1 pF
+   vinn ---/\/\/---+---[gate-boosted NMOS]---plate_n ||---- sum_n ---+---(+)          (-)-+--- voutn --- SAR 1 pF
+                                                |                   |                     |
+                             th_switches: plate to vout on hold, sum to vcmi on track_early,
+                                          vout to vcm on clear            th_cmfb (switched capacitor) -> cmfb
+   th_bias (always on, start-up) -> vbn vbp vbcm vpre      th_drivers <- th_sequencer (clk 160 MHz, rst_n, rate[1:0])
+                                                           track track_early hold ota_on clear, sample to the SAR
+
+In track the input plates follow the input through the bootstrapped switches while the summing
+plates sit at vcmi. The summing-node switches open one cycle before the input switches, which is
+the sampling instant (bottom-plate sampling). In hold the input plates flip onto the OTA outputs,
+so the output equals the sampled input with a gain of one that no capacitor ratio sets. The outputs
+are reset to vcm during track, so every hold starts from zero differential, and the SAR samples
+when sample falls, 46.9 ns into the hold, while the loop still holds the output.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vinp, vinn
+     - in
+     - differential input, 1.0 Vpp at a 0.6 V common mode
+   * - voutp, voutn
+     - out
+     - held output, into the SAR's sampling switch and 1 pF per side
+   * - vcm
+     - in
+     - output common mode, 0.6 V
+   * - vcmi
+     - in
+     - summing-node level, 0.25 V
+   * - clk
+     - in
+     - 160 MHz
+   * - rst_n
+     - in
+     - asynchronous assert, synchronous release; the input and flip switches open and the OTA off
+       while low
+   * - rate[1:0]
+     - in
+     - 00 for 10 MS/s, 01 for 1.25 MS/s, 10 for 156.25 kS/s (11 runs like 10), taken at the start
+       of a frame
+   * - sample
+     - out
+     - high while the SAR may sample; it falls 46.9 ns into the hold
+   * - vdda, vssa
+     - supply
+     - analog supply; the sequencer runs on vddd, equal to vdda
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - vdda (and vddd)
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Input
+     - 1.0 Vpp differential at 0.6 V common mode, from 50 ohm a side
+   * - Load
+     - the SAR's sampling switch and 1 pF a side
+   * - References
+     - vcm 0.6 V and vcmi 0.25 V, each through 50 ohm with 10 pF of decoupling
+   * - Clock
+     - 160 MHz, 100 ps edges
+
+The corners of every run are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors, capacitors
+and bipolars at their worst-case speed) and ff_hot (ff, 1.32 V, 85 C, best-case). The mismatch rows
+run 30 fixed-seed samples at ss and 1.08 V, at -40 and 85 C.
+
+Timing
+------
+
+A frame is N = 16 cycles of the clock at 10 MS/s, 128 at 1.25 MS/s and 1024 at 156.25 kS/s. Cycle
+k = 0 is the first hold cycle. Every phase comes straight from a flip-flop; the track phases and
+clear change on the falling edge, half a cycle (3.125 ns) away from hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Rises
+     - Falls
+     - In reset
+   * - hold
+     - k = 0
+     - k = 8
+     - low
+   * - track
+     - k = 8.5
+     - k = N - 0.5
+     - low
+   * - track_early
+     - k = 8.5
+     - k = N - 1.5, the sampling instant
+     - high
+   * - clear
+     - k = 8.5
+     - k = N - 0.5
+     - high
+   * - ota_on
+     - k = N - 2
+     - k = 8
+     - low
+   * - sample
+     - k = 0
+     - k = 7.5
+     - low
+
+The rate code passes a two-flop synchroniser and is taken at k = 0, so a change never shortens a
+track, a hold or the OTA pulse. Both bits should change together and away from a rising clock edge.
+The first frame after reset starts at k = 8 with a whole track.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the `.ci/run` on a clean clone of commit d1b760d on 2026-12-20,
+which ran signoff on every configuration. In that run th_ota, th_cmfb and th_caps are simulated as
+their extracted layouts (capacitance only, with each device's parallel fingers merged) and
+th_bias, th_switches, th_drivers and th_bootswitch as schematics with estimated junctions and
+wiring, which the table calls "core extracted". The run ended SIGNOFF FAIL on one item only:
+signoff read agree_mv (0.020 mV) as a figure printed without its unit prefix. The model bench now
+declares that figure as printed in mV, and nothing else in the circuits, benches or limits changed.
+
+.. list-table:: Rows of the specification (transistors unless noted)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+   * - settle: 0.5 V step, error when the SAR samples, 10 MS/s / 1.25 MS/s
+     - at most 0.5 mV
+     - 0.028 / 0.024 mV
+     - 0.292 / 0.261 mV
+     - 0.043 / 0.080 mV
+     - core extracted
+   * - sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s
+     - at least 60 dB (stretch 66)
+     - 93.6 dB
+     - 78.2 dB
+     - 92.7 dB
+     - core extracted
+   * - settle_mismatch: each of 30 samples at ss, 1.08 V, -40 and 85 C
+     - at most 1 mV
+     -
+     - 0.124 to 0.541 mV
+     -
+     - core extracted
+   * - offset_sigma: input-referred, untrimmed, -40 / 85 C
+     - at most 3 mV
+     -
+     - 1.09 / 1.12 mV
+     -
+     - core extracted
+   * - phase_margin: OTA, hold configuration
+     - at least 55 deg
+     - 65.8 deg
+     - 73.5 deg
+     - 61.3 deg
+     - core extracted
+   * - cm_phase_margin
+     - at least 45 deg
+     - 141.1 deg
+     - 140.4 deg
+     - 143.6 deg
+     - core extracted
+   * - function: six DC levels from power-up, largest error
+     - at most 3 mV
+     - 1.11 mV
+     - 1.29 mV
+     - 1.44 mV
+     - core extracted
+   * - bias_startup
+     - at most 1 us
+     - 0.461 us
+     - 0.560 us
+     - 0.376 us
+     - schematic
+   * - power_fast: 10 MS/s
+     - at most 0.8 mW
+     - 0.457 mW
+     -
+     -
+     - core extracted
+   * - power_ratio: 1.25 MS/s over 10 MS/s
+     - at most 0.35
+     - 0.303
+     -
+     -
+     - core extracted
+   * - model_agreement: model against transistors, 32 held values
+     - at most 1 mV
+     - 0.020 mV
+     -
+     -
+     - model and core extracted
+   * - model_sfdr, model_sndr (stretch), noise estimated
+     - at least 66 dB, 58 dB
+     - 70.6 dB, 64.3 dB
+     -
+     -
+     - model
+   * - sequencer_bench, sequencer_reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - RTL
+   * - flow_violations
+     - 0
+     - 0
+     -
+     -
+     - routed layout
+   * - setup and hold slack, slow Liberty corner (1.08 V, 125 C), 5% derate
+     - at least 0 ns
+     - 1.217 ns, 0.227 ns
+     -
+     -
+     - routed layout
+   * - setup and hold slack, fast Liberty corner (1.32 V, -40 C), 5% derate
+     - at least 0 ns
+     - 1.681 ns, 0.067 ns
+     -
+     -
+     - routed layout
+
+.. list-table:: The project's own rows
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+   * - output_common_mode: step bench, 10 MS/s / 1.25 MS/s
+     - at most 30 mV
+     - 8.80 / 8.80 mV
+     - 14.54 / 14.54 mV
+     - 8.18 / 8.16 mV
+     - core extracted
+   * - output_common_mode_tone: sfdr bench
+     - at most 30 mV
+     - 2.76 mV
+     - 10.35 mV
+     - 0.49 mV
+     - core extracted
+   * - tail_gate_kick: 10 MS/s / 1.25 MS/s
+     - at most 2 mV
+     - 0.47 / 0.47 mV
+     - 0.90 / 0.39 mV
+     - 0.63 / 0.65 mV
+     - core extracted
+   * - overrange_recovery: after a 1.6 V differential sample
+     - at most 0.5 mV
+     - 0.011 mV
+     - 0.285 mV
+     - 0.008 mV
+     - core extracted
+   * - replica_startup: vpre, vgcm and vbcm within 5 mV
+     - at most 1.15 us
+     - 0.733 us
+     - 1.098 us
+     - 0.632 us
+     - schematic
+   * - reference_power: vcm and vcmi at 1.25 MS/s
+     - at most 5 uW
+     - 0.381 uW
+     -
+     -
+     - core extracted
+   * - ota_energy_per_sample: each rate against 10 MS/s
+     - at most 5%
+     - 0.51%
+     -
+     -
+     - core extracted
+
+The drawn blocks' own configurations in the same run: th_cmfb's common-mode sense gain is 0.708 at
+worst (at least 0.68) and its response to a 100 mV differential step 0.0053 mV, th_caps holds 911
+to 1110 fF a side with no difference between the sides (880 to 1120 fF, at most 2 fF apart), and
+th_ota's phase margin with th_ota drawn is 61.3 deg at ff_hot. th_ota's row stands as pending
+because signoff counts it as extracted only when every block of its bench is drawn. Each drawn
+block passes DRC and LVS.
+
+Other figures of the same run: DC gain of the OTA 56.9 dB at ff_hot and 63.1 dB at ss_cold, the
+loop's unity-gain frequency 51 MHz at ss_cold and 76 MHz at ff_hot, and an input-referred offset
+of -0.11 mV at tt.
+
+Power by rate
+-------------
+
+From the power bench at tt in the same run, with the tone at the input. The power counts vdda,
+vcm and vcmi over one whole frame. The energy per sample is the vdda energy above the always-on
+level over one OTA pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate
+     - rate[1:0]
+     - Frame
+     - Average power
+     - OTA energy per sample
+   * - 10 MS/s
+     - 00
+     - 16 cycles
+     - 0.457 mW
+     - 35.18 pJ
+   * - 1.25 MS/s
+     - 01
+     - 128 cycles
+     - 0.138 mW
+     - 35.36 pJ
+   * - 156.25 kS/s
+     - 10
+     - 1024 cycles
+     - 0.098 mW
+     - 35.12 pJ
+
+The OTA's currents just before the hold are 485 uA at 10 MS/s and 473 uA at 1.25 MS/s. The
+always-on level, the bias generator and leakage, is about 92 uW, so at 156.25 kS/s it is 94% of
+the power.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an
+estimate from .noise at tt (the model bench of the same run): 237 uV rms differential from the loop
+in hold at the SAR's capacitors, and 64 uV a side kept by each hold capacitor in track, 254 uV rms
+in all. That puts the SNR of a 0.9 Vpp tone near 62 dB, and the model's 1024-point spectrum with
+this noise gives an SNDR of 62.2 dB (10.0 effective bits). The loop's noise is 189 uV at ss_cold and
+280 uV at ff_hot (loop bench).
+
+Model
+-----
+
+model/th_hold.sv is a real-number SystemVerilog model of the hold for simulating the ADC around
+it. Its parameters come from block runs at the corner being simulated (the model bench), and at tt
+they are a gain of 0.99787, an offset of -0.063 mV, a cubic term of -5.1e-4 /V^2, an aperture of
+0.026 ns after the fall of track_early, a slew rate of 96 V/us, a time constant of 4.83 ns and a
+noise of 254 uV rms. It agrees with the transistors within 0.020 mV over the 32 held values of the
+sfdr record. On the model, a ramp of 1024 DC levels over the full scale bends by at most 0.038 mV
+(0.04 LSB) from its end-point line. The model's equations and parameters are in doc/model.rst.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - th_ota with its power gating
+     - 10575 um2
+     - drawn, bounding box
+   * - th_caps
+     - 5698 um2
+     - drawn, bounding box
+   * - th_cmfb
+     - 1443 um2
+     - drawn, bounding box
+   * - th_sequencer
+     - 2225 um2 of standard cells (124 cells), core 71.5 x 68.0 um
+     - OpenROAD flow, sg13g2_stdcell
+
+th_bias, th_switches, th_drivers and th_bootswitch are not drawn yet, and the top level is not
+drawn, so the area of the whole IP is not known.
+
+Curves
+------
+
+The curves come from `make plots` (doc/plots.py) at tt on commit d1b760d, core extracted.
+
+.. image:: spectrum.png
+
+The 32 held values of the sfdr bench. The largest spur is the folded third harmonic in bin 7.
+
+.. image:: settling.png
+
+The held value's distance from its final value in the step bench's stretched hold, at both rates.
+The SAR samples 46.9 ns into the hold.
+
+.. image:: power.png
+
+Average power against rate. The line is the always-on power plus a fixed energy per sample.
+
+.. image:: core.png
+
+th_ota, th_cmfb and th_caps at one scale.
+
+Not yet built
+-------------
+
+The full sampler (th_bootswitch, th_switches, th_drivers and th_bias) is not drawn, so those blocks
+are simulated as schematics with estimated junctions and wiring. The step, output common-mode and
+tail-kick rows are judged at 10 and 1.25 MS/s. The step bench at 156.25 kS/s was run once at tt,
+outside CI, on the circuit of commit 3d24d31 (settle_mv 0.024 mV). The KLayout DRC of the sequencer's layout runs without the density rules,
+which belong to the filled chip.

@@ -34,15 +34,19 @@ the run named under Results).
 
 ## Results
 
-The table is the result of a `.ci/run` on a clean clone of commit 74c4f4e on 2026-12-20, which ran
+The table is the result of a `.ci/run` on a clean clone of commit d1b760d on 2026-12-20, which ran
 `signoff run` on th_caps.toml (SIGNOFF PASS), th_cmfb.toml (SIGNOFF PASS), th_ota.toml (SIGNOFF OPEN)
-and trackhold.toml (SIGNOFF OPEN) and exited 0. It took 23.5 minutes of wall time on 8 cores and
-162 CPU-minutes, with nothing else running. In the Netlist column, "core extracted" means that
+and trackhold.toml. trackhold ended SIGNOFF FAIL on one item: signoff read agree_mv (0.020 mV) as a
+figure printed without its unit prefix, and so also failed the model's planted fault, whose row then
+failed without the fault. The model bench now declares agree_mv as printed in mV. Nothing else in
+the circuits, benches or limits changed after that run. It took 52.7 minutes of wall time on 8 cores
+and 229 CPU-minutes, with `make plots` running beside it for its first 21 minutes. In the Netlist
+column, "core extracted" means that
 th_ota, th_cmfb and th_caps are simulated as their extracted layouts (capacitance only, parallel
 fingers merged as described under Benches) and th_bias, th_switches, th_drivers and th_bootswitch as
 schematics with estimated junctions and wiring, with the routes between blocks estimated in th_core.
-signoff prints such a run as "met on the schematic", since not every block is drawn. The rows
-without a figure have no bench yet and stand in signoff/pending.
+signoff prints such a run as "met on the schematic", since not every block is drawn. doc/datasheet.rst
+gives every row at each corner.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -58,15 +62,16 @@ without a figure have no bench yet and stand in signoff/pending.
 | function: the same at every corner | at most 3 mV | 1.44 mV | ff_hot | core extracted | met |
 | bias_startup | at most 1 us | 0.560 us | ss_cold | schematic | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
-| model_agreement, model_sfdr, model_sndr | | | | | not built (pending) |
-| flow_violations and the four slacks | 0, at least 0 ns | 0 violations, 0.063 ns hold slack | fast Liberty corner | routed layout | met in the run under Logic flow, not yet in a CI run |
+| model_agreement: model against transistors, 32 held values | at most 1 mV | 0.020 mV | tt | model and core extracted | within the limit; that run failed the row on signoff's unit check (above) |
+| model_sfdr, model_sndr (stretch): the model's record with its noise | at least 66 dB, 58 dB | 70.6 dB, 64.3 dB | tt | model | met |
+| flow_violations and the four slacks | 0, at least 0 ns | 0 violations; setup 1.217 and 1.681 ns, hold 0.227 and 0.067 ns (slow, fast) | hold at the fast Liberty corner | routed layout | met |
 | output_common_mode (project): step bench, both rates | at most 30 mV | 14.5 mV | ss_cold, 1.25 MS/s | core extracted | met |
 | output_common_mode_tone (project): sfdr bench | at most 30 mV | 10.4 mV | ss_cold | core extracted | met |
 | tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.899 mV | ss_cold, 10 MS/s | core extracted | met |
 | overrange_recovery (project) | at most 0.5 mV | 0.285 mV | ss_cold | core extracted | met |
 | replica_startup (project) | at most 1.15 us | 1.098 us | ss_cold | schematic | met |
 | reference_power (project) | at most 5 uW | 0.381 uW | tt | core extracted | met |
-| ota_energy_per_sample (project): OTA energy per sample at 1.25 MS/s and 156.25 kS/s against 10 MS/s | at most 5% | 0.51% | tt, 1.25 MS/s | core extracted | met in the run of 35df6ca (Power by rate, below) |
+| ota_energy_per_sample (project): OTA energy per sample at 1.25 MS/s and 156.25 kS/s against 10 MS/s | at most 5% | 0.51% | tt, 1.25 MS/s | core extracted | met |
 | th_ota: phase_margin, th_ota's own configuration | at least 55 deg | 61.3 deg | ff_hot | th_ota, th_cmfb, th_caps extracted, th_bias and th_switches schematic | met as the item phase_margin/schematic; the row is pending (tool) |
 | th_cmfb: cm_gain | at least 0.68 | 0.708 | ff_hot | extracted | met |
 | th_cmfb: dm_gain | within 1 mV | 0.0053 mV | ff_hot | extracted | met |
@@ -76,7 +81,10 @@ without a figure have no bench yet and stand in signoff/pending.
 DRC (the kit's KLayout deck) finds no error in th_ota, th_cmfb or th_caps, and each matches its
 schematic in LVS. The planted faults are caught: the sequencer with a nine-cycle OTA pulse
 (sequencer_bench), the tail gate line's copy of the tail one digit short in th_bias (phase_margin,
-35.7 deg at ss_cold), and th_caps with its plate vias drawn on the p side only (LVS).
+35.7 deg at ss_cold), and th_caps with its plate vias drawn on the p side only (LVS). The model's
+fault, the boost capacitor's bottom plate on vssa in th_bootswitch, gave agree_mv = 27.4 mV in the
+same run, but signoff did not count it as caught there, because the row had also failed without
+the fault on the unit check.
 
 Other figures of the same run: DC gain 56.9 dB at ff_hot (target 60 dB), the loop's unity-gain
 frequency 51 MHz at ss_cold (target 60 MHz), and the first frame after reset (+0.45 V) held within
@@ -120,19 +128,19 @@ with the schematic in trackhold's run, which has no layout checks.
 ## Curves
 
 doc/plots.py generates the four pictures below from the runs of `make plots` at tt, with th_ota,
-th_cmfb and th_caps extracted, on the circuit of commit b783778. The bottom line of each picture
+th_cmfb and th_caps extracted, on the circuit of commit d1b760d. The bottom line of each picture
 names the bench, the corner and the netlist that it comes from.
 
 | Picture | What it shows | At tt |
 |---|---|---|
 | doc/spectrum.png | bins 1 to 16 of the sfdr bench's 32 held values, relative to the tone in bin 13 | SFDR 93.6 dB, set by bin 7, where the third harmonic folds |
 | doc/settling.png | distance of the held value from its final value in the step bench's stretched hold, at both rates | 0.028 mV (10 MS/s) and 0.024 mV (1.25 MS/s) when the SAR samples, 46.9 ns into the hold |
-| doc/power.png | average analog power of the power bench against sample rate | 0.457 mW at 10 MS/s, 0.138 mW at 1.25 MS/s |
+| doc/power.png | average analog power of the power bench against sample rate | 0.457 mW at 10 MS/s, 0.138 mW at 1.25 MS/s, 0.098 mW at 156.25 kS/s |
 | doc/core.png | th_ota, th_cmfb and th_caps side by side at one scale | 57.3 x 184.6 um, 41.0 x 35.2 um and 91.6 x 62.2 um |
 
 The power picture draws the line P = 93 uW + 36.4 pJ x f through the two fastest rates. A fixed OTA
-pulse a sample means a fixed energy a sample, so every rate should lie on that line, and a third
-rate's point (slowest_mw, once the power bench prints it) shows how well that holds.
+pulse a sample means a fixed energy a sample, so every rate should lie on that line. The third rate
+lies 0.4 uW below it (98.1 uW against 98.5 uW).
 
 ![spectrum](doc/spectrum.png) ![settling](doc/settling.png)
 ![power](doc/power.png) ![core](doc/core.png)
@@ -300,7 +308,7 @@ of the flow fails or a report is missing or cannot be read.
 | benches/ | ngspice decks, the whole circuit's harness, the SAR input model, the d_cosim hook of the sequencer, measure.py (figures from the waveforms), the crossings and their script, the flow bench and flow_figures.py (figures from the flow's reports) |
 | signoff/ | trackhold.toml (the whole circuit), th_ota.toml, th_cmfb.toml and th_caps.toml (the drawn blocks), the locked limits trackhold.limits.toml, the corners and the pending list |
 | tests/ | unit tests of measure.py, model.py, merge_fingers.py, flow_figures.py, the flow's SDC and doc/plots.py, the sequencer testbenches, planted faults, test inputs in tests/cases/ |
-| doc/ | design_review.rst, design_notes.rst, wire_loads.rst, crossed_corners.rst, model.rst, the pictures of the drawn blocks, and plots.py with the curves that it draws |
+| doc/ | datasheet.rst, design_review.rst, design_notes.rst, wire_loads.rst, crossed_corners.rst, model.rst, the pictures of the drawn blocks, and plots.py with the curves that it draws |
 
 ## Benches
 
