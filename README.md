@@ -271,21 +271,22 @@ The rate pins are named in the SDC only as the inputs other than clk and rst_n, 
 serves the one pin slow and a rate select of two pins or a two-bit port. A unit test reads it on a
 netlist with a two-bit rate port and checks that both bits are constrained.
 
-The figures of the run on commit cfc86c9 (`make flow`, and `signoff sim signoff/trackhold.toml flow`,
-which gave the same figures) are:
+The figures below come from the flow bench in the `.ci/run` of commit d1b760d (the run named under
+Results), on the sequencer with its two-bit rate code. The first run of the flow, on the one-pin
+sequencer of commit cfc86c9, gave 1613 um2 in 91 cells and a hold slack of 0.063 ns at the fast
+corner, and took 114 s for `make flow`.
 
-| Figure | Slow corner (1.08 V, 125 C) | Fast corner (1.32 V, -40 C) | Worst path |
-|---|---|---|---|
-| setup slack | 1.177 ns | 1.668 ns | clear, from its register to the pin |
-| hold slack | 0.216 ns | 0.063 ns | reset_meta_n to reset_sync_n, the reset synchroniser |
+| Figure | Slow corner (1.08 V, 125 C) | Fast corner (1.32 V, -40 C) |
+|---|---|---|
+| setup slack | 1.217 ns | 1.681 ns |
+| hold slack | 0.227 ns | 0.067 ns |
 
 | Figure | Value |
 |---|---|
-| violations | 0: detailed routing 0, antenna 0, KLayout DRC 0 |
-| standard-cell area | 1613 um2 in 91 cells (20 flip-flops, 7 clock buffers, 4 clock inverters, 11 buffers of the timing repair, 49 other gates), fillers not counted |
-| core | 60.00 x 56.70 um, 47% used |
-| die | 95.69 x 95.69 um, with the power ring around the core |
-| run time | 114 s of wall time for `make flow` (111 s of user CPU), and 99 s for the bench under signoff |
+| violations | 0: detailed routing, antenna and KLayout DRC together |
+| standard-cell area | 2225 um2 in 124 cells, fillers not counted |
+| core | 71.52 x 68.04 um |
+| die | 107.10 x 107.10 um, with the power ring around the core |
 
 violations adds the router's count after its last iteration, the net violations of the antenna
 check after routing and the errors of the KLayout deck sg13g2_minimal.lydrc, the one that ORFS's
