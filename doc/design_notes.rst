@@ -329,7 +329,7 @@ Figures here come from the sequencer's flow (flow/flow.sh) on ihp-sg13g2.
      - Fix
    * - ORFS's ``make drc`` found 15 errors on a layout that the router had left clean: AFil.g/g1,
        AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d.
-     - Each is a density rule, judged over the whole layout or in 800 um tiles. A 96 um block
+     - Each is a density rule, judged over the whole layout or in 800 um tiles. A block of about 100 um
        of standard cells without fill has too little Activ, GatPoly and metal, and no fill of
        Activ or GatPoly comes with the flow.
      - The same deck runs with densityRules=false, and density is left to the chip once it is

@@ -292,7 +292,7 @@ violations adds the router's count after its last iteration, the net violations 
 check after routing and the errors of the KLayout deck sg13g2_minimal.lydrc, the one that ORFS's
 `make drc` runs. The deck runs without its density rules. ORFS's own `make drc` on the same layout
 finds 15 errors, each a density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2,
-globally or in 800 um tiles), which a block of 96 um without fill cannot meet and which belong to
+globally or in 800 um tiles), which a block of about 100 um without fill cannot meet and which belong to
 the chip once it is filled. Every endpoint is constrained (check_setup reports nothing) and every
 driven net carries the SPEF at both corners. The bench exits non-zero, without figures, when a step
 of the flow fails or a report is missing or cannot be read.
