@@ -58,8 +58,7 @@ and the model's agreement with the transistors is measured with the noise set to
 Results at tt
 -------------
 
-From the model bench at tt in the `.ci/run` on a clean clone of commit d1b760d, core extracted
-(the same figures as `signoff sim signoff/trackhold.toml model --corner tt` gives):
+From the model bench at tt in the `.ci/run` on a clean clone of commit d1b760d, core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -148,13 +147,15 @@ and record.
      - 0.074 mV
 
 Neither is caught by model_agreement, which is right for a model: the held values still follow the
-input through a delay and a static transfer that the block runs measure. The first would be caught
-at the slow corner by the sfdr row, since it already costs 27 dB at tt; the second leaves every row
-at tt met. Neither is a planted fault.
+input through a delay and a static transfer that the block runs measure. The first costs 27 dB of
+the transistors' SFDR at tt, which the sfdr row judges at every corner, and the second leaves the
+SFDR at tt nearly as it was. Neither slip was run at another corner, and neither is a planted
+fault.
 
 The planted fault of the model is tests/faults/boost_bottom_grounded.patch: the boost capacitor's
 bottom plate written on vssa, so the switch's gate never rises above vdda. The switch then stops
 conducting near the top of the input range and its resistance depends steeply on the input, which
 the DC levels and the ramps through zero cannot describe. Run in the same way it gave agree_mv =
-27.4 mV, with the model's sfdr_db at 25.3 dB (the transistors' 24.3 dB), and signoff's fault check
-runs the model bench at tt on a patched copy and expects the model_agreement row to fail.
+27.4 mV, with the model's sfdr_db at 25.3 dB (the transistors' 24.3 dB). signoff's fault check runs
+the model bench at tt on a patched copy and expects the model_agreement row to fail, and in the CI
+run of commit d1b760d that run gave the same 27.4 mV.
