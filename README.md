@@ -398,8 +398,9 @@ Not a sign-off. Schematic of th_drivers, th_bootswitch, th_switches, th_bias; ru
 Each run takes one core. At tt the runs took 1.4 min (step at 10 MS/s), 3.7 min (step at
 1.25 MS/s), 10.0 min (sfdr), 4.4 min (power) and 3.0 min (function). `make sim JOBS=2` took
 11.5 min of wall time and 22 CPU-minutes on the 8-core machine, which other jobs shared at a load
-of 4 to 6. One after another the runs add up to 22.5 min. The sfdr run alone takes 10 min, so no
-number of jobs brings the target below that.
+of 4 to 6. One after another the runs add up to 22.5 min. Those times are of the power bench of
+commit b783778 (2.97 us). Since the third rate the power bench simulates 8.77 us and took 13.4 min
+alone (Power by rate), so no number of jobs brings the target below that.
 
 `make plots` creates a virtual environment in build/venv with matplotlib from PyPI, runs step, sfdr
 and power at tt into build/plots and then doc/plots.py, which rewrites the four curves under
