@@ -140,13 +140,11 @@ The first frame after reset starts at k = 8 with a whole track.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the `.ci/run` on a clean clone of commit d1b760d on 2026-12-20,
-which ran signoff on every configuration. In that run th_ota, th_cmfb and th_caps are simulated as
-their extracted layouts (capacitance only, with each device's parallel fingers merged) and
-th_bias, th_switches, th_drivers and th_bootswitch as schematics with estimated junctions and
-wiring, which the table calls "core extracted". The run ended SIGNOFF FAIL on one item only:
-signoff read agree_mv (0.020 mV) as a figure printed without its unit prefix. The model bench now
-declares that figure as printed in mV, and nothing else in the circuits, benches or limits changed.
+Every figure below comes from the `.ci/run` on a clean clone of commit 487e39b on 2026-12-20, which
+ran signoff on every configuration and ended SIGNOFF PASS for the whole circuit. In that run
+th_ota, th_cmfb and th_caps are simulated as their extracted layouts (capacitance only, with each
+device's parallel fingers merged) and th_bias, th_switches, th_drivers and th_bootswitch as
+schematics with estimated junctions and wiring, which the table calls "core extracted".
 
 .. list-table:: Rows of the specification (transistors unless noted)
    :header-rows: 1

@@ -380,3 +380,9 @@ Figures here come from the model bench (benches/model.py) at tt, core extracted.
        slip that leaves the input network linear. That is what a model should do.
      - The planted fault is a slip that makes the switch's resistance depend steeply on the input
        (the boost capacitor's bottom plate on vssa): 27.4 mV. doc/model.rst records all three.
+   * - In the first CI run with the model (commit d1b760d) model_agreement failed at 0.020 mV
+       against its 1 mV limit, and so the model's planted fault could not be counted as caught.
+     - signoff takes a figure that small against a limit in mV for one printed without its
+       unit prefix.
+     - The model bench lists agree_mv as printed (as_printed), since it is in mV. The CI run of
+       commit 487e39b passes with the same figures.

@@ -58,7 +58,7 @@ and the model's agreement with the transistors is measured with the noise set to
 Results at tt
 -------------
 
-From the model bench at tt in the `.ci/run` on a clean clone of commit d1b760d, core extracted:
+From the model bench at tt in the `.ci/run` on a clean clone of commit 487e39b, core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +90,9 @@ Long records
 
 Records that are too long for the transistors run on the model, with the parameters of the typical
 corner: `make records` runs the model bench at tt, then benches/model.py records, which prints the
-figures below. They were run on commit d1b760d with the parameters that the model bench of the
-CI run named above wrote (th_hold.params), which is what `make records` does after its own model
-bench:
+figures below. They were run on commit d1b760d with the parameters that the model bench of that
+commit's CI run wrote (th_hold.params, equal to those of the run named above), which is what
+`make records` does after its own model bench:
 
 .. list-table::
    :header-rows: 1
@@ -158,4 +158,5 @@ conducting near the top of the input range and its resistance depends steeply on
 the DC levels and the ramps through zero cannot describe. Run in the same way it gave agree_mv =
 27.4 mV, with the model's sfdr_db at 25.3 dB (the transistors' 24.3 dB). signoff's fault check runs
 the model bench at tt on a patched copy and expects the model_agreement row to fail, and in the CI
-run of commit d1b760d that run gave the same 27.4 mV.
+runs of commits d1b760d and 487e39b that run gave the same 27.4 mV. signoff counts it as caught in
+the second.

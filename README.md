@@ -34,13 +34,14 @@ the run named under Results).
 
 ## Results
 
-The table is the result of a `.ci/run` on a clean clone of commit d1b760d on 2026-12-20, which ran
+The table is the result of a `.ci/run` on a clean clone of commit 487e39b on 2026-12-20, which ran
 `signoff run` on th_caps.toml (SIGNOFF PASS), th_cmfb.toml (SIGNOFF PASS), th_ota.toml (SIGNOFF OPEN)
-and trackhold.toml. trackhold ended SIGNOFF FAIL on one item: signoff read agree_mv (0.020 mV) as a
-figure printed without its unit prefix, and so also failed the model's planted fault, whose row then
-failed without the fault. The model bench now declares agree_mv as printed in mV. Nothing else in
-the circuits, benches or limits changed after that run. It took 52.7 minutes of wall time on 8 cores
-and 229 CPU-minutes, with `make plots` running beside it for its first 21 minutes. In the Netlist
+and trackhold.toml (SIGNOFF PASS) and exited 0. It took 49.9 minutes of wall time on 8 cores and
+221 CPU-minutes, with nothing else running, against the 30 minutes that CI aims at. The spec check
+of trackhold took 35 minutes, since the power bench (8.77 us, about 14 minutes on one thread) comes
+late in signoff's order, and the planted faults another 13, since the model's fault runs the whole
+model bench with its 3.5 us tone record. The earlier CI run of commit d1b760d gave every figure of
+the table as well, but failed model_agreement on signoff's unit check (design notes, Model of the hold). In the Netlist
 column, "core extracted" means that
 th_ota, th_cmfb and th_caps are simulated as their extracted layouts (capacitance only, parallel
 fingers merged as described under Benches) and th_bias, th_switches, th_drivers and th_bootswitch as
@@ -62,7 +63,7 @@ gives every row at each corner.
 | function: the same at every corner | at most 3 mV | 1.44 mV | ff_hot | core extracted | met |
 | bias_startup | at most 1 us | 0.560 us | ss_cold | schematic | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
-| model_agreement: model against transistors, 32 held values | at most 1 mV | 0.020 mV | tt | model and core extracted | within the limit; that run failed the row on signoff's unit check (above) |
+| model_agreement: model against transistors, 32 held values | at most 1 mV | 0.020 mV | tt | model and core extracted | met |
 | model_sfdr, model_sndr (stretch): the model's record with its noise | at least 66 dB, 58 dB | 70.6 dB, 64.3 dB | tt | model | met |
 | flow_violations and the four slacks | 0, at least 0 ns | 0 violations; setup 1.217 and 1.681 ns, hold 0.227 and 0.067 ns (slow, fast) | hold at the fast Liberty corner | routed layout | met |
 | output_common_mode (project): step bench, both rates | at most 30 mV | 14.5 mV | ss_cold, 1.25 MS/s | core extracted | met |
@@ -82,9 +83,8 @@ DRC (the kit's KLayout deck) finds no error in th_ota, th_cmfb or th_caps, and e
 schematic in LVS. The planted faults are caught: the sequencer with a nine-cycle OTA pulse
 (sequencer_bench), the tail gate line's copy of the tail one digit short in th_bias (phase_margin,
 35.7 deg at ss_cold), and th_caps with its plate vias drawn on the p side only (LVS). The model's
-fault, the boost capacitor's bottom plate on vssa in th_bootswitch, gave agree_mv = 27.4 mV in the
-same run, but signoff did not count it as caught there, because the row had also failed without
-the fault on the unit check.
+fault, the boost capacitor's bottom plate on vssa in th_bootswitch, is caught by model_agreement
+(27.4 mV).
 
 Other figures of the same run: DC gain 56.9 dB at ff_hot (target 60 dB), the loop's unity-gain
 frequency 51 MHz at ss_cold (target 60 MHz), and the first frame after reset (+0.45 V) held within
@@ -271,7 +271,7 @@ The rate pins are named in the SDC only as the inputs other than clk and rst_n, 
 serves the one pin slow and a rate select of two pins or a two-bit port. A unit test reads it on a
 netlist with a two-bit rate port and checks that both bits are constrained.
 
-The figures below come from the flow bench in the `.ci/run` of commit d1b760d (the run named under
+The figures below come from the flow bench in the `.ci/run` of commit 487e39b (the run named under
 Results), on the sequencer with its two-bit rate code. The first run of the flow, on the one-pin
 sequencer of commit cfc86c9, gave 1613 um2 in 91 cells and a hold slack of 0.063 ns at the fast
 corner, and took 114 s for `make flow`.
