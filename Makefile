@@ -2,12 +2,12 @@
 CONFIG := signoff/trackhold.toml
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-JOBS ?= 4
-WHOLE := step sfdr function power
+JOBS ?= 6
+WHOLE := step sfdr function power power_slowest
 LAYOUTS := th_caps th_cmfb th_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout merged png plots unit sim bench signoff test sequencer flow model records crossed clean
+.PHONY: all rtl layout merged png plots unit sim bench signoff test sequencer flow model records crossed ripple-sweep clean
 
 all: rtl layout merged
 
@@ -48,7 +48,7 @@ $(VENV)/.matplotlib:
 	touch $@
 
 plots: rtl layout merged $(VENV)/.matplotlib
-	signoff sim $(CONFIG) step sfdr power --corner tt --samples 0 -j $(JOBS) --out build/plots
+	signoff sim $(CONFIG) $(WHOLE) --corner tt --samples 0 -j $(JOBS) --out build/plots
 	$(VENV)/bin/python doc/plots.py build/plots
 
 unit:
@@ -82,13 +82,25 @@ bench: rtl layout merged
 signoff: rtl layout merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# The configurations run side by side, each into its own log, printed in order once all have ended.
 test: rtl layout merged unit
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/test; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config >build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossed: rtl layout merged
 	bash benches/crossed.sh
+
+# the ripple bench at ss_cold over 1 to 50 MHz on vdda, outside CI, for its least-rejected frequency
+RIPPLE_FREQUENCIES := 1meg,2meg,5meg,10meg,15meg,20meg,24meg,30meg,40meg,50meg
+
+ripple-sweep: rtl layout merged
+	signoff sim $(CONFIG) ripple --corner ss_cold --samples 0 --at fripple=$(RIPPLE_FREQUENCIES) -j $(JOBS) --out build/ripple_sweep
 
 clean:
 	rm -rf build spec

@@ -19,8 +19,8 @@ vinn vinn_s 0 pwl(0 0 {tramp} {0.6-l0/2} {levelstep} {0.6-l0/2} {levelstep+1n} {
 + {levelstep+3*frame} {0.6-l3/2} {levelstep+3*frame+1n} {0.6-l4/2}
 + {levelstep+4*frame} {0.6-l4/2} {levelstep+4*frame+1n} {0.6-l5/2})
 
-.save v(sar_p) v(sar_n) v(vinp) v(vinn) v(seq_sample) v(seq_hold)
-.tran 100p {th1 + 5*frame + 7.5*period + 5n}
+.save v(kept_p) v(kept_n) v(bottom_p) v(top_p) v(bottom_n) v(top_n) v(xsar.late) v(vinp) v(vinn) v(seq_sample) v(seq_hold)
+.tran 250p {th1 + 5*frame + 9*period} 0 250p
 
 .control
 set wr_singlescale
@@ -28,8 +28,10 @@ set wr_vecnames
 run
 let sample = v(seq_sample)
 let hold = v(seq_hold)
-let outd = v(sar_p) - v(sar_n)
+let late = v(xsar.late)
+let outd = v(kept_p) - v(kept_n)
+let outd_dac = v(bottom_p) - v(top_p) - v(bottom_n) + v(top_n)
 let vind = v(vinp) - v(vinn)
-wrdata function.dat sample hold outd vind
+wrdata function.dat sample late hold outd outd_dac vind
 .endc
 .end

@@ -3,7 +3,7 @@
 * Defaults; a bench or a corner may override them. slow = 1 selects 1.25 MS/s and slowest = 1
 * 156.25 kS/s, whatever slow is. th1 is the clock edge of the first hold after reset is released
 * at trel: two synchroniser cycles, then a whole track from k = 8.
-.param slow=0 slowest=0 period=6.25n trel=101.5n tstop=1 ramp_from=1 tramp=1n
+.param slow=0 slowest=0 period=6.25n trel=26.5n tstop=1 ramp_from=1 tramp=1n
 .param cycles={slowest > 0.5 ? 1024 : slow > 0.5 ? 128 : 16}
 .param frame={cycles*period}
 .param th1={(ceil(trel/period) + cycles - 7)*period}
@@ -13,8 +13,11 @@
 .param tslow=1 tslow_back=2 slow_after={slow}
 .param tslowest=1 tslowest_back=2 slowest_after={slowest}
 
-* supplies, ramping from ramp_from times their level
-vdda vdda 0 pwl(0 {ramp_from*vdd} {tramp} {vdd})
+* supplies, ramping from ramp_from times their level; ripple puts a sine of that peak-to-peak
+* amplitude and frequency fripple on vdda
+.param ripple=0 fripple=24meg
+vdda vdda_ramp 0 pwl(0 {ramp_from*vdd} {tramp} {vdd})
+vdda_ripple vdda vdda_ramp sin(0 {ripple/2} {fripple})
 vddd vddd 0 pwl(0 {ramp_from*vddd} {tramp} {vddd})
 
 * references, 50 ohm and 10 pF, ramping with the supplies
@@ -25,9 +28,11 @@ vcmi_src vcmi_s 0 pwl(0 {ramp_from*0.25} {tramp} 0.25)
 rcmi vcmi_s vcmi 50
 ccmi vcmi 0 10p
 
-* 160 MHz clock with 100 ps edges, held high from tstop
+* 160 MHz clock with 100 ps edges, held high from tstop to tresume, which a bench places a whole
+* number of cycles later
+.param tresume=2
 vclk clk_free 0 pulse(0 {vddd} 0 100p 100p 3.025n {period})
-bclk clk_s 0 v = time < {tstop} ? v(clk_free) : {vddd}
+bclk clk_s 0 v = time < {tstop} || time > {tresume} ? v(clk_free) : {vddd}
 rclk clk_s clk 50
 
 * reset and rate pins (slow is rate[0], slowest rate[1])
@@ -48,16 +53,29 @@ rinn vinn_s vinn 50
 
 xcore vinp vinn voutp voutn vcm vcmi seq_track seq_track_early seq_hold seq_ota_on seq_clear vdda 0 th_core
 
-* SAR input on the logic supply, so it stays out of the analog power. Its capacitors keep their
-* charge while sample is low, as a SAR's DAC does.
-xsarinvp sample_b seq_sample vddd vddd sg13_lv_pmos w=2u l=0.13u
-xsarinvn sample_b seq_sample 0 0 sg13_lv_nmos w=1u l=0.13u
-xsar voutp voutn seq_sample sample_b sar_p sar_n vddd sar_input
+* SAR input on the logic supply, so it stays out of the analog power, with its common mode from
+* 50 ohm and 10 pF. Its capacitors keep their charge while sample is low, as a SAR's DAC does.
+vsar_cm sar_cm_s 0 pwl(0 {ramp_from*0.6} {tramp} 0.6)
+rsar_cm sar_cm_s sar_cm 50
+csar_cm sar_cm 0 10p
+xsar voutp voutn seq_sample sar_cm bottom_p top_p bottom_n top_n vddd sar_input
 .include sar.inc
 
-* The ADC's reset clears its DAC to vcm, so the first hold after power-up starts from there.
+* readout of the kept charge, read from the fall of hold (k = 8) to the rise of clear (k = 8.5),
+* when hold, track, clear, ota_on and sample are all low, and restored while track is high. Its
+* reference ramps with the supplies, since at 0.6 V on unpowered SAR switches it forward-biases
+* their wells and the operating point falls back to a transient one.
+vsar_read_ref sar_read_ref 0 pwl(0 {ramp_from*0.6} {tramp} 0.6)
+bsar_read sar_read 0 v = (1 - v(seq_hold)/{vddd})*(1 - v(seq_track)/{vddd})*(1 - v(seq_clear)/{vddd})
++ *(1 - v(seq_ota_on)/{vddd})*(1 - v(seq_sample)/{vddd})
+bsar_restore sar_restore 0 v = v(seq_track)/{vddd}
+bsar_reset sar_reset 0 v = v(seq_sample)/{vddd}
+xsar_charge bottom_p top_p bottom_n top_n sar_read_ref sar_read sar_restore sar_reset kept_p kept_n sar_charge
+
+* The ADC's reset clears its DAC to its common mode, so the first hold after power-up starts there.
 xsarrstinvp reset rst_n vddd vddd sg13_lv_pmos w=1u l=0.13u
 xsarrstinvn reset rst_n 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xsarrstp sar_p reset sar_ref 0 sg13_lv_nmos w=2u l=0.5u
-xsarrstn sar_n reset sar_ref 0 sg13_lv_nmos w=2u l=0.5u
-vsar_ref sar_ref 0 pwl(0 {ramp_from*0.6} {tramp} 0.6)
+xsarrst_bp bottom_p reset sar_cm 0 sg13_lv_nmos w=2u l=0.5u
+xsarrst_tp top_p reset sar_cm 0 sg13_lv_nmos w=2u l=0.5u
+xsarrst_bn bottom_n reset sar_cm 0 sg13_lv_nmos w=2u l=0.5u
+xsarrst_tn top_n reset sar_cm 0 sg13_lv_nmos w=2u l=0.5u

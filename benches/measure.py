@@ -14,8 +14,16 @@ RECORD = 32
 TONE_BIN = 13
 LEAD_FRAMES = 2
 STRETCH_NS = 200.0
+STEP_HOLDS = 5
+JUDGED = 2
 LEVELS = 6
 SAMPLE_EDGE_NS = 0.1
+READ_NS = 8.0
+LATE_MAX_NS = 3.0
+OPEN_SHARE = 0.1
+RIPPLE_SAMPLES = 6
+QUIET_FROM = 48
+QUIET_BEFORE = 16
 VCM = 0.6
 
 
@@ -116,14 +124,44 @@ def average(waves, name, start, stop):
 
 
 def sample_falls(waves):
-    """Where each fall of sample begins, which is when the SAR's switch starts to open. The value
-    is read there, so the charge that the SAR's own switch injects is not counted as an error of
-    the track-and-hold."""
+    """Where each fall of sample begins, which is when the SAR's top plates start to float."""
     return [when - SAMPLE_EDGE_NS * 1e-9 / 2 for when in edges(waves, "sample", rising=False)]
 
 
+def kept_instants(waves):
+    """For each fall of sample, an instant READ_NS after the SAR's input switches (gate 'late')
+    have fallen, once both of the SAR's switches are open. The input switches must still be
+    closed when sample falls, open within LATE_MAX_NS of it, and both gates must be low at the
+    instant, before sample rises again."""
+    sample, late = column(waves, "sample"), column(waves, "late")
+    sample_high, late_high = max(sample), max(late)
+    late_falls = edges(waves, "late", rising=False)
+    rises = edges(waves, "sample", rising=True)
+    instants = []
+    for fall in edges(waves, "sample", rising=False):
+        if value_at(waves, "late", fall) < late_high / 2:
+            raise MeasureError(f"the SAR's input switches open before its top plates at {fall * 1e9:.3f} ns")
+        opened = [when for when in late_falls if fall < when < fall + LATE_MAX_NS * 1e-9]
+        if not opened:
+            raise MeasureError(f"the SAR's input switches do not open within {LATE_MAX_NS} ns of sample's fall "
+                               f"at {fall * 1e9:.3f} ns")
+        when = opened[0] + READ_NS * 1e-9
+        if any(fall < rise <= when for rise in rises):
+            raise MeasureError(f"sample rises again before the held value at {when * 1e9:.3f} ns is read")
+        if value_at(waves, "sample", when) > OPEN_SHARE * sample_high or value_at(waves, "late", when) > OPEN_SHARE * late_high:
+            raise MeasureError(f"a switch of the SAR is still closed at {when * 1e9:.3f} ns")
+        instants.append(when)
+    return instants
+
+
 def held_values(waves, signal="outd"):
-    """The SAR capacitors' differential voltage at each fall of sample."""
+    """What the SAR keeps: its capacitors' differential charge over their capacitance, once both
+    of its switches are open."""
+    return [value_at(waves, signal, when) for when in kept_instants(waves)]
+
+
+def output_values(waves, signal="outd_core"):
+    """The track-and-hold's own output when each fall of sample begins."""
     return [value_at(waves, signal, when) for when in sample_falls(waves)]
 
 
@@ -140,22 +178,27 @@ def bias_kick(waves, holds):
 
 
 def step(waves):
-    """Zero sample, then -0.5 V, then +0.5 V whose hold is stretched because the clock stops before sample falls."""
-    period = CLOCK_NS * 1e-9
+    """Zero, then -0.5 V and +0.5 V twice: the third hold is judged against the fifth, the same
+    step from the same levels, whose hold is stretched because the clock stops before sample falls."""
     holds = edges(waves, "hold", rising=True)
     falls = sample_falls(waves)
-    if len(holds) != 3:
-        raise MeasureError(f"expected 3 holds, found {len(holds)}")
-    if len(falls) != 2 or not holds[0] < falls[0] < holds[1] < falls[1] < holds[2]:
-        raise MeasureError("sample must fall once in each of the first two holds and never in the third")
-    judged = holds[2] + 7.5 * period
-    offset = value_at(waves, "outd", falls[0])
+    if len(holds) != STEP_HOLDS:
+        raise MeasureError(f"expected {STEP_HOLDS} holds, found {len(holds)}")
+    if len(falls) != STEP_HOLDS or not all(hold < fall for hold, fall in zip(holds, falls)) \
+            or not all(fall < hold for fall, hold in zip(falls, holds[1:])):
+        raise MeasureError("sample must fall once in each hold")
+    stretched = falls[-1] - holds[-1] - 7.5 * CLOCK_NS * 1e-9
+    if abs(stretched - STRETCH_NS * 1e-9) > 0.1 * CLOCK_NS * 1e-9:
+        raise MeasureError(f"the last hold is stretched by {stretched * 1e9:.3f} ns, not {STRETCH_NS} ns")
+    kept = held_values(waves)
+    core = output_values(waves)
     return {
-        "settle_mv": abs(value_at(waves, "outd", judged) - value_at(waves, "outd", judged + STRETCH_NS * 1e-9)) * 1e3,
-        "offset_mv": offset * 1e3,
-        "start_mv": value_at(waves, "outd_core", holds[2]) * 1e3,
-        "negative_mv": value_at(waves, "outd", falls[1]) * 1e3,
-        "cm_error_mv": common_mode_error(waves, falls + [judged]),
+        "settle_mv": abs(kept[JUDGED] - kept[-1]) * 1e3,
+        "offset_mv": kept[0] * 1e3,
+        "negative_mv": kept[1] * 1e3,
+        "settle_core_mv": abs(core[JUDGED] - core[-1]) * 1e3,
+        "start_mv": value_at(waves, "outd_core", holds[JUDGED]) * 1e3,
+        "cm_error_mv": common_mode_error(waves, falls),
         "vbp_kick_mv": bias_kick(waves, holds),
     }
 
@@ -183,10 +226,12 @@ def sfdr(waves):
     if len(held) < LEAD_FRAMES + RECORD:
         raise MeasureError(f"expected {LEAD_FRAMES + RECORD} samples, found {len(held)}")
     record = held[LEAD_FRAMES:LEAD_FRAMES + RECORD]
+    core = output_values(waves)[LEAD_FRAMES:LEAD_FRAMES + RECORD]
     instants = sample_falls(waves)[LEAD_FRAMES:LEAD_FRAMES + RECORD]
     start = edges(waves, "hold", rising=True)[0]
     lowest = min(value for name in ("sum_p", "sum_n") for t, value in zip(waves["time"], column(waves, name)) if t >= start)
-    return {"sfdr_db": sfdr_db(record), "sum_min_v": lowest, "cm_error_mv": common_mode_error(waves, instants)}
+    return {"sfdr_db": sfdr_db(record), "sfdr_core_db": sfdr_db(core), "sum_min_v": lowest,
+            "cm_error_mv": common_mode_error(waves, instants)}
 
 
 def function(waves):
@@ -195,7 +240,8 @@ def function(waves):
     falls = sample_falls(waves)
     if len(falls) < LEVELS:
         raise MeasureError(f"expected {LEVELS} samples, found {len(falls)}")
-    errors = [abs(value_at(waves, "outd", when) - value_at(waves, "vind", when)) for when in falls[:LEVELS]]
+    held = held_values(waves)
+    errors = [abs(kept - value_at(waves, "vind", when)) for kept, when in zip(held[:LEVELS], falls)]
     return {"error_mv": max(errors) * 1e3, "first_mv": errors[0] * 1e3}
 
 
@@ -206,10 +252,10 @@ def overrange(waves):
     falls = sample_falls(waves)
     if len(falls) < 6:
         raise MeasureError(f"expected 6 samples, found {len(falls)}")
-    after_over, after_full = (value_at(waves, "outd", falls[index]) for index in (2, 5))
+    held = held_values(waves)
     return {
-        "memory_mv": abs(after_over - after_full) * 1e3,
-        "over_mv": value_at(waves, "outd", falls[1]) * 1e3,
+        "memory_mv": abs(held[2] - held[5]) * 1e3,
+        "over_mv": held[1] * 1e3,
         "cm_error_mv": common_mode_error(waves, [falls[2], falls[5]]),
     }
 
@@ -239,10 +285,12 @@ def ota_current(waves, hold):
 
 
 def always_on_power(waves, frame):
-    """vdda power over the second half of a slowest frame's track, less its last 64 cycles, where
-    no phase moves and the bias lines have long recovered from the pulse before."""
+    """vdda power over a long frame's track from QUIET_FROM cycles after its hold starts to
+    QUIET_BEFORE cycles before the next, where no phase moves and the bias lines have long
+    recovered from the pulse before."""
     start, stop = frame
-    return -average(waves, "pdd", (start + stop) / 2, stop - 64 * CLOCK_NS * 1e-9)
+    period = CLOCK_NS * 1e-9
+    return -average(waves, "pdd", start + QUIET_FROM * period, stop - QUIET_BEFORE * period)
 
 
 def ota_pulse(waves, hold):
@@ -271,57 +319,84 @@ def energy_spread(fast, others):
 
 
 def power(waves):
-    """Fast frames, then one slowest frame, one slow frame and fast frames again: the slowest and
-    the slow frame and the last four fast frames are measured."""
+    """Fast frames, then one long frame (1.25 MS/s or 156.25 kS/s) and fast frames again: the long
+    frame and the last four fast frames are measured."""
     holds = edges(waves, "hold", rising=True)
-    slowest = [frame for frame in frames(holds, SLOWEST_CYCLES) if frame[0] >= 1e-6]
-    slow = [frame for frame in frames(holds, SLOW_CYCLES) if frame[0] >= 1e-6]
+    longs = [(name, frame) for name, cycles in (("slow", SLOW_CYCLES), ("slowest", SLOWEST_CYCLES))
+             for frame in frames(holds, cycles)]
     fast = frames(holds, FAST_CYCLES)
-    if len(slowest) != 1 or len(slow) != 1 or len(fast) < 4:
-        raise MeasureError(f"found {len(slowest)} slowest, {len(slow)} slow and {len(fast)} fast frames; "
-                           "one, one and four are needed")
+    if len(longs) != 1 or len(fast) < 4:
+        raise MeasureError(f"found {len(longs)} long and {len(fast)} fast frames; one and four are needed")
+    name, long = longs[0]
     fast = fast[-4:]
-    if not slowest[0][1] <= slow[0][0] < slow[0][1] <= fast[0][0]:
-        raise MeasureError("the frames must run slowest, slow, then fast")
-    slowest_w = supply_power(waves, *slowest[0])
-    slow_w = supply_power(waves, *slow[0])
+    if not long[1] <= fast[0][0]:
+        raise MeasureError("the fast frames must follow the long one")
     fast_w = supply_power(waves, fast[0][0], fast[-1][1])
-    always_on = always_on_power(waves, slowest[0])
+    long_w = supply_power(waves, *long)
+    always_on = always_on_power(waves, long)
     energy_fast = pulse_energy(waves, fast[-1][0], always_on)
-    energy_slow = pulse_energy(waves, slow[0][1], always_on)
-    energy_slowest = pulse_energy(waves, slowest[0][1], always_on)
-    return {
+    energy_long = pulse_energy(waves, long[1], always_on)
+    figures = {
         "fast_mw": fast_w * 1e3,
-        "slow_mw": slow_w * 1e3,
-        "slowest_mw": slowest_w * 1e3,
-        "ratio": slow_w / fast_w,
+        f"{name}_mw": long_w * 1e3,
+        "always_on_uw": always_on * 1e6,
         "ota_fast_ua": ota_current(waves, fast[-1][0]) * 1e6,
-        "ota_slow_ua": ota_current(waves, slow[0][1]) * 1e6,
-        "reference_uw": reference_power(waves, *slow[0]) * 1e6,
+        f"ota_{name}_ua": ota_current(waves, long[1]) * 1e6,
+        f"reference_{name}_uw": reference_power(waves, *long) * 1e6,
         "energy_fast_pj": energy_fast * 1e12,
-        "energy_slow_pj": energy_slow * 1e12,
-        "energy_slowest_pj": energy_slowest * 1e12,
-        "energy_spread_pct": energy_spread(energy_fast, [energy_slow, energy_slowest]),
+        f"energy_{name}_pj": energy_long * 1e12,
+        "energy_spread_pct": energy_spread(energy_fast, [energy_long]),
     }
+    if name == "slow":
+        figures["ratio"] = long_w / fast_w
+        figures["reference_uw"] = figures.pop("reference_slow_uw")
+    return figures
 
 
-BENCHES = {"step": step, "sfdr": sfdr, "function": function, "power": power, "overrange": overrange}
+def ripple(quiet, rippled):
+    """Largest change of a held value, and of the track-and-hold's output when the SAR samples,
+    between a run with ripple on vdda and the same run without, in mV."""
+    pairs = []
+    for signal, read in (("outd", held_values), ("outd_core", output_values)):
+        before, after = read(quiet, signal), read(rippled, signal)
+        if len(before) != len(after) or len(before) < RIPPLE_SAMPLES:
+            raise MeasureError(f"the runs hold {len(before)} and {len(after)} samples, "
+                               f"{RIPPLE_SAMPLES} or more each are needed")
+        pairs.append(max(abs(a - b) for a, b in zip(before, after)) * 1e3)
+    return {"ripple_mv": pairs[0], "ripple_core_mv": pairs[1]}
+
+
+BENCHES = {"step": step, "sfdr": sfdr, "function": function, "power": power, "power_slowest": power,
+           "overrange": overrange}
+
+
+def report(name, compute):
+    """Print the figures that compute() returns, one per line, or its error; the exit status."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: measure.py {'|'.join(BENCHES)}  (reads BENCH.dat in $SIGNOFF_DIR or the current folder)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCHES and argv[1] != "ripple":
+        print(f"usage: measure.py {'|'.join(BENCHES)}|ripple  (reads BENCH.dat, power.dat for power_slowest, or "
+              "ripple_off.dat and ripple_on.dat, in $SIGNOFF_DIR or the current folder)", file=sys.stderr)
         return 2
     bench = argv[1]
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.dat")
-    try:
-        figures = BENCHES[bench](read_waves(path))
-    except MeasureError as error:
-        print(f"measure.py {bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+
+    def compute():
+        if bench == "ripple":
+            return ripple(*(read_waves(os.path.join(folder, f"ripple_{name}.dat")) for name in ("off", "on")))
+        data = "power" if bench == "power_slowest" else bench
+        return BENCHES[bench](read_waves(os.path.join(folder, f"{data}.dat")))
+
+    return report(f"measure.py {bench}", compute)
 
 
 if __name__ == "__main__":

@@ -93,6 +93,34 @@ def fit_transfer(levels, held):
     return {"gain": gain, "offset": offset, "square": square, "cube": cube}
 
 
+def bend(fit, full_scale=0.5, points=1001):
+    """Largest distance of the fitted transfer from the line through its values at -full_scale and
+    +full_scale, the integral nonlinearity of the held value."""
+    def curve(x):
+        return fit["offset"] + fit["gain"] * x + fit["square"] * x * x + fit["cube"] * x * x * x
+
+    low, high = curve(-full_scale), curve(full_scale)
+    worst = 0.0
+    for index in range(points):
+        x = -full_scale + 2 * full_scale * index / (points - 1)
+        line = low + (high - low) * (x + full_scale) / (2 * full_scale)
+        worst = max(worst, abs(curve(x) - line))
+    return worst
+
+
+def transfer_figures(folder):
+    """Figures of the transfer deck's run in folder, the model's static parameters."""
+    fit = transfer(measure.read_waves(os.path.join(folder, "transfer.dat")))
+    return {
+        "gain": fit["gain"],
+        "offset_mv": fit["offset"] * 1e3,
+        "square": fit["square"],
+        "cube": fit["cube"],
+        "aperture_ns": fit["aperture"] * 1e9,
+        "bend_mv": bend(fit) * 1e3,
+    }
+
+
 def aperture(rising, falling, gain, rate=RAMP_RATE):
     """Delay from the sequencer's edge to the instant that the hold takes, from the held values of
     two ramps of opposite slope that cross zero at that edge (transfer.sp places them so)."""
@@ -116,15 +144,17 @@ def transfer(waves):
 # Settling
 
 def settling(waves, period=measure.CLOCK_NS * 1e-9):
-    """Slew rate, time constant and lag of the stretched +0.5 V hold of the step bench, on the
-    SAR's capacitors. The lag puts the model's error at ALIGN_V when the bench's is."""
+    """Slew rate, time constant and lag of the step bench's judged +0.5 V hold, on the SAR's
+    capacitors while its switches are closed, against the end of the stretched hold of the same step.
+    The lag puts the model's error at ALIGN_V when the bench's is."""
     holds = measure.edges(waves, "hold", rising=True)
-    if len(holds) != 3:
-        raise MeasureError(f"expected 3 holds, found {len(holds)}")
-    start = holds[2]
+    falls = measure.sample_falls(waves)
+    if len(holds) != measure.STEP_HOLDS or len(falls) != measure.STEP_HOLDS:
+        raise MeasureError(f"expected {measure.STEP_HOLDS} holds and falls of sample, found {len(holds)} and {len(falls)}")
+    start = holds[measure.JUDGED]
     stop = start + 7.5 * period
-    time, values = waves["time"], measure.column(waves, "outd")
-    final = measure.value_at(waves, "outd", stop + measure.STRETCH_NS * 1e-9)
+    time, values = waves["time"], measure.column(waves, "outd_dac")
+    final = measure.value_at(waves, "outd_dac", falls[-1])
     points = [(t - start, v) for t, v in zip(time, values) if start <= t <= stop]
     if len(points) < 10:
         raise MeasureError("the hold holds too few points")
@@ -340,18 +370,17 @@ def records(parameters_path, folder):
 
 
 def main():
+    if sys.argv[1:2] == ["fit"]:
+        if len(sys.argv) != 2:
+            print("usage: model.py fit  (reads transfer.dat in $SIGNOFF_DIR or the current folder)", file=sys.stderr)
+            return 2
+        return measure.report("model.py", lambda: transfer_figures(os.environ.get("SIGNOFF_DIR", ".")))
+
     if sys.argv[1:2] == ["records"]:
         if len(sys.argv) != 4:
             print("usage: model.py records PARAMETERS FOLDER", file=sys.stderr)
             return 2
-        try:
-            found = records(sys.argv[2], sys.argv[3])
-        except MeasureError as error:
-            print(f"model.py: {error}", file=sys.stderr)
-            return 1
-        for name, value in found.items():
-            print(f"{name} = {value:.6g}")
-        return 0
+        return measure.report("model.py", lambda: records(sys.argv[2], sys.argv[3]))
 
     try:
         folder = os.environ["SIGNOFF_DIR"]

@@ -6,8 +6,8 @@ SFDR: 0.9 Vpp at bin 13 of 32 samples at 10 MS/s, two frames in
 vinp vinp_s 0 sin(0.6 0.225 {tone} 0 0 0)
 vinn vinn_s 0 sin(0.6 0.225 {tone} 0 0 180)
 
-.save v(sar_p) v(sar_n) v(voutp) v(voutn) v(seq_sample) v(seq_hold) v(xcore.sum_p) v(xcore.sum_n)
-.tran 100p {th1 + 33*frame + 7.5*period + 3n}
+.save v(kept_p) v(kept_n) v(bottom_p) v(top_p) v(bottom_n) v(top_n) v(xsar.late) v(voutp) v(voutn) v(seq_sample) v(seq_hold) v(xcore.sum_p) v(xcore.sum_n)
+.tran 250p {th1 + 33*frame + 9*period} 0 250p
 
 .control
 set wr_singlescale
@@ -15,10 +15,13 @@ set wr_vecnames
 run
 let sample = v(seq_sample)
 let hold = v(seq_hold)
-let outd = v(sar_p) - v(sar_n)
+let late = v(xsar.late)
+let outd = v(kept_p) - v(kept_n)
+let outd_dac = v(bottom_p) - v(top_p) - v(bottom_n) + v(top_n)
+let outd_core = v(voutp) - v(voutn)
 let sum_p = v(xcore.sum_p)
 let sum_n = v(xcore.sum_n)
 let outcm = (v(voutp) + v(voutn))/2
-wrdata sfdr.dat sample hold outd sum_p sum_n outcm
+wrdata sfdr.dat sample late hold outd outd_dac outd_core sum_p sum_n outcm
 .endc
 .end

@@ -26,8 +26,8 @@ vinn vinn_s 0 pwl(0 0.6 {set} 0.6 {set+1n} {0.6-(l2)/2} {set+1*frame} {0.6-(l2)/
 + {set+7*frame+1n} {0.6-(-rate*lead9)/2} {cross9+10n} {0.6-(rate*10n)/2} {set+8*frame} {0.6-(rate*10n)/2} {set+8*frame+1n} {0.6-(rate*lead10)/2}
 + {cross10+10n} {0.6-(-rate*10n)/2})
 
-.save v(sar_p) v(sar_n) v(seq_sample) v(seq_hold)
-.tran 100p {th1 + 10*frame + 7.5*period + 3n}
+.save v(kept_p) v(kept_n) v(bottom_p) v(top_p) v(bottom_n) v(top_n) v(xsar.late) v(seq_sample) v(seq_hold)
+.tran 250p {th1 + 10*frame + 9*period} 0 250p
 
 .control
 set wr_singlescale
@@ -35,7 +35,9 @@ set wr_vecnames
 run
 let sample = v(seq_sample)
 let hold = v(seq_hold)
-let outd = v(sar_p) - v(sar_n)
-wrdata transfer.dat sample hold outd
+let late = v(xsar.late)
+let outd = v(kept_p) - v(kept_n)
+let outd_dac = v(bottom_p) - v(top_p) - v(bottom_n) + v(top_n)
+wrdata transfer.dat sample late hold outd outd_dac
 .endc
 .end

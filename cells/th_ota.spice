@@ -54,8 +54,8 @@ xc_cn cz_n outn cap_cmim w=23.1u l=23.1u $ 0.8 pF, 60 deg at ff_hot with the 0.3
 * The first-stage outputs and g1 are tied together while hold is low. With the OTA off they sit at
 * vpre; for the two cycles that the OTA runs before the hold, vpre is let go and the loads act as
 * diodes, so the stage starts each hold at its own operating level whatever the state of vpre.
-xeq_p d1p hold_b g1 vssa sg13_lv_nmos w=1u l=0.4u $ 0.4 um for a low Vth, so it still ties d1 to g1 at ss_cold
-xeq_n d1n hold_b g1 vssa sg13_lv_nmos w=1u l=0.4u $ 0.4 um for a low Vth, so it still ties d1 to g1 at ss_cold
+xeq_p d1p hold_b g1 vssa sg13_lv_nmos w=2u l=0.4u $ 0.4 um for a low Vth, 2 um to clear an over-range hold by the next at ss_cold
+xeq_n d1n hold_b g1 vssa sg13_lv_nmos w=2u l=0.4u $ 0.4 um for a low Vth, 2 um to clear an over-range hold by the next at ss_cold
 xpr_o g1 on_b pr_m vssa sg13_lv_nmos w=2u l=0.5u $ 0.5 um channel, conducts at vpre 0.2 to 0.45 V
 xpr_h pr_m hold_b vpre vssa sg13_lv_nmos w=2u l=0.5u $ on the vpre side, so its charge at hold stays off g1
 

@@ -84,7 +84,8 @@ Operating conditions
    * - Input
      - 1.0 Vpp differential at 0.6 V common mode, from 50 ohm a side
    * - Load
-     - the SAR's sampling switch and 1 pF a side
+     - the SAR's bottom-plate input: 1 pF a side behind its input and top-plate transmission gates
+       (24/0.5 um NMOS, 48/0.5 um PMOS each), 20 fF of comparator input on each top plate
    * - References
      - vcm 0.6 V and vcmi 0.25 V, each through 50 ohm with 10 pF of decoupling
    * - Clock
@@ -136,6 +137,25 @@ clear change on the falling edge, half a cycle (3.125 ns) away from hold.
 The rate code passes a two-flop synchroniser and is taken at k = 0, so a change never shortens a
 track, a hold or the OTA pulse. Both bits should change together and away from a rising clock edge.
 The first frame after reset starts at k = 8 with a whole track.
+
+Interface to the SAR
+--------------------
+
+The T/H holds its output from k = 0 until hold falls at k = 8 and raises sample for the SAR from
+k = 0 to k = 7.5. The SAR must sample with bottom-plate sampling on its DAC:
+
+- its top plates are released from its common mode at the fall of sample, which is the instant
+  whose charge the SAR keeps;
+- its input switches open after the top plates and before hold falls, 3.125 ns after sample (the
+  benches' SAR opens them 0.46 ns after the top plates at tt, through a delay line of its own
+  inverters);
+- its DAC may enter each hold at its previous code, within its full scale.
+
+The kick of the top-plate switches when they open is signal-independent, and the T/H's closed loop
+absorbs it while the input switches are still closed, so what is left of it is an offset. Every
+held-value figure of this datasheet is read from the charge that such a SAR keeps once both of its
+switches are open (doc/benches.rst), and where a bench also prints the T/H's own output at the
+fall of sample, that figure is named so (settle_core_mv, sfdr_core_db).
 
 Electrical characteristics
 --------------------------
@@ -396,6 +416,26 @@ Area
 th_bias, th_switches, th_drivers and th_bootswitch are not drawn yet, and the top level is not
 drawn, so the area of the whole IP is not known.
 
+Device voltages
+---------------
+
+The stress bench runs th_bootswitch on both sides with th_drivers and its real load through four
+frames at full-scale inputs (0.35 and 0.85 V, swapped halfway) and prints the largest voltage
+between any two terminals of each device. The row device_stress holds the largest voltage between
+a gate, a drain and a source to 1.65 V, the VGS rating of the SG13G2 Process Specification,
+section 2.1 (NMOS, at 125 C), at every corner and at -40, 27 and 85 C. The stress bench's runs
+outside CI on the circuit of this build gave at most 1.426 V (ff_hot at -40 C, the gate-discharge
+device xdischarge from drain to source, as its drain rises about 0.1 V above vdda at the hold
+edge), 1.310 V at ss_cold and 1.304 V at tt.
+
+The boosted gate of the sampling switch stands up to 2.02 V above its bulk at ff_hot (1.83 V at
+ss_cold, 1.93 V at tt), the bench's stress_bulk_v, which the row prints and does not judge. That is
+above the 1.6 V at which the kit's device model flags gate-to-bulk and drain-to-bulk voltages, a
+flag on terminal voltages rather than on the oxide field. The gate is boosted only while the
+channel is formed, so the oxide sees the gate-to-channel voltage, at most vdda (about 1.32 V), and
+the junctions see 2.0 V reverse against a breakdown of 12 V in the same section of the process
+specification.
+
 Curves
 ------
 
@@ -407,8 +447,9 @@ The 32 held values of the sfdr bench. The largest spur is the folded third harmo
 
 .. image:: settling.png
 
-The held value's distance from its final value in the step bench's stretched hold, at both rates.
-The SAR samples 46.9 ns into the hold.
+The distance of the SAR's DAC voltage from its final value through the step bench's judged hold,
+at both rates, up to the fall of sample 46.9 ns into the hold. The legend gives settle_mv, read
+from the charge that the SAR keeps.
 
 .. image:: power.png
 

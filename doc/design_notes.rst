@@ -386,3 +386,70 @@ Figures here come from the model bench (benches/model.py) at tt, core extracted.
        unit prefix.
      - The model bench lists agree_mv as printed (as_printed), since it is in mV. The CI run of
        commit 487e39b passes with the same figures.
+
+What the SAR keeps
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - With the SAR's input modelled as bottom-plate sampling, v(bottom) - v(top) read after both
+       of its switches had opened gave -516.7 mV for the -0.5 V sample, where the T/H's output
+       held -498.9 mV when sample fell (step bench, tt).
+     - Once the top plates float, the charge on them is fixed, but the input switches' channel
+       charge lands on the floating pair of plates and divides between the two nodes' parasitics,
+       so the voltage across the capacitor moves. About a third of the input switch's kick shows
+       up in v(bottom) - v(top).
+     - The bench reads the kept charge with an ideal charge readout after the hold (doc/benches.rst):
+       -498.77 mV.
+   * - The settle figure on what the SAR keeps read 0.904 mV at ss_cold (0.736 mV on the T/H's
+       output), against 0.29 mV before the change of SAR model.
+     - Two causes. The first-cut top-plate switches (6/12 um) added their resistance in series
+       with the DAC. Wider switches (24/48 um for both of the SAR's gates) gave 0.854 mV. The rest
+       came from the bench: its final value was a stretched hold that followed a +0.5 V sample,
+       while the judged hold followed -0.5 V, and the T/H's output after the two histories
+       differed by about 0.5 mV at ss_cold.
+     - The step bench judges its third hold against a fifth that repeats the same step from the
+       same levels (0, -0.5, +0.5, -0.5, +0.5 V): 0.282 mV at ss_cold, and 0.233 mV on the T/H's
+       output. The memory of the previous sample is what the overrange bench measures.
+   * - The overrange bench with its over-range sample from rail to rail read a memory of 0.748 mV
+       at ss_cold (0.024 mV at tt, 0.003 mV at ff_hot), against the 0.5 mV of overrange_recovery.
+     - The first stage's outputs d1p and d1n leave the saturated hold 260 mV apart, and the two
+       1 um equalizers that tie them to g1 in the off cycles clear that with a time constant of
+       about 25 ns at ss_cold: 11 mV remained at the start of the next hold. vpre was also kicked
+       by 13 mV and recovered over the frame.
+     - Three attempts, each the overrange bench at ss_cold. First, the SAR's DAC given back at
+       most its full scale after the readout, as its code would be: 0.741 mV, so the SAR's state
+       was not the cause (kept, since it is how a SAR behaves). Second, 4 um equalizers:
+       0.013 mV, but their channel charge at the rise of hold pushed the output common mode to
+       20.6 mV from vcm at tt and 25.7 mV at ff_hot (8.8 mV before) and settle_mv at ff_hot to
+       0.140 mV. Third, kept: 2 um equalizers, 0.101 mV, with 12.2 and 13.6 mV of common-mode
+       error and 0.055 mV settling at tt and ff_hot (step bench at 10 MS/s). th_ota's layout
+       changed with its schematic and still passes DRC and LVS.
+
+CI time
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - ngspice's KLU solver made the whole-circuit transient slower: the step bench at tt had
+       used 227 s of CPU and was still running when it was stopped, against 105 s without KLU.
+     - Not traced. The charge readout's ideal switches came in at the same time, and the tool
+       notes' earlier gain (81 to 55 s) was measured on the harness without them.
+     - KLU is not used. doc/simulation_time.rst records the runs.
+   * - CI took 42.8 to 49.9 minutes on a clean clone, against the 30 minutes it aims at.
+     - The power bench simulated 8.8 us in one run (13.4 minutes of one thread) and started after
+       the 72 runs of the locked rows before it, and the model's planted fault reran the whole
+       model bench with its 3.5 us tone record (13 minutes).
+     - The power bench runs as two benches side by side (power with the 1.25 MS/s frame,
+       power_slowest with the 156.25 kS/s frame), and the model's fault is aimed at the row
+       transfer_bend on the model's static parameters from the short transfer run.

@@ -183,12 +183,12 @@ way, against the netlists as built (R10 to R13). The first build's own runs rais
      - ff_hot: the boosted gate of th_bootswitch stands 2.0 V above the substrate on three gates
        and one drain junction.
      - minor
-     - None needed. With the channel formed the oxide sees the gate-to-channel voltage, at most
-       vdda + 69 mV (1.39 V), and the junction sees 2.0 V reverse, against the ratings of the
-       SG13G2 Process Specification, section 2.1 (NMOS): VGS at most 1.65 V at 125 C, and a
-       source or drain junction breakdown of 12 V.
-     - The README states the ratings; no device sees more than vdda + 69 mV between gate, drain
-       and source (first build, schematic, ff_hot).
+     - None needed. With the channel formed the oxide sees the gate-to-channel voltage, and the
+       junction sees 2.0 V reverse, against the ratings of the SG13G2 Process Specification,
+       section 2.1 (NMOS): VGS at most 1.65 V at 125 C, and a source or drain junction breakdown
+       of 12 V. The first build read at most vdda + 69 mV (1.39 V) between gate, drain and source;
+       the stress bench of B4 reads more (1.426 V).
+     - device_stress (stress bench, B4 below); the datasheet states the ratings.
    * - R19
      - The crossings that the locked corners leave out (ss at 85 C, ff at 1.08 V and -40 C, sf and
        fs at 1.08 V and both temperature ends, passives against transistors).
@@ -198,3 +198,61 @@ way, against the netlists as built (R10 to R13). The first build's own runs rais
        starting from the reset state and vpre set above g1's level in the hold, every row holds at
        every crossing (23.9 mV at worst for the output common mode).
      - doc/crossed_corners.rst.
+
+The built design of the third build was reviewed in turn, by reading its netlists, layout scripts,
+benches and the waveforms of a clean-clone CI run, with a few runs of its own. Its findings carry
+the review's numbers (B1 to B6 for the design, 16 for the plan's time budget). B3 and B5 belong
+to later builds (the output common mode at its source, the OTA's input routes mirrored) and are
+not repaired here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Every corner, sfdr bench read 1 ns after sample falls instead of just before: SFDR 51.9,
+       52.4 and 56.2 dB at tt, ss_cold and ff_hot against 93.6, 78.2 and 92.7 dB as printed. The
+       SAR model's transmission gate dumped signal-dependent channel charge on a grounded 1 pF
+       after the instant at which the benches read.
+     - serious
+     - The SAR's input is modelled as a SAR is built: bottom-plate sampling onto 1 pF a side, its
+       top plates released from its common mode at the fall of sample and its input switches
+       opened after its own delay line of kit inverters. Every held value is read from the charge
+       that the SAR keeps, by a charge readout after both switches are open. The step bench
+       judges its hold against a repeat of the same step, and the overrange bench takes its
+       over-range sample from rail to rail. The T/H's first-stage equalizers grew from 1 to 2 um
+       to clear a saturated hold at ss_cold (doc/design_notes.rst).
+     - settle, sfdr, settle_mismatch, offset_sigma, function, overrange_recovery, transfer_bend
+       and model_agreement, all on what the SAR keeps; measure.py's tests of the read.
+   * - B4
+     - th_bootswitch with th_drivers at 1.32 V: xdischarge saw 1.433 V (ff_hot) and 1.440 V (ff
+       at -40 C), xcharge about 1.42 V, against vdda + 69 mV (1.39 V) as documented.
+     - minor
+     - A stress bench with a row, device_stress, at most 1.65 V between gate, drain and source at
+       every corner and at -40, 27 and 85 C. The figures are corrected in the datasheet and R18.
+     - device_stress (stress bench). Gate to bulk is printed beside it and not judged
+       (datasheet, Device voltages).
+   * - B6
+     - th_ota's pending row gave 'tool:' as its reason, though signoff did what its manual says:
+       a row is extracted only when every cell of its bench is drawn, and the bench held th_bias
+       and th_switches as schematics.
+     - minor
+     - th_ota.toml has a loop bench of its own (ota_loop) whose cells are all drawn (th_ota,
+       th_cmfb, th_caps). Its bias lines come from reference currents into diode devices of
+       th_bias's sizes, and the hold configuration's switches are kit devices of th_switches'
+       sizes in the deck. The loop analysis is shared with the whole circuit's loop bench.
+     - th_ota.toml's row phase_margin, which ends SIGNOFF PASS; the pending row is gone.
+   * - 16
+     - The plan's 0.8 to 1.6 CPU-minutes per simulated microsecond against the measured 2.5 to
+       3, and CI at 42.8 to 49.9 minutes: the power bench's 8.77 us run and the model's planted
+       fault (the whole model bench) each ended the check alone.
+     - serious
+     - The transient decks step at most 250 ps (KLU was tried and was slower,
+       doc/simulation_time.rst). The power bench runs as two benches side by side, and the
+       model's fault is aimed at the row transfer_bend on the short transfer run.
+     - The CI run named in the README, with its wall and CPU time.

@@ -155,8 +155,12 @@ fault.
 The planted fault of the model is tests/faults/boost_bottom_grounded.patch: the boost capacitor's
 bottom plate written on vssa, so the switch's gate never rises above vdda. The switch then stops
 conducting near the top of the input range and its resistance depends steeply on the input, which
-the DC levels and the ramps through zero cannot describe. Run in the same way it gave agree_mv =
-27.4 mV, with the model's sfdr_db at 25.3 dB (the transistors' 24.3 dB). signoff's fault check runs
-the model bench at tt on a patched copy and expects the model_agreement row to fail, and in the CI
-runs of commits d1b760d and 487e39b that run gave the same 27.4 mV. signoff counts it as caught in
-the second.
+bends the static transfer that the model takes from its block runs. Run through the whole model
+bench on commit 667f23e it gave agree_mv = 27.4 mV, with the model's sfdr_db at 25.3 dB (the
+transistors' 24.3 dB). That bench simulates 3.5 us of tone record and ran alone at the end of CI
+for 13 minutes, so the fault is now aimed at the row transfer_bend, which judges one of the model's
+parameters from its short transfer run: the largest distance of the fitted cubic from the line
+through its ends at -0.5 and +0.5 V, at most 0.5 mV at every corner. On a patched copy at tt the
+transfer run gave bend_mv = 52.4 mV (gain 1.078, cube -0.99 /V^2, aperture -0.63 ns), against
+BEND_TT mV unpatched. signoff's fault check runs the transfer bench at every corner on a patched
+copy and expects transfer_bend to fail.

@@ -151,26 +151,25 @@ def spectrum_db(samples, tone=measure.TONE_BIN):
 # Settling
 
 def settling(waves):
-    """Distance of the SAR's differential voltage from its final value over the stretched third
-    hold of the step bench. The final value is the one that settle_mv compares against, 200 ns
-    after the SAR would have sampled."""
+    """Distance of the SAR's DAC voltage from its final value over the judged third hold of the step
+    bench, up to the fall of sample. The final value is the DAC's voltage at the end of the
+    stretched last hold, and settle is the bench's own figure, on what the SAR keeps."""
     holds = measure.edges(waves, "hold", rising=True)
-    if len(holds) != 3:
-        raise MeasureError(f"expected 3 holds, found {len(holds)}")
-    start = holds[2]
-    sampled = start + 7.5 * measure.CLOCK_NS * 1e-9
-    end = sampled + measure.STRETCH_NS * 1e-9
-    final = measure.value_at(waves, "outd", end)
+    falls = measure.sample_falls(waves)
+    if len(holds) != measure.STEP_HOLDS or len(falls) != measure.STEP_HOLDS:
+        raise MeasureError(f"expected {measure.STEP_HOLDS} holds and falls of sample, found {len(holds)} and {len(falls)}")
+    start, sampled = holds[measure.JUDGED], falls[measure.JUDGED]
+    final = measure.value_at(waves, "outd_dac", falls[-1])
     times, errors = [], []
-    for time, value in zip(waves["time"], measure.column(waves, "outd")):
-        if start <= time <= end:
+    for time, value in zip(waves["time"], measure.column(waves, "outd_dac")):
+        if start <= time <= sampled:
             times.append(time - start)
             errors.append(abs(value - final))
     return {
         "times": times,
         "errors": errors,
         "sampled": sampled - start,
-        "settle": abs(measure.value_at(waves, "outd", sampled) - final),
+        "settle": measure.step(waves)["settle_mv"] * 1e-3,
     }
 
 
@@ -281,11 +280,11 @@ def draw_settling(root, rows):
     axes.axhline(maximum, color="tab:orange", linestyle="--", linewidth=1)
     axes.text(2, maximum * 1.25, f"limit {maximum:g} mV", color="tab:orange")
     axes.axvline(sampled, color="tab:red", linestyle="--", linewidth=1)
-    axes.text(sampled + 2, 300, f"SAR samples\n{sampled:.1f} ns", color="tab:red")
-    axes.set_xlim(0, 150)
+    axes.text(sampled - 12, 300, f"SAR samples\n{sampled:.1f} ns", color="tab:red")
+    axes.set_xlim(0, 50)
     axes.set_ylim(1e-4, 2e3)
-    axes.set_xlabel("time into the stretched hold (ns)")
-    axes.set_ylabel("|error| of the held value (mV)")
+    axes.set_xlabel("time into the hold (ns)")
+    axes.set_ylabel("|error| on the SAR's DAC (mV)")
     axes.set_title("Settling of a 0.5 V differential step from -0.5 V")
     axes.legend(loc="upper right", bbox_to_anchor=(1, 0.8))
     rates = " and ".join(RATE_NAMES[slow] for slow, info, curve in curves)
@@ -294,11 +293,15 @@ def draw_settling(root, rows):
 
 
 def draw_power(root, rows):
-    folders = runs(root, "power")
-    if len(folders) != 1:
-        raise MeasureError(f"expected one power run, found {len(folders)}")
-    folder = folders[0]
-    points = power_points(read_figures(os.path.join(folder, "post.log")))
+    figures = {}
+    for bench in ("power", "power_slowest"):
+        folders = runs(root, bench)
+        if len(folders) != 1:
+            raise MeasureError(f"expected one {bench} run, found {len(folders)}")
+        found = read_figures(os.path.join(folders[0], "post.log"))
+        figures.update({name: value for name, value in found.items() if name not in figures})
+    folder = runs(root, "power")[0]
+    points = power_points(figures)
     always_on, energy = energy_line(points)
     maximum = limit(rows, "power_fast", "max")
 

@@ -12,7 +12,7 @@ set size {
     stage2_switch  {w 9.6  l 0.13 ng 20}
     stage2_load    {w 48   l 0.4  ng 20}
     load2_switch   {w 24   l 0.13 ng 20}
-    equalizer      {w 1    l 0.4  ng 1}
+    equalizer      {w 2    l 0.4  ng 1}
     preset         {w 2    l 0.5  ng 1}
     sense          {w 0.5  l 640  segments 16}
     nulling        {w 1    l 16}

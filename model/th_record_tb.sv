@@ -30,7 +30,7 @@ module th_record_tb;
     // 100 ps bridge, so the sequencer sees them 0.15 ns after the analog edges start.
     localparam realtime PERIOD = 6.25;
     localparam realtime SKEW = 0.15;
-    localparam realtime RELEASE = 101.5 + SKEW;
+    localparam realtime RELEASE = 26.5 + SKEW;
     localparam realtime STEP = 0.002;
     localparam real PI = 3.14159265358979;
 

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -56,23 +57,47 @@ class Aperture(unittest.TestCase):
             model.transfer(data)
 
 
+class Bend(unittest.TestCase):
+    def fit(self, square=0.0, cube=0.0):
+        return {"offset": 0.001, "gain": 0.998, "square": square, "cube": cube}
+
+    def test_cubic_known_answer_in_both_signs(self):
+        self.assertAlmostEqual(model.bend(self.fit(cube=0.01)), 0.01 / (6 * math.sqrt(3)) * 0.5, delta=1e-9)
+        self.assertAlmostEqual(model.bend(self.fit(cube=-0.01)), model.bend(self.fit(cube=0.01)), places=12)
+
+    def test_square_known_answer(self):
+        self.assertAlmostEqual(model.bend(self.fit(square=0.004)), 0.001, places=9)
+        self.assertAlmostEqual(model.bend(self.fit(square=-0.004)), 0.001, places=9)
+
+    def test_straight_line_has_no_bend(self):
+        self.assertAlmostEqual(model.bend(self.fit()), 0.0, places=12)
+
+    def test_missing_transfer_run_fails(self):
+        folder = tempfile.mkdtemp()
+        with self.assertRaisesRegex(measure.MeasureError, "cannot read"):
+            model.transfer_figures(folder)
+
+
 def settling_waves(slew, tau, lag, start=-0.5, final=0.5, step=0.02e-9):
-    """Three frames, the third hold stretched; the SAR's voltage in it slews, then settles with one
-    time constant, from lag after the bridged edge of hold."""
-    holds, samples = frame_pulses(40e-9, 3, 16, stretch_last=260e-9)
+    """Five frames, the last stretched; the SAR's DAC voltage in the third hold slews, then
+    settles with one time constant, from lag after the bridged edge of hold, and sits at the final
+    value through the fifth."""
+    holds, samples = frame_pulses(40e-9, 5, 16, stretch_last=measure.STRETCH_NS * 1e-9)
     edge = holds[2][0] + EDGE / 2
     linear = slew * tau
 
-    def outd(t):
+    def outd_dac(t):
         if t < edge + lag:
             return start
+        if t > holds[4][0]:
+            return final
         elapsed = t - edge - lag
         slewing = (abs(final - start) - linear) / slew
         if elapsed < slewing:
             return start + slew * elapsed
         return final - linear * math.exp(-(elapsed - slewing) / tau)
 
-    return waves(holds[2][0] + 7.5 * T + 220e-9, step, hold=pulse(holds), outd=outd)
+    return waves(samples[4][1] + 12e-9, step, hold=pulse(holds), sample=pulse(samples), outd_dac=outd_dac)
 
 
 class Settling(unittest.TestCase):

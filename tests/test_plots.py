@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(HERE, "..", "doc"))
 import plots  # noqa: E402
 from plots import MeasureError, measure  # noqa: E402
-from tests.test_measure import T, held_waves, step_waves  # noqa: E402
+from tests.test_measure import EDGE, T, held_waves, step_waves  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "plots")
 
@@ -69,29 +69,26 @@ class Settling(unittest.TestCase):
         data = step_waves(offset=0.0, negative=-0.5, settled=0.5, error=-0.3e-3)
         curve = plots.settling(data)
         self.assertAlmostEqual(curve["settle"], 0.3e-3, places=9)
-        self.assertAlmostEqual(curve["sampled"], 7.5 * T, delta=2e-12)
+        self.assertAlmostEqual(curve["sampled"], 7.5 * T - EDGE / 2, delta=2e-12)
         self.assertAlmostEqual(curve["settle"] * 1e3, measure.step(data)["settle_mv"], places=9)
 
-    def test_curve_starts_at_the_hold_and_reaches_the_final_value(self):
-        curve = plots.settling(step_waves(offset=0.0, negative=-0.5, settled=0.5, error=0.7e-3))
+    def test_curve_runs_from_the_hold_to_the_sampling_instant(self):
+        curve = plots.settling(step_waves(offset=0.0, negative=-0.5, settled=0.5, error=0.7e-3, dac_error=0.4e-3))
         self.assertAlmostEqual(curve["times"][0], 0.0, delta=0.06e-9)
-        self.assertAlmostEqual(curve["times"][-1], 7.5 * T + 200e-9, delta=0.06e-9)
-        early = [error for time, error in zip(curve["times"], curve["errors"]) if time < curve["sampled"]]
-        late = [error for time, error in zip(curve["times"], curve["errors"]) if time > curve["sampled"] + 2e-9]
-        self.assertAlmostEqual(min(early), 0.7e-3, places=9)
-        self.assertAlmostEqual(max(early), 0.7e-3, places=9)
-        self.assertAlmostEqual(max(late), 0.0, places=12)
+        self.assertAlmostEqual(curve["times"][-1], 7.5 * T - EDGE / 2, delta=0.06e-9)
+        self.assertAlmostEqual(max(curve["errors"]), 0.4e-3, places=9)
+        self.assertAlmostEqual(min(curve["errors"]), 0.4e-3, places=9)
 
-    def test_missing_output_fails(self):
+    def test_missing_dac_column_fails(self):
         data = step_waves(offset=0.0, negative=-0.5, settled=0.5, error=0.0)
-        del data["outd"]
-        with self.assertRaisesRegex(MeasureError, "outd"):
+        del data["outd_dac"]
+        with self.assertRaisesRegex(MeasureError, "outd_dac"):
             plots.settling(data)
 
-    def test_two_holds_fail(self):
+    def test_four_holds_fail(self):
         data = step_waves(offset=0.0, negative=-0.5, settled=0.5, error=0.0)
         data["hold"] = [0.0 if time > data["time"][-1] - 280e-9 else value for time, value in zip(data["time"], data["hold"])]
-        with self.assertRaisesRegex(MeasureError, "3 holds"):
+        with self.assertRaisesRegex(MeasureError, "5 holds"):
             plots.settling(data)
 
 
