@@ -1,4 +1,4 @@
-Ripple: the step levels over eight fast frames, without and then with 10 mVpp on vdda
+Ripple: the step levels at 10 MS/s, without and then with 10 mVpp on vdda
 .include ../cells/th_core.spice
 .include harness.inc
 
@@ -8,7 +8,7 @@ Ripple: the step levels over eight fast frames, without and then with 10 mVpp on
 * The sequencer's Icarus cannot run twice in one ngspice process, so a reset and a second run
 * would leave every phase dead. One run holds both halves instead: ten frames without ripple,
 * then the same ten with it. The ripple starts once the first half is read, and each half's
-* last eight holds are judged, so both see the same levels after the same two.
+* last eight holds are judged, so each judged hold follows the same two levels in both halves.
 .param tin={th1 + 9*period}
 .param toff_start={th1 + 2*frame - 4*period} toff_stop={th1 + 9*frame + 12*period}
 .param ton_start={th1 + 12*frame - 4*period} ton_stop={th1 + 19*frame + 16.5*period}

@@ -17,7 +17,8 @@ The SAR is modelled as SARs are built, with bottom-plate sampling onto its DAC (
 Each side has 1 pF whose top plate is held at the SAR's common mode (0.6 V through 50 ohm and
 10 pF) by a transmission gate while sample is high, and whose bottom plate follows the T/H's
 output through an input transmission gate. The top-plate gates open at the fall of sample. The
-input gates open about 0.46 ns later (tt), after the SAR's own delay line of kit inverters. Each top
+input gates open 0.43 to 0.62 ns later (ff_hot to ss_cold), after the SAR's own delay line of kit
+inverters. Each top
 plate carries 20 fF, an estimate of the comparator's input and its wiring. All of the SAR's devices
 are kit devices on vddd, so its power stays out of the analog figures. While the ADC is in reset its
 DAC is cleared to its common mode.
@@ -69,8 +70,9 @@ Whole circuit
        +0.45 V. memory_mv compares the two +0.45 V frames.
      - memory_mv, over_mv, cm_error_mv
    * - ripple
-     - the step levels over eight fast frames, run twice, without and with 10 mVpp on vdda (vddd
-       clean), at the frequency that the circuit rejects least (doc/ripple.rst)
+     - the step levels over ten fast frames without ripple, then the same ten frames with 10 mVpp
+       on vdda (vddd clean) at the frequency that the circuit rejects least, in one run
+       (doc/ripple.rst)
      - ripple_mv, ripple_core_mv
    * - power
      - fast frames for 1 us, one 1.25 MS/s frame, then five fast frames, tone at the input

@@ -147,8 +147,8 @@ k = 0 to k = 7.5. The SAR must sample with bottom-plate sampling on its DAC:
 - its top plates are released from its common mode at the fall of sample, which is the instant
   whose charge the SAR keeps;
 - its input switches open after the top plates and before hold falls, 3.125 ns after sample (the
-  benches' SAR opens them 0.46 ns after the top plates at tt, through a delay line of its own
-  inverters);
+  benches' SAR opens them 0.43 to 0.62 ns after the top plates over the corners, through a delay
+  line of its own inverters);
 - its DAC may enter each hold at its previous code, within its full scale.
 
 The kick of the top-plate switches when they open is signal-independent, and the T/H's closed loop
@@ -160,11 +160,12 @@ fall of sample, that figure is named so (settle_core_mv, sfdr_core_db).
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 487e39b on 2026-12-20, which
-ran signoff on every configuration and ended SIGNOFF PASS for the whole circuit. In that run
-th_ota, th_cmfb and th_caps are simulated as their extracted layouts (capacitance only, with each
-device's parallel fingers merged) and th_bias, th_switches, th_drivers and th_bootswitch as
-schematics with estimated junctions and wiring, which the table calls "core extracted".
+Every figure below comes from the ``.ci/run`` on a clean clone of commit e2873ab on 2026-12-21, which
+ran signoff on every configuration and ended SIGNOFF PASS for each. In that run th_ota, th_cmfb and
+th_caps are simulated as their extracted layouts (capacitance only, with each device's parallel
+fingers merged) and th_bias, th_switches, th_drivers and th_bootswitch as schematics with estimated
+junctions and wiring, which the table calls "core extracted". Every held value is the charge that
+the SAR of the benches keeps (Interface to the SAR).
 
 .. list-table:: Rows of the specification (transistors unless noted)
    :header-rows: 1
@@ -175,47 +176,47 @@ schematics with estimated junctions and wiring, which the table calls "core extr
      - ss_cold
      - ff_hot
      - Netlist
-   * - settle: 0.5 V step, error when the SAR samples, 10 MS/s / 1.25 MS/s
+   * - settle: 0.5 V step, error of what the SAR keeps, 10 MS/s / 1.25 MS/s
      - at most 0.5 mV
-     - 0.028 / 0.024 mV
-     - 0.292 / 0.261 mV
-     - 0.043 / 0.080 mV
+     - 0.035 / 0.043 mV
+     - 0.266 / 0.285 mV
+     - 0.055 / 0.096 mV
      - core extracted
    * - sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s
      - at least 60 dB (stretch 66)
-     - 93.6 dB
-     - 78.2 dB
-     - 92.7 dB
+     - 87.3 dB
+     - 85.2 dB
+     - 82.2 dB
      - core extracted
-   * - settle_mismatch: each of 30 samples at ss, 1.08 V, -40 and 85 C
+   * - settle_mismatch: each of 30 samples at ss, 1.08 V, -40 / 85 C
      - at most 1 mV
-     -
-     - 0.124 to 0.541 mV
-     -
+     - 
+     - 0.190 to 0.491 / 0.116 to 0.159 mV
+     - 
      - core extracted
    * - offset_sigma: input-referred, untrimmed, -40 / 85 C
      - at most 3 mV
-     -
-     - 1.09 / 1.12 mV
-     -
+     - 
+     - 0.911 / 0.892 mV
+     - 
      - core extracted
    * - phase_margin: OTA, hold configuration
      - at least 55 deg
-     - 65.8 deg
-     - 73.5 deg
-     - 61.3 deg
+     - 64.4 deg
+     - 71.7 deg
+     - 59.9 deg
      - core extracted
    * - cm_phase_margin
      - at least 45 deg
-     - 141.1 deg
-     - 140.4 deg
-     - 143.6 deg
+     - 139.3 deg
+     - 138.9 deg
+     - 141.4 deg
      - core extracted
    * - function: six DC levels from power-up, largest error
      - at most 3 mV
-     - 1.11 mV
-     - 1.29 mV
-     - 1.44 mV
+     - 1.51 mV
+     - 1.56 mV
+     - 1.50 mV
      - core extracted
    * - bias_startup
      - at most 1 us
@@ -225,51 +226,51 @@ schematics with estimated junctions and wiring, which the table calls "core extr
      - schematic
    * - power_fast: 10 MS/s
      - at most 0.8 mW
-     - 0.457 mW
-     -
-     -
+     - 0.461 mW
+     - 
+     - 
      - core extracted
    * - power_ratio: 1.25 MS/s over 10 MS/s
      - at most 0.35
-     - 0.303
-     -
-     -
+     - 0.300
+     - 
+     - 
      - core extracted
    * - model_agreement: model against transistors, 32 held values
      - at most 1 mV
-     - 0.020 mV
-     -
-     -
+     - 0.097 mV
+     - 
+     - 
      - model and core extracted
    * - model_sfdr, model_sndr (stretch), noise estimated
      - at least 66 dB, 58 dB
-     - 70.6 dB, 64.3 dB
-     -
-     -
+     - 70.7 dB, 64.4 dB
+     - 
+     - 
      - model
    * - sequencer_bench, sequencer_reset
      - 0, 0
      - 0, 0
-     -
-     -
+     - 
+     - 
      - RTL
    * - flow_violations
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - routed layout
    * - setup and hold slack, slow Liberty corner (1.08 V, 125 C), 5% derate
      - at least 0 ns
      - 1.217 ns, 0.227 ns
-     -
-     -
+     - 
+     - 
      - routed layout
    * - setup and hold slack, fast Liberty corner (1.32 V, -40 C), 5% derate
      - at least 0 ns
      - 1.681 ns, 0.067 ns
-     -
-     -
+     - 
+     - 
      - routed layout
 
 .. list-table:: The project's own rows
@@ -283,27 +284,45 @@ schematics with estimated junctions and wiring, which the table calls "core extr
      - Netlist
    * - output_common_mode: step bench, 10 MS/s / 1.25 MS/s
      - at most 30 mV
-     - 8.80 / 8.80 mV
-     - 14.54 / 14.54 mV
-     - 8.18 / 8.16 mV
+     - 12.15 / 12.15 mV
+     - 11.96 / 11.96 mV
+     - 13.60 / 13.60 mV
      - core extracted
    * - output_common_mode_tone: sfdr bench
      - at most 30 mV
-     - 2.76 mV
-     - 10.35 mV
-     - 0.49 mV
+     - 6.77 mV
+     - 10.45 mV
+     - 6.20 mV
      - core extracted
    * - tail_gate_kick: 10 MS/s / 1.25 MS/s
      - at most 2 mV
-     - 0.47 / 0.47 mV
-     - 0.90 / 0.39 mV
-     - 0.63 / 0.65 mV
+     - 0.44 / 0.44 mV
+     - 0.93 / 0.36 mV
+     - 0.60 / 0.60 mV
      - core extracted
-   * - overrange_recovery: after a 1.6 V differential sample
+   * - overrange_recovery: after a rail-to-rail sample
      - at most 0.5 mV
-     - 0.011 mV
-     - 0.285 mV
-     - 0.008 mV
+     - 0.0015 mV
+     - 0.101 mV
+     - 0.00001 mV
+     - core extracted
+   * - supply_ripple: 10 mVpp at 50 MHz on vdda
+     - at most 0.5 mV
+     - 0.246 mV
+     - 0.297 mV
+     - 0.130 mV
+     - core extracted
+   * - device_stress: th_bootswitch, gate, drain and source, -40 / 27 / 85 C
+     - at most 1.65 V
+     - 1.304 / 1.297 / 1.294 V
+     - 1.310 / 1.269 / 1.226 V
+     - 1.426 / 1.421 / 1.419 V
+     - schematic, th_caps extracted
+   * - transfer_bend: the model's static transfer
+     - at most 0.5 mV
+     - 0.034 mV
+     - 
+     - 
      - core extracted
    * - replica_startup: vpre, vgcm and vbcm within 5 mV
      - at most 1.15 us
@@ -313,34 +332,36 @@ schematics with estimated junctions and wiring, which the table calls "core extr
      - schematic
    * - reference_power: vcm and vcmi at 1.25 MS/s
      - at most 5 uW
-     - 0.381 uW
-     -
-     -
+     - 0.449 uW
+     - 
+     - 
      - core extracted
-   * - ota_energy_per_sample: each rate against 10 MS/s
+   * - ota_energy_per_sample: 1.25 MS/s / 156.25 kS/s against 10 MS/s
      - at most 5%
-     - 0.51%
-     -
-     -
+     - 0.22% / 0.15%
+     - 
+     - 
      - core extracted
 
-The drawn blocks' own configurations in the same run: th_cmfb's common-mode sense gain is 0.708 at
-worst (at least 0.68) and its response to a 100 mV differential step 0.0053 mV, th_caps holds 911
-to 1110 fF a side with no difference between the sides (880 to 1120 fF, at most 2 fF apart), and
-th_ota's phase margin with th_ota drawn is 61.3 deg at ff_hot. th_ota's row stands as pending
-because signoff counts it as extracted only when every block of its bench is drawn. Each drawn
-block passes DRC and LVS.
+The drawn blocks' own configurations in the same run: th_ota's phase margin on a bench whose cells
+are all drawn (th_ota, th_cmfb, th_caps) is 59.9 deg at ff_hot, th_cmfb's common-mode sense gain is
+0.708 at worst (at least 0.68) and its response to a 100 mV differential step 0.0053 mV, and
+th_caps holds 911 to 1110 fF a side with no difference between the sides (880 to 1120 fF, at most
+2 fF apart). Each drawn block passes DRC and LVS.
 
 Other figures of the same run: DC gain of the OTA 56.9 dB at ff_hot and 63.1 dB at ss_cold, the
-loop's unity-gain frequency 51 MHz at ss_cold and 76 MHz at ff_hot, and an input-referred offset
-of -0.11 mV at tt.
+loop's unity-gain frequency 49.9 MHz at ss_cold and 72.1 MHz at ff_hot, an input-referred offset of
+-0.11 mV at tt, and an SFDR on the T/H's own output at the fall of sample of 94.3, 81.3 and 92.4 dB
+at tt, ss_cold and ff_hot. The boosted gate of th_bootswitch stands 2.02 V above its bulk at ff_hot
+(Device voltages).
 
 Power by rate
 -------------
 
-From the power bench at tt in the same run, with the tone at the input. The power counts vdda,
-vcm and vcmi over one whole frame. The energy per sample is the vdda energy above the always-on
-level over one OTA pulse.
+From the power and power_slowest benches at tt in the same run, with the tone at the input. The
+power counts vdda, vcm and vcmi over one whole frame. The energy per sample is the vdda energy above
+the always-on level over one OTA pulse. The 10 MS/s figures are those of the power bench; the
+power_slowest bench gives 0.461 mW and 35.54 pJ there.
 
 .. list-table::
    :header-rows: 1
@@ -353,68 +374,91 @@ level over one OTA pulse.
    * - 10 MS/s
      - 00
      - 16 cycles
-     - 0.457 mW
-     - 35.18 pJ
+     - 0.461 mW
+     - 35.53 pJ
    * - 1.25 MS/s
      - 01
      - 128 cycles
-     - 0.138 mW
-     - 35.36 pJ
+     - 0.139 mW
+     - 35.61 pJ
    * - 156.25 kS/s
      - 10
      - 1024 cycles
      - 0.098 mW
-     - 35.12 pJ
+     - 35.48 pJ
 
-The OTA's currents just before the hold are 485 uA at 10 MS/s and 473 uA at 1.25 MS/s. The
-always-on level, the bias generator and leakage, is about 92 uW, so at 156.25 kS/s it is 94% of
-the power.
+The OTA's currents just before the hold are 485 uA at 10 MS/s and 468 uA at 1.25 MS/s. The
+always-on level, the bias generator and leakage, is 92.4 uW, so at 156.25 kS/s it is 94% of the
+power.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an
-estimate from .noise at tt (the model bench of the same run): 237 uV rms differential from the loop
-in hold at the SAR's capacitors, and 64 uV a side kept by each hold capacitor in track, 254 uV rms
-in all. That puts the SNR of a 0.9 Vpp tone near 62 dB, and the model's 1024-point spectrum with
-this noise gives an SNDR of 62.2 dB (10.0 effective bits). The loop's noise is 189 uV at ss_cold and
-280 uV at ff_hot (loop bench).
+estimate from .noise at tt (the model bench of the same run): 233 uV rms differential from the loop
+in hold on the SAR's DAC, and 64 uV a side kept by each hold capacitor in track, 250 uV rms in all.
+That puts the SNR of a 0.9 Vpp tone near 62 dB. The loop's noise is 187 uV at ss_cold and 275 uV at
+ff_hot (loop bench).
 
 Model
 -----
 
 model/th_hold.sv is a real-number SystemVerilog model of the hold for simulating the ADC around
 it. Its parameters come from block runs at the corner being simulated (the model bench), and at tt
-they are a gain of 0.99787, an offset of -0.063 mV, a cubic term of -5.1e-4 /V^2, an aperture of
-0.026 ns after the fall of track_early, a slew rate of 96 V/us, a time constant of 4.83 ns and a
-noise of 254 uV rms. It agrees with the transistors within 0.020 mV over the 32 held values of the
-sfdr record. On the model, a ramp of 1024 DC levels over the full scale bends by at most 0.038 mV
-(0.04 LSB) from its end-point line. The model's equations and parameters are in doc/model.rst.
+they are a gain of 0.99702, an offset of -0.056 mV, a cubic term of -7.1e-4 /V^2, an aperture of
+0.025 ns after the fall of track_early, a slew rate of 92 V/us, a time constant of 7.40 ns and a
+noise of 250 uV rms. It agrees with the transistors within 0.097 mV over the 32 held values of the
+sfdr record. The model's equations, parameters and long records are in doc/model.rst.
 
-Area
-----
+Area and layout
+---------------
+
+th_ota with its gating switches, th_cmfb and th_caps are drawn by one Magic script each
+(layout/CELL.tcl) from the kit's device generators, and ``make layout`` writes their GDS into
+build/layout/. Each has a configuration of kind analog in signoff/ with zero DRC errors in the
+kit's KLayout deck, an LVS match, a capacitance-only extraction and one row on that block alone.
+The whole-circuit benches simulate the three extracted netlists at every corner, with each device's
+parallel fingers merged (doc/benches.rst). th_bias, th_switches, th_drivers and th_bootswitch are
+still schematics with estimated junction areas and wiring, and the routes between blocks are
+estimates in th_core (doc/wire_loads.rst compares them with the extraction).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Area
-     - Source
+     - Row on the block alone
+     - How it is drawn
    * - th_ota with its power gating
      - 10575 um2
-     - drawn, bounding box
+     - phase margin of the hold-configuration loop, with th_ota, th_cmfb and th_caps the only
+       cells of the bench
+     - input pair ABBA ABBA with shorted dummies in its own n-well; first-stage load segments as
+       a checkerboard with dummies; the second stage, its switches, the Miller capacitors and the
+       resistors mirrored about the axis
    * - th_caps
      - 5698 um2
-     - drawn, bounding box
+     - capacitance of each side and their difference
+     - 4 + 4 units in common centroid (P N N P over N P P N) inside a ring of 16 dummy units with
+       both plates on vssa; the n side drawn as the p side's image through the centre
    * - th_cmfb
      - 1443 um2
-     - drawn, bounding box
+     - common-mode sense gain, and cmfb's response to a differential step
+     - sense capacitors side by side, cmfb on the axis, refresh switches mirrored
    * - th_sequencer
      - 2225 um2 of standard cells (124 cells), core 71.5 x 68.0 um
-     - OpenROAD flow, sg13g2_stdcell
+     - the flow's violations and slacks
+     - OpenROAD flow, sg13g2_stdcell (doc/flow.rst)
 
-th_bias, th_switches, th_drivers and th_bootswitch are not drawn yet, and the top level is not
-drawn, so the area of the whole IP is not known.
+The analog areas are the bounding boxes that signoff reports. The top level is not drawn, so the
+area of the whole IP is not known. The pictures are doc/th_ota.png, doc/th_cmfb.png and
+doc/th_caps.png (``make png``).
+
+.. image:: th_ota.png
+
+.. image:: th_cmfb.png
+
+.. image:: th_caps.png
 
 Device voltages
 ---------------
@@ -423,27 +467,28 @@ The stress bench runs th_bootswitch on both sides with th_drivers and its real l
 frames at full-scale inputs (0.35 and 0.85 V, swapped halfway) and prints the largest voltage
 between any two terminals of each device. The row device_stress holds the largest voltage between
 a gate, a drain and a source to 1.65 V, the VGS rating of the SG13G2 Process Specification,
-section 2.1 (NMOS, at 125 C), at every corner and at -40, 27 and 85 C. The stress bench's runs
-outside CI on the circuit of this build gave at most 1.426 V (ff_hot at -40 C, the gate-discharge
-device xdischarge from drain to source, as its drain rises about 0.1 V above vdda at the hold
-edge), 1.310 V at ss_cold and 1.304 V at tt.
+section 2.1 (NMOS, at 125 C), at every corner and at -40, 27 and 85 C. In the run named under
+Electrical characteristics it reads at most 1.426 V (ff_hot at -40 C, the gate-discharge device
+xdischarge from drain to source, as its drain rises about 0.1 V above vdda at the hold edge),
+1.310 V at ss_cold and 1.304 V at tt.
 
 The boosted gate of the sampling switch stands up to 2.02 V above its bulk at ff_hot (1.83 V at
 ss_cold, 1.93 V at tt), the bench's stress_bulk_v, which the row prints and does not judge. That is
 above the 1.6 V at which the kit's device model flags gate-to-bulk and drain-to-bulk voltages, a
 flag on terminal voltages rather than on the oxide field. The gate is boosted only while the
-channel is formed, so the oxide sees the gate-to-channel voltage, at most vdda (about 1.32 V), and
-the junctions see 2.0 V reverse against a breakdown of 12 V in the same section of the process
-specification.
+channel is formed, so the oxide sees the gate-to-channel voltage, which the row's gate-to-source
+and gate-to-drain pairs hold within 1.426 V, and the junctions see 2.0 V reverse against a
+breakdown of 12 V in the same section of the process specification.
 
 Curves
 ------
 
-The curves come from `make plots` (doc/plots.py) at tt on commit d1b760d, core extracted.
+The curves come from doc/plots.py on the runs of ``make sim`` at tt on commit e2873ab, core
+extracted, the same runs that ``make plots`` makes.
 
 .. image:: spectrum.png
 
-The 32 held values of the sfdr bench. The largest spur is the folded third harmonic in bin 7.
+The 32 held values of the sfdr bench, each the charge that the SAR keeps.
 
 .. image:: settling.png
 
@@ -465,5 +510,7 @@ Not yet built
 The full sampler (th_bootswitch, th_switches, th_drivers and th_bias) is not drawn, so those blocks
 are simulated as schematics with estimated junctions and wiring. The step, output common-mode and
 tail-kick rows are judged at 10 and 1.25 MS/s. The step bench at 156.25 kS/s was run once at tt,
-outside CI, on the circuit of commit 3d24d31 (settle_mv 0.024 mV). The KLayout DRC of the sequencer's layout runs without the density rules,
-which belong to the filled chip.
+outside CI, on the circuit of commit 3d24d31 and before the SAR's bottom-plate input (settle_mv
+0.024 mV); it was not run again. The KLayout DRC of the sequencer's layout runs without the density
+rules, which belong to the filled chip. CI takes twice the 30 minutes that it aims at (README, CI
+time).

@@ -430,6 +430,18 @@ What the SAR keeps
        0.140 mV. Third, kept: 2 um equalizers, 0.101 mV, with 12.2 and 13.6 mV of common-mode
        error and 0.055 mV settling at tt and ff_hot (step bench at 10 MS/s). th_ota's layout
        changed with its schematic and still passes DRC and LVS.
+   * - The function bench at ss_cold found its operating point only through ngspice's transient
+       fallback once the charge readout was in (gmin and source stepping failed).
+     - The function bench starts with every supply at zero, and the readout's reference stood at
+       0.6 V from the start, on the plates of SAR switches whose wells were at zero. A run without
+       the readout converged directly; the mechanism was not traced further.
+     - The readout's reference ramps with the supplies, as the SAR's common mode does: the
+       operating point converges directly.
+   * - A ripple bench that ran its levels twice in one ngspice session, once without and once with
+       the ripple (alterparam, reset, run), had every phase dead in its second run.
+     - The sequencer's Icarus process in d_cosim cannot be started twice in one ngspice run.
+     - One run holds both halves: ten frames without ripple, then the same ten with it, the
+       ripple started by altering the source's delay to the end of the first half.
 
 CI time
 -------
@@ -451,5 +463,10 @@ CI time
        the 72 runs of the locked rows before it, and the model's planted fault reran the whole
        model bench with its 3.5 us tone record (13 minutes).
      - The power bench runs as two benches side by side (power with the 1.25 MS/s frame,
-       power_slowest with the 156.25 kS/s frame), and the model's fault is aimed at the row
-       transfer_bend on the model's static parameters from the short transfer run.
+       power_slowest with the 156.25 kS/s frame), the model's fault is aimed at the row
+       transfer_bend on the model's static parameters from the short transfer run, the decks step
+       at most 250 ps, the harness releases reset after 26.5 ns instead of 101.5 ns, and make test
+       runs the four configurations side by side. Not enough: the clean-clone CI of commit e2873ab
+       took 60.4 minutes (319 CPU-minutes, with two other runs sharing the machine for much of it),
+       since this build made each whole-circuit run dearer (the charge readout, about 30%, and the
+       step bench's two more frames). The aim stays open.

@@ -229,6 +229,15 @@ not repaired here.
        to clear a saturated hold at ss_cold (doc/design_notes.rst).
      - settle, sfdr, settle_mismatch, offset_sigma, function, overrange_recovery, transfer_bend
        and model_agreement, all on what the SAR keeps; measure.py's tests of the read.
+   * - B2
+     - ss_cold, step bench with 10 mV of 24 MHz on vdda (vddd clean): the stretched +0.5 V hold
+       moved 0.65 mV peak to peak against 0.03 mV without ripple, growing with the signal.
+     - serious
+     - A ripple bench runs the step levels with and without 10 mVpp on vdda at the frequency that
+       the circuit rejects least (50 MHz, from a sweep of 1 to 50 MHz at ss_cold, doc/ripple.rst)
+       and prints the largest change of a held value. It reads 0.246 to 0.297 mV on what the SAR
+       keeps, so the circuit was not changed.
+     - supply_ripple (at most 0.5 mV, every corner).
    * - B4
      - th_bootswitch with th_drivers at 1.32 V: xdischarge saw 1.433 V (ff_hot) and 1.440 V (ff
        at -40 C), xcharge about 1.42 V, against vdda + 69 mV (1.39 V) as documented.

@@ -58,7 +58,8 @@ and the model's agreement with the transistors is measured with the noise set to
 Results at tt
 -------------
 
-From the model bench at tt in the `.ci/run` on a clean clone of commit 487e39b, core extracted:
+From the model bench at tt in the ``.ci/run`` on a clean clone of commit e2873ab, core extracted,
+with every held value read from the charge that the SAR keeps:
 
 .. list-table::
    :header-rows: 1
@@ -66,21 +67,25 @@ From the model bench at tt in the `.ci/run` on a clean clone of commit 487e39b, 
    * - Parameter or figure
      - Value
    * - GAIN, OFFSET
-     - 0.99787, -0.063 mV
+     - 0.99702, -0.056 mV
    * - SQUARE, CUBE
-     - 4.4e-5 /V, -5.1e-4 /V^2
+     - -7.3e-7 /V, -7.1e-4 /V^2
    * - APERTURE
-     - 0.026 ns
+     - 0.025 ns
    * - SLEW, TAU, LAG
-     - 96 V/us, 4.83 ns, -6.93 ns
+     - 92 V/us, 7.40 ns, -22.7 ns
    * - NOISE (estimate)
-     - 254 uV rms differential (237 uV from the loop in hold, 64 uV a side from the track)
+     - 250 uV rms differential (233 uV from the loop in hold, 64 uV a side from the track)
    * - agree_mv, the largest difference over the 32 held values of the sfdr record
-     - 0.020 mV (the row allows 1 mV)
+     - 0.097 mV (the row allows 1 mV)
    * - sfdr_db and sndr_db of the model's record with noise
-     - 70.6 dB and 64.3 dB (stretch rows 66 and 58 dB)
+     - 70.7 dB and 64.4 dB (stretch rows 66 and 58 dB)
    * - the transistors' SFDR over the same record
-     - 93.6 dB
+     - 87.3 dB
+
+The time constant and the lag are fitted on the SAR's DAC voltage while its switches are closed,
+which now sits behind the SAR's input and top-plate switches, so they differ from those of the
+third build (4.83 ns and -6.9 ns).
 
 With 32 samples the noise alone puts its largest bin about 70 dB below the tone, so the model's
 SFDR on this record is set by the noise estimate, not by distortion.
@@ -89,10 +94,10 @@ Long records
 ------------
 
 Records that are too long for the transistors run on the model, with the parameters of the typical
-corner: `make records` runs the model bench at tt, then benches/model.py records, which prints the
-figures below. They were run on commit d1b760d with the parameters that the model bench of that
-commit's CI run wrote (th_hold.params, equal to those of the run named above), which is what
-`make records` does after its own model bench:
+corner: ``make records`` runs the model bench at tt, then benches/model.py records, which prints the
+figures below. They were run with the parameters that the model bench of the CI run named above
+wrote (its th_hold.params), which is what ``make records`` does after its own model bench, and took
+7.7 minutes:
 
 .. list-table::
    :header-rows: 1
@@ -102,16 +107,16 @@ commit's CI run wrote (th_hold.params, equal to those of the run named above), w
      - Value
    * - Ramp, 1024 DC levels from -0.5 to +0.5 V, noise off
      - largest held error against the input
-     - -1.18 mV (the gain error at full scale)
+     - -1.63 mV (the gain error at full scale)
    * -
      - largest distance from the line through the end points
-     - 0.038 mV (0.039 LSB of a 10-bit ADC at 1 V full scale)
+     - 0.067 mV (0.069 LSB of a 10-bit ADC at 1 V full scale)
    * - Tone, 1024 points, bin 417 (4.07 MHz), 0.9 Vpp, noise off
      - SFDR, SNDR
-     - 91.2 dB, 90.6 dB
+     - 88.6 dB, 88.6 dB
    * - The same with noise
      - SFDR, SNDR, ENOB
-     - 81.3 dB, 62.2 dB, 10.03 bits
+     - 81.4 dB, 62.3 dB, 10.06 bits
 
 No record failed. The ramp and the tone on the model say what the model holds, which is only as
 good as its agreement with the transistors on the 32-sample record and as its noise estimate.
@@ -160,7 +165,7 @@ bench on commit 667f23e it gave agree_mv = 27.4 mV, with the model's sfdr_db at 
 transistors' 24.3 dB). That bench simulates 3.5 us of tone record and ran alone at the end of CI
 for 13 minutes, so the fault is now aimed at the row transfer_bend, which judges one of the model's
 parameters from its short transfer run: the largest distance of the fitted cubic from the line
-through its ends at -0.5 and +0.5 V, at most 0.5 mV at every corner. On a patched copy at tt the
-transfer run gave bend_mv = 52.4 mV (gain 1.078, cube -0.99 /V^2, aperture -0.63 ns), against
-BEND_TT mV unpatched. signoff's fault check runs the transfer bench at every corner on a patched
-copy and expects transfer_bend to fail.
+through its ends at -0.5 and +0.5 V, at most 0.5 mV at tt, where the model is parameterised. The
+transfer run of signoff's fault check in the CI run named above gave bend_mv = 52.8 mV (gain 1.079,
+cube -0.99 /V^2, aperture -0.63 ns), against 0.034 mV unpatched, and signoff counts the fault as
+caught.

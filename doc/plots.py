@@ -27,9 +27,11 @@ DPI = 100
 # Run folders of signoff sim
 
 
-def runs(root, bench):
+def runs(root, bench, data=None):
     """Every run folder of a bench under signoff sim's --out folder. Each must hold the bench's
-    waveform, so a run that died is never left out of a picture unnoticed."""
+    waveform (data.dat, bench.dat unless given), so a run that died is never left out of a picture
+    unnoticed."""
+    data = data or bench
     folder = os.path.join(root, "spec", bench)
     try:
         names = sorted(name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name)))
@@ -39,8 +41,8 @@ def runs(root, bench):
         raise MeasureError(f"{folder}: no run of the {bench} bench")
     found = [os.path.join(folder, name) for name in names]
     for path in found:
-        if not os.path.isfile(os.path.join(path, f"{bench}.dat")):
-            raise MeasureError(f"{path} holds no {bench}.dat")
+        if not os.path.isfile(os.path.join(path, f"{data}.dat")):
+            raise MeasureError(f"{path} holds no {data}.dat")
     return found
 
 
@@ -295,7 +297,7 @@ def draw_settling(root, rows):
 def draw_power(root, rows):
     figures = {}
     for bench in ("power", "power_slowest"):
-        folders = runs(root, bench)
+        folders = runs(root, bench, "power")
         if len(folders) != 1:
             raise MeasureError(f"expected one {bench} run, found {len(folders)}")
         found = read_figures(os.path.join(folders[0], "post.log"))

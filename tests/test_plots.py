@@ -221,6 +221,14 @@ class Runs(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "tt_slow_1 holds no step.dat"):
             plots.runs(root, "step")
 
+    def test_bench_with_another_bench_data(self):
+        root = tempfile.mkdtemp()
+        os.makedirs(os.path.join(root, "spec", "power_slowest", "tt"))
+        open(os.path.join(root, "spec", "power_slowest", "tt", "power.dat"), "w").close()
+        self.assertEqual(len(plots.runs(root, "power_slowest", "power")), 1)
+        with self.assertRaisesRegex(MeasureError, "holds no power_slowest.dat"):
+            plots.runs(root, "power_slowest")
+
     def test_missing_bench_fails(self):
         with self.assertRaisesRegex(MeasureError, "no run of the sfdr bench"):
             plots.runs(self.make_runs({"tt_slow_0": True}), "sfdr")
