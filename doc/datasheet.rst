@@ -44,7 +44,7 @@ Ports
      - differential input, 1.0 Vpp at a 0.6 V common mode
    * - voutp, voutn
      - out
-     - held output, into the SAR's sampling switch and 1 pF per side
+     - held output, into the SAR's bottom-plate input, 1 pF per side behind its switches
    * - vcm
      - in
      - output common mode, 0.6 V

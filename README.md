@@ -93,8 +93,8 @@ schematic in LVS. The planted faults are caught: the sequencer with a nine-cycle
 (sequencer_bench, 16015 failures), the tail gate line's copy of the tail one digit short in th_bias
 (phase_margin, 34.9 deg at ss_cold), th_caps with its plate vias drawn on the p side only (LVS), and
 the boost capacitor's bottom plate on vssa in th_bootswitch, which moves the model's static
-parameters (transfer_bend, 52.8 mV). The only open item is the sampler's layout, later work of the
-specification (signoff/pending).
+parameters (transfer_bend, 52.8 mV). The open items in signoff/pending are the sampler's layout,
+later work of the specification, and the CI time below.
 
 ### CI time
 
@@ -113,7 +113,7 @@ took 13 minutes on the loaded machine, over the 12 minutes that one run may take
 | Command | What it does |
 |---|---|
 | `make test` | what CI runs: builds the sequencer and the layouts, runs the unit tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make sim` | the whole circuit (step at both rates, sfdr, function, power) at CORNER (tt unless set) in one `signoff sim`, JOBS runs at a time (4 unless set) |
+| `make sim` | the whole circuit (step at both rates, sfdr, function, power, power_slowest) at CORNER (tt unless set) in one `signoff sim`, JOBS runs at a time (6 unless set) |
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
 | `make layout`, `make merged`, `make png` | the GDS of the drawn blocks, their extraction with merged fingers, their pictures in doc/ |
 | `make model`, `make records` | the model's command bench at CORNER into build/model; the model over a 1024-level ramp and a 1024-point tone (doc/model.rst) |
