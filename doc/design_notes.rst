@@ -443,6 +443,16 @@ What the SAR keeps
      - One run holds both halves: ten frames without ripple, then the same ten with it, the
        ripple started by altering the source's delay to the end of the first half.
 
+   * - A time-step limit of 500 ps moved the step bench's offset by 5.3 uV at ss_cold, over the
+       5 uV allowed for a change of simulator settings.
+     - The offset of the zero sample is sensitive to the integration of the hold's first
+       nanoseconds.
+     - 250 ps, which moves every figure by at most 0.9 uV (doc/simulation_time.rst).
+   * - doc/plots.py stopped on the power_slowest run ("holds no power_slowest.dat").
+     - power_slowest shares power.inc and writes power.dat, while the script looked for a file
+       named after the bench.
+     - The script takes the data name separately (a unit test covers both names).
+
 CI time
 -------
 
@@ -469,4 +479,7 @@ CI time
        runs the four configurations side by side. Not enough: the clean-clone CI of commit e2873ab
        took 60.4 minutes (319 CPU-minutes, with two other runs sharing the machine for much of it),
        since this build made each whole-circuit run dearer (the charge readout, about 30%, and the
-       step bench's two more frames). The aim stays open.
+       step bench's two more frames). Two cheaper readouts were tried on the step bench at tt: smooth
+       controlled conductances in place of the ideal switches, which lost the operating point and
+       then read -481 mV for -0.5 V, and a current-copy integrator in place of the amplifier, which
+       read within 20 uV but cost the same CPU. The aim stays open.
