@@ -1,17 +1,22 @@
 * th_sequencer RTL in d_cosim (Icarus), bridged to the analog nodes
-* The including deck defines vddd. $ROOT is the project's root, which signoff fills in.
+* The including deck defines vddd and drives the digital clock seq_clk_d. $ROOT is the project's
+* root, which signoff fills in.
 * A missing vvp file is only a message (Unable to open input file) and ngspice runs on with
 * dead outputs, so every bench that includes this must see the sequencer's edges.
 
 * inputs
-aseq_adc [clk rst_n slowest slow] [seq_clk_d seq_rst_n_d seq_slowest_d seq_slow_d] seq_adc
+aseq_adc [rst_n slowest slow] [seq_rst_n_d seq_slowest_d seq_slow_d] seq_adc
 .model seq_adc adc_bridge (in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
 
 * Sequencer, ports in module order. d_cosim takes the vector port rate bit by bit, most
 * significant first, so slowest comes before slow.
 aseq [seq_clk_d seq_rst_n_d seq_slowest_d seq_slow_d]
 + [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d seq_clear_d] null seq_rtl
-.model seq_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/th_sequencer.vvp"] delay=100p)
+* The sequencer's outputs follow its inputs by 300 ps, more than the decks' largest time step of
+* 250 ps. d_cosim runs Icarus only at accepted time points, and an output that it finds further
+* back than this delay makes it cut the step and rerun, which with the digital clock moved Icarus's
+* time backwards and failed the run ("time reversal in Icarus Shim VPI").
+.model seq_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/th_sequencer.vvp"] delay=300p)
 
 * outputs
 aseq_dac [seq_track_d seq_track_early_d seq_hold_d seq_ota_on_d seq_sample_d seq_clear_d]

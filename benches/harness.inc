@@ -28,12 +28,22 @@ vcmi_src vcmi_s 0 pwl(0 {ramp_from*0.25} {tramp} 0.25)
 rcmi vcmi_s vcmi 50
 ccmi vcmi 0 10p
 
-* 160 MHz clock with 100 ps edges, held high from tstop to tresume, which a bench places a whole
-* number of cycles later
+* 160 MHz clock, held high from tstop to tresume, which a bench places a whole number of cycles
+* later. The clock is digital, from an oscillator straight into the sequencer, with its rising
+* edges at n*period - 0.05 ns: with the co-simulation's 300 ps (cosim.inc), the phases leave the
+* sequencer at n*period + 0.25 ns, as they did with the earlier analog clock, bridged with 100 ps
+* edges, and a 100 ps co-simulation delay. An analog clock sets a breakpoint at each of its edges,
+* and the short steps after them took about 40% of the time points of a quiet frame.
 .param tresume=2
-vclk clk_free 0 pulse(0 {vddd} 0 100p 100p 3.025n {period})
-bclk clk_s 0 v = time < {tstop} || time > {tresume} ? v(clk_free) : {vddd}
-rclk clk_s clk 50
+vclk_control clk_control 0 0
+aclk clk_control clk_free clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[{1/period} {1/period}] duty_cycle=0.5
++ init_phase={180 + 360*0.05n/period} rise_delay=1e-15 fall_delay=1e-15)
+vclk_stop clk_stop_s 0 pwl(0 0 {tstop} 0 {tstop+100p} {vddd} {tresume} {vddd} {tresume+100p} 0)
+aclk_stop [clk_stop_s] [clk_stop] clock_stop
+.model clock_stop adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
+aclk_hold [clk_free clk_stop] seq_clk_d clock_hold
+.model clock_hold d_or(rise_delay=1e-15 fall_delay=1e-15)
 
 * reset and rate pins (slow is rate[0], slowest rate[1])
 vrst rst_s 0 pwl(0 0 {trel} 0 {trel+100p} {vddd})

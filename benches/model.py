@@ -25,8 +25,8 @@ TRANSFER_LEAD = 2
 TRANSFER_LEVELS = (-0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45)
 RAMP_RATE = 10e6
 
-# The sequencer's edge comes 0.15 ns before its bridged phase crosses half the supply: the
-# cosim delay of 100 ps and half of the bridge's 100 ps edge.
+# The model's phases change 0.15 ns into each period (th_record_tb.sv), and the bench's bridged
+# phases cross half the supply 0.3 ns into it (benches/harness.inc and cosim.inc).
 BRIDGE_S = 0.15e-9
 
 # the step's error is fitted between these bounds for its time constant, and aligned at ALIGN_V
@@ -41,7 +41,8 @@ RAMP_LEVELS = 1024
 LONG_POINTS = 1024
 LONG_BIN = 417
 RUN_MINUTES = 30
-WORKERS = 2
+# every run of the bench at once, so that it lasts as long as its longest run, the record
+WORKERS = 5
 
 
 def figures_of(text):

@@ -483,3 +483,20 @@ CI time
        controlled conductances in place of the ideal switches, which lost the operating point and
        then read -481 mV for -0.5 V, and a current-copy integrator in place of the amplifier, which
        read within 20 uV but cost the same CPU. The aim stays open.
+   * - The step bench with the clock as a digital oscillator failed at ss_cold: "time reversal
+       (3.78275e-07->3.782289558e-07) in Icarus Shim VPI", and the run was void. On an earlier copy
+       the same clock had printed "XSPICE time is behind vtime" five times in one run.
+     - d_cosim runs Icarus only at accepted time points. With no analog edge at the clock, a step
+       could pass a clock edge by up to 250 ps, and a sequencer output found further back than the
+       co-simulation's 100 ps delay made d_cosim cut the step and rerun it, which moved Icarus's
+       time backwards.
+     - The co-simulation's delay is 300 ps, more than the largest step, so every output goes out at
+       its exact time and no step is cut; the clock's edges moved 0.2 ns earlier so that the phases
+       leave the sequencer when they did. The step and sfdr benches at tt and ss_cold then ran
+       without a message (doc/simulation_time.rst).
+   * - A relative tolerance of 1e-3 moved the SFDR of the sfdr bench at ss_cold by 0.49 dB (85.178
+       to 85.671 dB) with the digital clock, and by 3.1 dB with the analog one, over the 0.3 dB that
+       a cheaper setting may move it; settle and offset moved by less than 2 uV.
+     - The SFDR of 85 dB rests on spurs of about 25 uV, and the tolerance of 1e-3 of a 0.5 V
+       swing is 500 uV a Newton iteration.
+     - reltol 5e-4, which moved the SFDR by 0.26 dB and every settle and offset by at most 1.1 uV.

@@ -94,3 +94,106 @@ times well beyond those of a quiet machine.
      - 799 s
      - 85.148
      - 81.353
+
+The digital clock and the relative tolerance
+--------------------------------------------
+
+With the charge readout each whole-circuit run got dearer again, and two more changes were
+measured the same way. Both are in the harness and in ``signoff/trackhold.toml``.
+
+The clock. The 160 MHz clock was an analog pulse with 100 ps edges, bridged into the sequencer.
+Each of its edges is a breakpoint, after which ngspice restarts at a tenth of the gap to the next
+one, so every edge cost about eight short steps whether or not the circuit moved: a quiet 25 ns
+took 168 time points at the 250 ps step, against 100 without the clock, and a quiet frame at the
+slower rates is nearly all such time. The clock is now an XSPICE digital oscillator (``d_osc``)
+straight into the sequencer, so it sets no analog breakpoint. Its first version failed at ss_cold:
+d_cosim runs Icarus at accepted time points only, and when it found a sequencer output further back
+than its 100 ps delay it cut the step and reran, which moved Icarus's time backwards ("time reversal
+in Icarus Shim VPI", the run void). The co-simulation's delay is now 300 ps, more than the largest
+step of 250 ps, so every output is scheduled at its exact time and no step is cut, and the clock's
+edges are 0.2 ns earlier (n*period - 0.05 ns), so that the phases leave the sequencer at
+n*period + 0.25 ns as before. The analog clock's crossing was found at the first time point past
+half the supply, which put its edges 14 to 20 ps after the ideal 0.15 ns; the sample falls now come
+19 ps earlier than in the earlier runs.
+
+The relative tolerance. ``reltol`` was 1e-4, from the early runs of this kit's MOS models that
+stopped with 'timestep too small' (tool notes). On the sfdr bench at ss_cold the SFDR moved with it
+(runs of the deck made by ``signoff sim`` on this commit, ngspice on one thread, four at a time on
+the otherwise idle machine):
+
+.. list-table:: sfdr bench, ss_cold
+   :header-rows: 1
+
+   * - Clock
+     - reltol
+     - CPU
+     - sfdr_db
+     - sfdr_core_db
+   * - analog (before)
+     - 1e-4
+     - 1039 s (wall, eight runs at a time)
+     - 85.178
+     - 81.317
+   * - digital
+     - 1e-4
+     - 734 s
+     - 85.221
+     - 81.392
+   * - digital
+     - 2e-4
+     - 623 s
+     - 85.295
+     - 81.434
+   * - digital (kept)
+     - 5e-4
+     - 498 s
+     - 85.441
+     - 81.424
+   * - digital
+     - 1e-3
+     - 537 s (wall, eight runs at a time)
+     - 85.671
+     - 80.658
+   * - analog
+     - 1e-3
+     - 502 s
+     - 88.292
+     - 80.701
+
+A tolerance of 1e-3 moved the SFDR by 0.49 dB with the digital clock and by 3.1 dB with the analog
+one, over the 0.3 dB allowed, so 5e-4 is kept (0.26 dB). With the kept settings, ``signoff sim``
+gave the figures below (the sfdr bench at ss_cold is the kept run of the table above):
+
+.. list-table:: Kept settings against the commit before them
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Before
+     - Kept
+   * - step, tt, 10 MS/s
+     - settle_mv, offset_mv
+     - 0.035367, -0.10954
+     - 0.035208, -0.11048
+   * - step, tt, 1.25 MS/s
+     - settle_mv, offset_mv
+     - 0.043431, -0.10961
+     - 0.042572, -0.11063
+   * - step, ss_cold, 10 MS/s
+     - settle_mv, offset_mv
+     - 0.26591, -0.26892
+     - 0.26527, -0.26940
+   * - step, ss_cold, 1.25 MS/s
+     - settle_mv, offset_mv
+     - 0.28471, -0.26892
+     - 0.28381, -0.26940
+   * - sfdr, tt
+     - sfdr_db
+     - 87.258
+     - 87.216
+   * - sfdr, ss_cold
+     - sfdr_db
+     - 85.178
+     - 85.441
+
+Every settle and offset moved by at most 1.1 uV and the SFDR by at most 0.26 dB.

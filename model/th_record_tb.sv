@@ -26,8 +26,10 @@ module th_record_tb;
     parameter real LOW = -0.5;
     parameter real HIGH = 0.5;
 
-    // The bench's clock and reset cross half the supply 50 ps into their 100 ps edges and pass a
-    // 100 ps bridge, so the sequencer sees them 0.15 ns after the analog edges start.
+    // The bench's reset crosses half the supply 50 ps into its 100 ps edge and passes a 100 ps
+    // bridge, so its sequencer sees it 0.15 ns after the analog edge starts. Its phases cross half
+    // the supply 0.3 ns into each period. Here clock, reset and phases move at SKEW = 0.15 ns, and
+    // the model's lag takes the 0.15 ns between (BRIDGE_S in benches/model.py).
     localparam realtime PERIOD = 6.25;
     localparam realtime SKEW = 0.15;
     localparam realtime RELEASE = 26.5 + SKEW;
