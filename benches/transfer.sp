@@ -3,9 +3,10 @@ Transfer: held values of seven DC levels and of two ramps through zero, 10 MS/s
 .include harness.inc
 
 * Holds 0 and 1 take zero. Holds 2 to 8 take the levels, each set at k = 9 of the frame before.
-* Holds 9 and 10 take a ramp of slope +rate and -rate that crosses zero when the sequencer's
-* track_early falls (k = N - 1.5, 0.15 ns after the analog clock edge starts), so their difference
-* gives the delay from that edge to the instant that the hold takes.
+* Holds 9 and 10 take a ramp of slope +rate and -rate that crosses zero at k = N - 1.5 plus skew,
+* where the model's track_early falls (th_record_tb.sv), 0.15 ns before the bench's bridged
+* track_early crosses half the supply, so their difference gives the delay from that instant to the
+* instant that the hold takes.
 .param rate=10meg
 .param skew=0.15n
 .param set={th1 + 9*period + 1*frame}

@@ -2,13 +2,22 @@ Benches
 =======
 
 Every bench is a plain ngspice deck in benches/. The whole-circuit decks share benches/harness.inc:
-the supplies, vcm and vcmi through 50 ohm with 10 pF, the 160 MHz clock with 100 ps edges, the
-sequencer's RTL in d_cosim (Icarus) behind bridges with 100 ps edges, 50 ohm on each input pin,
-th_core, and the SAR's input. benches/measure.py turns each deck's waveforms into figures. The
+the supplies, vcm and vcmi through 50 ohm with 10 pF, the 160 MHz clock, the sequencer's RTL in
+d_cosim (Icarus) with its phases bridged to the analog nodes with 100 ps edges, 50 ohm on each input
+pin, th_core, and the SAR's input. benches/measure.py turns each deck's waveforms into figures. The
 harness needs no initial conditions and no shunt resistors. The input plates, which have no DC
 path in reset, find their level through ngspice's gmin stepping. The decks step at most 250 ps
-between events (``.tran 250p STOP 0 250p``), and the clock's edges and the bridges' events set most
-time points (doc/simulation_time.rst).
+between events (``.tran 250p STOP 0 250p``), with Gear integration and a relative tolerance of
+5e-4 (doc/simulation_time.rst).
+
+The clock is an XSPICE digital oscillator wired straight into the sequencer, so that it sets no
+analog breakpoint; the bridged phases and the circuit's own edges set the short steps. Its rising
+edges are at n*period - 0.05 ns, and the co-simulation gives the sequencer's outputs a delay of
+300 ps, so the phases leave the sequencer at n*period + 0.25 ns and cross half the supply 50 ps
+later. The delay must stay above the largest time step: d_cosim runs Icarus only at accepted time
+points, and an output found further back than the delay makes it cut a step, which moved Icarus's
+time backwards and voided the run. A bench stops the clock high from tstop to tresume (the step
+bench's stretched hold) by a second digital input, bridged from an analog level.
 
 The SAR's input
 ---------------

@@ -89,7 +89,8 @@ Operating conditions
    * - References
      - vcm 0.6 V and vcmi 0.25 V, each through 50 ohm with 10 pF of decoupling
    * - Clock
-     - 160 MHz, 100 ps edges
+     - 160 MHz, 50% duty, a digital edge at the sequencer's clock pin; in the benches the phases
+       leave the sequencer 0.3 ns after each rising edge and reach th_drivers with 100 ps edges
 
 The corners of every run are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors, capacitors
 and bipolars at their worst-case speed) and ff_hot (ff, 1.32 V, 85 C, best-case). The mismatch rows

@@ -500,3 +500,9 @@ CI time
      - The SFDR of 85 dB rests on spurs of about 25 uV, and the tolerance of 1e-3 of a 0.5 V
        swing is 500 uV a Newton iteration.
      - reltol 5e-4, which moved the SFDR by 0.26 dB and every settle and offset by at most 1.1 uV.
+   * - A stretched hold of 100 ns in place of 200 ns in the step bench, tried for CI time, moved
+       settle_mv by up to 9.8 uV (tt, 1.25 MS/s: 0.042572 to 0.032764 mV) and saved 6% of the
+       step bench's time points, within the noise of the CPU times.
+     - At tt the SAR's kept value still creeps by about 2 uV in 25 ns between 100 and 200 ns into
+       the stretch, so the shorter stretch gives a different final value.
+     - The stretch stays at 200 ns.

@@ -263,5 +263,9 @@ not repaired here.
      - serious
      - The transient decks step at most 250 ps (KLU was tried and was slower,
        doc/simulation_time.rst). The power bench runs as two benches side by side, and the
-       model's fault is aimed at the row transfer_bend on the short transfer run.
+       model's fault is aimed at the row transfer_bend on the short transfer run. The clock is a
+       digital oscillator straight into the sequencer, which sets no analog breakpoint, and the
+       co-simulation's delay of 300 ps exceeds the largest step. The relative tolerance is 5e-4
+       (1e-3 moved the SFDR by 0.49 dB at ss_cold). The model bench runs its five
+       simulations side by side, and the longest project rows come first.
      - The CI run named in the README, with its wall and CPU time.

@@ -197,3 +197,14 @@ gave the figures below (the sfdr bench at ss_cold is the kept run of the table a
      - 85.441
 
 Every settle and offset moved by at most 1.1 uV and the SFDR by at most 0.26 dB.
+
+Each step run's wall time, from its run folder, was 152 s at 10 MS/s and 322 s at 1.25 MS/s at
+ss_cold before (two runs on the otherwise idle machine), and 70 s and 182 s with the kept
+settings (five runs at a time); at tt 67 s and 164 s. The sfdr bench at tt took 998 s before and
+451 s with the kept settings (eight and five runs at a time).
+
+A maximum step of 500 ps was tried once more with the kept settings (and a co-simulation delay of
+600 ps, above it): the step bench took 13 to 15% less CPU and moved settle by up to 4.1 uV, but the
+SFDR at ss_cold moved to 85.543 dB, 0.37 dB from before, so the maximum step stays at 250 ps. KLU
+was tried again on the step bench at ss_cold with the kept settings: the run had used over 5 minutes
+of CPU when it was stopped, against 93 s without it.
