@@ -51,8 +51,9 @@ The rate pins are named in the SDC only as the inputs other than clk and rst_n, 
 serves the one pin slow and a rate select of two pins or a two-bit port. A unit test reads it on a
 netlist with a two-bit rate port and checks that both bits are constrained.
 
-The figures below come from the flow bench in the ``.ci/run`` of commit e2873ab (the run named in the
-README), on the sequencer with its two-bit rate code; the run of commit 487e39b gave the same. The
+The figures below come from the flow bench in the ``.ci/run`` of commit 7583979 (the run named in the
+README), on the sequencer with its two-bit rate code; the runs of commits e2873ab and 487e39b gave
+the same. The
 first run of the flow, on the one-pin sequencer of commit cfc86c9, gave 1613 um2 in 91 cells and a
 hold slack of 0.063 ns at the fast corner, and took 114 s for ``make flow``.
 

@@ -58,7 +58,7 @@ and the model's agreement with the transistors is measured with the noise set to
 Results at tt
 -------------
 
-From the model bench at tt in the ``.ci/run`` on a clean clone of commit e2873ab, core extracted,
+From the model bench at tt in the ``.ci/run`` on a clean clone of commit 7583979, core extracted,
 with every held value read from the charge that the SAR keeps:
 
 .. list-table::
@@ -67,25 +67,28 @@ with every held value read from the charge that the SAR keeps:
    * - Parameter or figure
      - Value
    * - GAIN, OFFSET
-     - 0.99702, -0.056 mV
+     - 0.99704, -0.057 mV
    * - SQUARE, CUBE
-     - -7.3e-7 /V, -7.1e-4 /V^2
+     - 9.2e-7 /V, -7.2e-4 /V^2
    * - APERTURE
-     - 0.025 ns
+     - 0.006 ns
    * - SLEW, TAU, LAG
-     - 92 V/us, 7.40 ns, -22.7 ns
+     - 85 V/us, 7.30 ns, -22.2 ns
    * - NOISE (estimate)
      - 250 uV rms differential (233 uV from the loop in hold, 64 uV a side from the track)
    * - agree_mv, the largest difference over the 32 held values of the sfdr record
-     - 0.097 mV (the row allows 1 mV)
+     - 0.086 mV (the row allows 1 mV)
    * - sfdr_db and sndr_db of the model's record with noise
      - 70.7 dB and 64.4 dB (stretch rows 66 and 58 dB)
    * - the transistors' SFDR over the same record
-     - 87.3 dB
+     - 87.2 dB
 
 The time constant and the lag are fitted on the SAR's DAC voltage while its switches are closed,
 which now sits behind the SAR's input and top-plate switches, so they differ from those of the
-third build (4.83 ns and -6.9 ns).
+third build (4.83 ns and -6.9 ns). The aperture was 0.025 ns with the earlier analog clock, whose
+edges reached the sequencer 14 to 20 ps after the ideal instant; the digital clock puts the
+phases exactly 0.25 ns into each period (Simulation time, in doc/), and the aperture fell by that
+much.
 
 With 32 samples the noise alone puts its largest bin about 70 dB below the tone, so the model's
 SFDR on this record is set by the noise estimate, not by distortion.
@@ -95,9 +98,10 @@ Long records
 
 Records that are too long for the transistors run on the model, with the parameters of the typical
 corner: ``make records`` runs the model bench at tt, then benches/model.py records, which prints the
-figures below. They were run with the parameters that the model bench of the CI run named above
-wrote (its th_hold.params), which is what ``make records`` does after its own model bench, and took
-7.7 minutes:
+figures below. They were run with the parameters that the model bench of the CI run of commit e2873ab
+wrote (its th_hold.params: aperture 0.025 ns, slew rate 92 V/us, time constant 7.40 ns), which is
+what ``make records`` does after its own model bench, and took 7.7 minutes. They have not been
+rerun with the parameters above:
 
 .. list-table::
    :header-rows: 1

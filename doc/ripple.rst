@@ -57,7 +57,9 @@ The sweep and the amplitude runs below ran on the working tree just before commi
 differs from it only in the benches' time-step limit (500 ps), the harness's reset release
 (101.5 ns) and the hysteresis of the readout's switches. The bench now runs at 250 ps like the
 other whole-circuit benches, which moves its figures by less than 2 uV. The corner table below is
-the bench at 250 ps, whose ripple_mv equal those of the CI run of commit e2873ab.
+the bench at 250 ps, whose ripple_mv equal those of the CI run of commit e2873ab. The CI run of
+commit 7583979, with the digital clock and a relative tolerance of 5e-4, reads 0.248, 0.298 and
+0.132 mV at tt, ss_cold and ff_hot.
 
 .. list-table:: Sweep at ss_cold, 10 mVpp on vdda
    :header-rows: 1

@@ -46,11 +46,10 @@ charge that this SAR keeps once both of its switches are open, not from the T/H'
 
 ## Results
 
-The table is the result of a `.ci/run` on a clean clone of commit e2873ab on 2026-12-21, beside a
-copy of the shared folder, with CI=true. It ran `signoff run` on th_caps.toml, th_cmfb.toml,
-th_ota.toml and trackhold.toml, and each ended SIGNOFF PASS; the run exited 0. It took 60.4 minutes
-of wall time and 319 CPU-minutes on 8 cores, against the 30 minutes that CI aims at, while two other
-simulations shared the machine for much of it (see CI time below). In the Netlist column, "core
+The table is the result of a `.ci/run` on a clean clone of commit 7583979 on 2026-12-21, beside a
+copy of the shared folder, with CI=true, on the otherwise idle 8-core machine. It ran `signoff run`
+on th_caps.toml, th_cmfb.toml, th_ota.toml and trackhold.toml, and each ended SIGNOFF PASS; the run
+exited 0. It took 25.9 minutes of wall time and 182 CPU-minutes (see CI time below). In the Netlist column, "core
 extracted" means that th_ota, th_cmfb and th_caps are simulated as their extracted layouts
 (capacitance only, parallel fingers merged) and th_bias, th_switches, th_drivers and th_bootswitch
 as schematics with estimated junctions and wiring, with the routes between blocks estimated in
@@ -59,30 +58,30 @@ Every held value is the charge that the SAR keeps. doc/datasheet.rst gives every
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| settle: 0.5 V step, error of what the SAR keeps, both rates | at most 0.5 mV | 0.285 mV | ss_cold, 1.25 MS/s | core extracted | met |
+| settle: 0.5 V step, error of what the SAR keeps, both rates | at most 0.5 mV | 0.284 mV | ss_cold, 1.25 MS/s | core extracted | met |
 | sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 82.2 dB | ff_hot | core extracted | met (stretch 66 dB met) |
-| settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.491 mV | -40 C, sample 22 | core extracted | met |
+| settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.490 mV | -40 C, sample 22 | core extracted | met |
 | offset_sigma: input-referred, from those samples | at most 3 mV | 0.911 mV | -40 C | core extracted | met |
 | phase_margin: hold configuration | at least 55 deg | 59.9 deg | ff_hot | core extracted | met |
 | cm_phase_margin | at least 45 deg | 138.9 deg | ss_cold | core extracted | met |
 | power_fast: 10 MS/s | at most 0.8 mW | 0.461 mW | tt | core extracted | met |
 | power_ratio: 1.25 MS/s over 10 MS/s | at most 0.35 | 0.300 | tt | core extracted | met |
 | function_typical: from power-up, six DC levels from the first frame on | at most 3 mV | 1.51 mV | tt | core extracted | met |
-| function: the same at every corner | at most 3 mV | 1.56 mV | ss_cold | core extracted | met |
+| function: the same at every corner | at most 3 mV | 1.55 mV | ss_cold | core extracted | met |
 | bias_startup | at most 1 us | 0.560 us | ss_cold | schematic | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
-| model_agreement: model against transistors, 32 held values | at most 1 mV | 0.097 mV | tt | model and core extracted | met |
+| model_agreement: model against transistors, 32 held values | at most 1 mV | 0.086 mV | tt | model and core extracted | met |
 | model_sfdr, model_sndr (stretch): the model's record with its noise | at least 66 dB, 58 dB | 70.7 dB, 64.4 dB | tt | model | met |
 | flow_violations and the four slacks | 0, at least 0 ns | 0 violations; setup 1.217 and 1.681 ns, hold 0.227 and 0.067 ns (slow, fast) | hold at the fast Liberty corner | routed layout | met |
 | output_common_mode (project): step bench, both rates | at most 30 mV | 13.6 mV | ff_hot, 1.25 MS/s | core extracted | met |
-| output_common_mode_tone (project): sfdr bench | at most 30 mV | 10.5 mV | ss_cold | core extracted | met |
-| tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.934 mV | ss_cold, 10 MS/s | core extracted | met |
+| output_common_mode_tone (project): sfdr bench | at most 30 mV | 10.4 mV | ss_cold | core extracted | met |
+| tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.935 mV | ss_cold, 10 MS/s | core extracted | met |
 | overrange_recovery (project): after a rail-to-rail sample | at most 0.5 mV | 0.101 mV | ss_cold | core extracted | met |
-| supply_ripple (project): 10 mVpp at 50 MHz on vdda | at most 0.5 mV | 0.297 mV | ss_cold | core extracted | met |
-| device_stress (project): th_bootswitch, gate, drain and source | at most 1.65 V | 1.426 V | ff_hot, -40 C | schematic, th_caps extracted | met |
-| transfer_bend (project): the model's static transfer against its end-point line | at most 0.5 mV | 0.034 mV | tt | core extracted | met |
+| supply_ripple (project): 10 mVpp at 50 MHz on vdda | at most 0.5 mV | 0.298 mV | ss_cold | core extracted | met |
+| device_stress (project): th_bootswitch, gate, drain and source | at most 1.65 V | 1.409 V | ff_hot, -40 C | schematic, th_caps extracted | met |
+| transfer_bend (project): the model's static transfer against its end-point line | at most 0.5 mV | 0.035 mV | tt | core extracted | met |
 | replica_startup (project) | at most 1.15 us | 1.098 us | ss_cold | schematic | met |
-| reference_power (project) | at most 5 uW | 0.449 uW | tt | core extracted | met |
+| reference_power (project) | at most 5 uW | 0.448 uW | tt | core extracted | met |
 | ota_energy_per_sample, ota_energy_per_sample_slowest (project): at 1.25 MS/s and 156.25 kS/s against 10 MS/s | at most 5% | 0.22%, 0.15% | tt | core extracted | met |
 | th_ota: phase_margin, on a bench whose cells are all drawn | at least 55 deg | 59.9 deg | ff_hot | th_ota, th_cmfb, th_caps extracted | met |
 | th_cmfb: cm_gain, dm_gain | at least 0.68, within 1 mV | 0.708, 0.0053 mV | ff_hot | extracted | met |
@@ -93,20 +92,21 @@ schematic in LVS. The planted faults are caught: the sequencer with a nine-cycle
 (sequencer_bench, 16015 failures), the tail gate line's copy of the tail one digit short in th_bias
 (phase_margin, 34.9 deg at ss_cold), th_caps with its plate vias drawn on the p side only (LVS), and
 the boost capacitor's bottom plate on vssa in th_bootswitch, which moves the model's static
-parameters (transfer_bend, 52.8 mV). The open items in signoff/pending are the sampler's layout,
-later work of the specification, and the CI time below.
+parameters (transfer_bend, 52.8 mV). The open item in signoff/pending is the sampler's layout,
+later work of the specification.
 
 ### CI time
 
-CI did not come within 30 minutes. Its spec check of trackhold took 55 minutes, with two other
-ngspice runs sharing the 8 cores for much of it, and the configurations of the drawn blocks ran
-beside it. The whole-circuit transient became dearer in this build: the SAR's charge readout adds
-about 30% to every run (the step bench at tt took 129 s of CPU with it and 99 s without), and the
-step bench holds five frames instead of three, so the 60 mismatch runs alone take about two hours
-of CPU. The cheaper time step and the split of the power bench (doc/simulation_time.rst) gave back
-less than that. The runs that came last were the model bench (20 minutes, started after the 73 runs
-of the locked rows before it), the three ripple runs (11 minutes each) and power_slowest, which
-took 13 minutes on the loaded machine, over the 12 minutes that one run may take.
+CI came within the 30 minutes that it aims at: 25.9 minutes and 182 CPU-minutes in the run named
+above, and 29.5 minutes and 204 CPU-minutes in the same check of commit 64cf1f6 (the same circuit
+and benches) half an hour before it, on the same idle machine. The spec check of trackhold took 23
+minutes, then its three planted faults 2.4 minutes, the longest of them the transfer run with the
+boost capacitor's bottom plate on vssa. Each whole-circuit run costs about half of what it did
+(doc/simulation_time.rst): the clock is a digital oscillator straight into the sequencer, which
+sets no analog breakpoint at its edges, and the relative tolerance is 5e-4 instead of 1e-4. The
+model bench runs its five simulations side by side, so it lasts as long as its tone record, and the
+longest of the project's rows start first. The 60 mismatch runs of the step bench are still half of
+the CPU time.
 
 ## Running and testing
 
@@ -126,18 +126,16 @@ they run, then one line of figures a run, one line a row with its worst value, a
 saying that this is no sign-off and which blocks are still schematics. At tt it prints, for example:
 
 ```
-step tt slow=0: settle_mv=0.035367, offset_mv=-0.10954, negative_mv=-498.45, settle_core_mv=0.031109, start_mv=30.389, cm_error_mv=12.149, vbp_kick_mv=0.43618
-sfdr tt: sfdr_db=87.258, sfdr_core_db=94.278, sum_min_v=0.026728, cm_error_mv=6.7663
-row settle, met on the schematic: 0.0434314 mV (at most 0.5) at tt slow=1; 2 values from 0.035367 to 0.043431
+step tt slow=0: settle_mv=0.035208, offset_mv=-0.11048, negative_mv=-498.46, settle_core_mv=0.031193, start_mv=30.459, cm_error_mv=12.076, vbp_kick_mv=0.43741
+sfdr tt: sfdr_db=87.216, sfdr_core_db=94.945, sum_min_v=0.026746, cm_error_mv=6.7536
+row settle, met on the schematic: 0.0425723 mV (at most 0.5) at tt slow=1; 2 values from 0.035208 to 0.042572
 Not a sign-off. Schematic of th_drivers, th_bootswitch, th_switches, th_bias; runs in build/signoff/trackhold.sim.step+sfdr+function+power+power_slowest/spec
 ```
 
-On commit e2873ab `make sim` at tt took 14.5 minutes of wall time and 43 CPU-minutes on the 8-core
-machine, with another simulation sharing it for part of the time, against the 10 minutes aimed at.
-Its longest runs were the sfdr bench (3.5 us simulated, 14.4 minutes) and power_slowest (7 us,
-10.3 minutes), with the step bench at 2.4 and 6.3 minutes (10 and 1.25 MS/s), power 7.7 and
-function 3.8 minutes. The curves of doc/ (`make plots`, doc/datasheet.rst) come from these
-runs.
+On commit 7583979 `make sim` at tt took 7.1 minutes of wall time and 22.5 CPU-minutes on the
+otherwise idle 8-core machine. Its longest run was the sfdr bench (3.5 us simulated, 7.0 minutes),
+with power_slowest at 5.0, power 4.1, the step bench 1.4 and 3.2 (10 and 1.25 MS/s) and function
+2.0 minutes. The curves of doc/ (`make plots`, doc/datasheet.rst) come from these runs.
 
 ## Tools
 
