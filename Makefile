@@ -4,7 +4,7 @@ CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(wildcard si
 CORNER ?= tt
 JOBS ?= 6
 WHOLE := step sfdr function power power_slowest
-LAYOUTS := th_caps th_cmfb th_ota
+LAYOUTS := th_caps th_cmfb th_ota th_switches th_bootswitch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl layout merged png plots unit sim bench signoff test sequencer flow model records crossed ripple-sweep clean

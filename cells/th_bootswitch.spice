@@ -6,7 +6,6 @@ xsample in boost out vssa sg13_lv_nmos w=24u l=0.13u ng=4 $ shortest L has the l
 
 * boost capacitor and its bottom plate
 xboost top bottom cap_cmim w=23u l=23u $ 0.8 pF, about 10x the boosted-node load
-cbottom bottom vssa 80f $ MIM plate to substrate, 10%
 xbottom_in in boost bottom vssa sg13_lv_nmos w=2u l=0.13u $ carries only the plate charge
 xbottom_rst bottom track_b vssa vssa sg13_lv_nmos w=4u l=0.13u $ outpulls xbottom_in at the hold edge
 
@@ -18,7 +17,6 @@ xbottom_clamp in track bottom vssa sg13_lv_nmos w=1u l=0.13u
 
 * charging in hold
 xcharge top boost vdda top sg13_lv_pmos w=3u l=0.13u $ well on the top plate, the highest node
-ctop top vssa 4f $ wire and n-well
 
 * top plate onto the switch gate in track
 xconnect top pgate boost top sg13_lv_pmos w=4u l=0.13u
@@ -32,6 +30,5 @@ xpgate_hi pgate track vdda vdda sg13_lv_pmos w=1u l=0.13u $ off in hold
 xprotect boost vdda discharge vssa sg13_lv_nmos w=3u l=0.5u $ long for low Vth, so its source stays high
 xdischarge discharge track_b vssa vssa sg13_lv_nmos w=1u l=0.5u $ slow, so the bottom plate falls first
 xdischarge_hi discharge track_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u $ parks the cascode source at vdda in track
-cboost boost vssa 5f $ wire
 
 .ends th_bootswitch

@@ -27,9 +27,4 @@ xreset_pp outp clear_b vcm vdda sg13_lv_pmos w=60u l=0.3u ng=10
 xreset_nn outn clear vcm vssa sg13_lv_nmos w=60u l=0.5u ng=10
 xreset_pn outn clear_b vcm vdda sg13_lv_pmos w=60u l=0.3u ng=10
 
-* wiring
-cplate_p plate_p vssa 10f $ wire
-cplate_n plate_n vssa 10f $ wire
-cvcm vcm vssa 10f $ wire
-
 .ends th_switches

@@ -142,6 +142,15 @@ Blocks
      - th_cmfb alone with both second-stage load gates on cmfb: refresh, then a 50 mV
        common-mode and a 100 mV differential step
      - cm_gain, dm_gain_mv
+   * - switches_ron
+     - th_switches alone, twice: one in hold with 10 uA pushed through each flip switch while the
+       output sweeps 0.35 to 0.85 V, one in clear with 10 uA through each output reset at vcm
+     - flip_ron_ohm and reset_ron_ohm (the worse side), and each side's
+   * - ron
+     - th_bootswitch alone, 40 ns hold and track cycles; the input steps by 100 mV from 0.35 to
+       0.85 V, one level a cycle, with the output held 5 mV below it, and the current over the
+       last 2 ns of each track gives the on-resistance
+     - ron_min_ohm, ron_max_ohm, ron_spread_pct
    * - caps
      - th_caps alone, AC at 1 MHz
      - cap_p_ff, cap_n_ff, cap_diff_ff and each node's capacitance to vssa

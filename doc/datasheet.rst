@@ -414,13 +414,14 @@ sfdr record. The model's equations, parameters and long records are in doc/model
 Area and layout
 ---------------
 
-th_ota with its gating switches, th_cmfb and th_caps are drawn by one Magic script each
+th_ota with its gating switches, th_cmfb, th_caps, th_switches and th_bootswitch are drawn by one
+Magic script each
 (layout/CELL.tcl) from the kit's device generators, and ``make layout`` writes their GDS into
 build/layout/. Each has a configuration of kind analog in signoff/ with zero DRC errors in the
 kit's KLayout deck, an LVS match, a capacitance-only extraction and one row on that block alone.
-The whole-circuit benches simulate the three extracted netlists at every corner, with each device's
-parallel fingers merged (doc/benches.rst). th_bias, th_switches, th_drivers and th_bootswitch are
-still schematics with estimated junction areas and wiring, and the routes between blocks are
+The whole-circuit benches simulate the five extracted netlists at every corner, with each device's
+parallel fingers merged (doc/benches.rst). th_bias and th_drivers are still schematics with
+estimated junction areas and wiring, and the routes between blocks are
 estimates in th_core (doc/wire_loads.rst compares them with the extraction).
 
 .. list-table::
@@ -446,20 +447,38 @@ estimates in th_core (doc/wire_loads.rst compares them with the extraction).
      - 1443 um2
      - common-mode sense gain, and cmfb's response to a differential step
      - sense capacitors side by side, cmfb on the axis, refresh switches mirrored
+   * - th_switches
+     - 943 um2 (41.3 x 22.8 um)
+     - on-resistance of the flip switches over the output range and of the output reset at vcm
+     - the n side the mirror image of the p side; each summing-node switch beside its half-size
+       dummy nearest the axis; flip and reset switches of the two sides as mirror pairs, each
+       device in its own guard ring
+   * - th_bootswitch
+     - 1129 um2 (24.2 x 46.6 um)
+     - on-resistance spread of the sampling switch in track over inputs of 0.35 to 0.85 V at
+       ss_cold
+     - NMOS row below, PMOS row above with xcharge and xconnect in their own n-well on the top
+       plate, the boosted node in the routing channels between them, the 23 x 23 um MIM on top;
+       drawn so that the two instances in the core are mirror images
    * - th_sequencer
      - 2225 um2 of standard cells (124 cells), core 71.5 x 68.0 um
      - the flow's violations and slacks
      - OpenROAD flow, sg13g2_stdcell (doc/flow.rst)
 
 The analog areas are the bounding boxes that signoff reports. The top level is not drawn, so the
-area of the whole IP is not known. The pictures are doc/th_ota.png, doc/th_cmfb.png and
-doc/th_caps.png (``make png``).
+area of the whole IP is not known. The five drawn blocks take 20916 um2, with th_bootswitch twice.
+The pictures are doc/th_ota.png, doc/th_cmfb.png, doc/th_caps.png, doc/th_switches.png and
+doc/th_bootswitch.png (``make png``).
 
 .. image:: th_ota.png
 
 .. image:: th_cmfb.png
 
 .. image:: th_caps.png
+
+.. image:: th_switches.png
+
+.. image:: th_bootswitch.png
 
 Device voltages
 ---------------
@@ -503,13 +522,13 @@ Average power against rate. The line is the always-on power plus a fixed energy 
 
 .. image:: core.png
 
-th_ota, th_cmfb and th_caps at one scale.
+th_ota, th_cmfb, th_caps, th_switches and th_bootswitch at one scale.
 
 Not yet built
 -------------
 
-The full sampler (th_bootswitch, th_switches, th_drivers and th_bias) is not drawn, so those blocks
-are simulated as schematics with estimated junctions and wiring. The step, output common-mode and
+th_drivers and th_bias are not drawn, so those blocks are simulated as schematics with estimated
+junctions and wiring, and the routes between blocks are estimates in th_core. The step, output common-mode and
 tail-kick rows are judged at 10 and 1.25 MS/s. The step bench at 156.25 kS/s was run once at tt,
 outside CI, on the circuit of commit 3d24d31 and before the SAR's bottom-plate input (settle_mv
 0.024 mV); it was not run again. The KLayout DRC of the sequencer's layout runs without the density

@@ -314,6 +314,29 @@ Drawing
        (SG13G2 Process Specification, section 2.12).
      - Rows of 880 to 1120 fF, the kit's spread and 2% of the array's own. They were set before
        the cell's configuration first ran in full.
+   * - th_switches: 80 M2.b errors.
+     - The Metal2 bars that join the gate pads of the long-channel devices ran 0.105 um from the
+       ends of the contact stripes.
+     - The bars sit 0.18 to 0.47 um beyond the active area.
+   * - th_bootswitch: pSD.i and pSD.j errors.
+     - One gate contact of a device was turned off, and the generator's guard ring assumes both.
+     - Both gate contacts, joined on Metal1.
+   * - th_bootswitch: M2.b errors on the short devices.
+     - The generator's Metal2 source and drain strips came too close to its Metal2 gate pads.
+     - The generator's vias are off (viasrc, viadrn, viagate 0) and the script draws its own via1
+       and stubs.
+   * - th_bootswitch: M2.c1 errors.
+     - The Metal2 stubs ended at the centre of a via1, which left the via no end cap.
+     - Each stub starts 0.15 um behind its via.
+   * - th_bootswitch: four M1.b errors at the sampling switch's gate bar.
+     - Not traced; they went with the fix for pSD.i and pSD.j.
+     - None of its own.
+   * - The model's planted fault, the boost capacitor's bottom plate written on vssa in the
+       schematic of th_bootswitch, would no longer reach the whole circuit.
+     - The whole-circuit benches simulate the drawn th_bootswitch's extraction, and the schematic's
+       line that the patch changes lost its context with the ideal capacitors.
+     - A slip made in both views, xbottom_in from vssa instead of the input, with signoff
+       rebuilding the layout and its extraction: transfer_bend reads 7.07 mV at tt.
 
 Logic flow
 ----------

@@ -161,15 +161,18 @@ the transistors' SFDR at tt, which the sfdr row judges at every corner, and the 
 SFDR at tt nearly as it was. Neither slip was run at another corner, and neither is a planted
 fault.
 
-The planted fault of the model is tests/faults/boost_bottom_grounded.patch: the boost capacitor's
-bottom plate written on vssa, so the switch's gate never rises above vdda. The switch then stops
-conducting near the top of the input range and its resistance depends steeply on the input, which
-bends the static transfer that the model takes from its block runs. Run through the whole model
-bench on commit 667f23e it gave agree_mv = 27.4 mV, with the model's sfdr_db at 25.3 dB (the
-transistors' 24.3 dB). That bench simulates 3.5 us of tone record and ran alone at the end of CI
-for 13 minutes, so the fault is now aimed at the row transfer_bend, which judges one of the model's
-parameters from its short transfer run: the largest distance of the fitted cubic from the line
-through its ends at -0.5 and +0.5 V, at most 0.5 mV at tt, where the model is parameterised. The
-transfer run of signoff's fault check in the CI run named above gave bend_mv = 52.8 mV (gain 1.079,
-cube -0.99 /V^2, aperture -0.63 ns), against 0.034 mV unpatched, and signoff counts the fault as
-caught.
+The planted fault of the model is tests/faults/bottom_switch_on_vssa.patch: th_bootswitch's
+bottom-plate switch xbottom_in written and drawn from vssa instead of the input, so in track the
+boost capacitor's bottom plate stays at vssa and the switch's gate never rises above vdda. The
+switch's resistance then depends steeply on the input, which bends the static transfer that the
+model takes from its block runs. The fault is aimed at the row transfer_bend, which judges one of
+the model's parameters from the short transfer run: the largest distance of the fitted cubic from
+the line through its ends at -0.5 and +0.5 V, at most 0.5 mV at tt, where the model is
+parameterised. The whole model bench, with its 3.5 us tone record, ran alone at the end of CI for
+13 minutes when the fault was aimed at it. th_bootswitch is drawn, so the slip is made in the
+schematic and in the layout alike, and signoff rebuilds the layout and its extraction before the
+run. On a copy of the working tree before commit, the transfer run at tt with the fault gave
+bend_mv = 7.07 mV (gain 1.0069, cube -0.147 /V^2, aperture -0.22 ns), against 0.035 mV unpatched.
+An earlier fault, the boost capacitor's bottom plate written on vssa in the schematic (52.8 mV on
+the schematic of th_bootswitch), no longer reaches the whole circuit, which simulates the drawn
+block's extraction.

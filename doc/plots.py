@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-DRAWN = ("th_ota", "th_cmfb", "th_caps")
+DRAWN = ("th_ota", "th_cmfb", "th_caps", "th_switches", "th_bootswitch")
 LIMITS = os.path.join(ROOT, "signoff", "trackhold.limits.toml")
 RATES = (("fast_mw", 10e6), ("slow_mw", 1.25e6), ("slowest_mw", 156.25e3))
 RATE_NAMES = {"0": "10 MS/s", "1": "1.25 MS/s"}
@@ -403,7 +403,7 @@ def draw_core():
     axes.set_xlabel("um")
     axes.set_ylabel("um")
     axes.set_title("Drawn core, one scale")
-    finish(plt, fig, "make layout: build/layout/th_ota.gds, th_cmfb.gds, th_caps.gds, drawn by KLayout", "core.png")
+    finish(plt, fig, "make layout: build/layout/CELL.gds of each drawn block, drawn by KLayout", "core.png")
 
 
 def main(argv):

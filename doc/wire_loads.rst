@@ -97,6 +97,36 @@ Estimates inside the drawn cells
      - none
      - 33.8 fF each
      - 13.5 fF each
+   * - th_switches
+     - plate_p, plate_n
+     - 10 fF each
+     - 10.7 fF each
+     - 0.43 fF each (7.75 fF of it to its own output)
+   * - th_switches
+     - vcm
+     - 10 fF
+     - 61.1 fF
+     - 6.2 fF (19.4 fF to each output)
+   * - th_switches
+     - outp, outn (inside the cell)
+     - none
+     - 37.7 fF each
+     - 2.5 fF each
+   * - th_bootswitch
+     - boost
+     - 5 fF
+     - 10.2 fF
+     - 3.9 fF (2.2 fF to top, 2.0 fF to track)
+   * - th_bootswitch
+     - top
+     - 4 fF (wire and n-well)
+     - 12.7 fF
+     - 4.2 fF, without the n-well of xcharge and xconnect, which Magic does not extract
+   * - th_bootswitch
+     - bottom
+     - 80 fF (10% of the MIM)
+     - 22.9 fF
+     - 13.7 fF
 
 The MIM bottom plate is Metal5, high above the substrate, so the old 10% plate estimate was about
 three times too large. The first-stage outputs d1p and d1n carry about 18 fF more than estimated,

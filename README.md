@@ -50,9 +50,9 @@ The table is the result of a `.ci/run` on a clean clone of commit 7583979 on 202
 copy of the shared folder, with CI=true, on the otherwise idle 8-core machine. It ran `signoff run`
 on th_caps.toml, th_cmfb.toml, th_ota.toml and trackhold.toml, and each ended SIGNOFF PASS; the run
 exited 0. It took 25.9 minutes of wall time and 182 CPU-minutes (see CI time below). In the Netlist column, "core
-extracted" means that th_ota, th_cmfb and th_caps are simulated as their extracted layouts
-(capacitance only, parallel fingers merged) and th_bias, th_switches, th_drivers and th_bootswitch
-as schematics with estimated junctions and wiring, with the routes between blocks estimated in
+extracted" means that th_ota, th_cmfb, th_caps, th_switches and th_bootswitch are simulated as
+their extracted layouts (capacitance only, parallel fingers merged) and th_bias and th_drivers as
+schematics with estimated junctions and wiring, with the routes between blocks estimated in
 th_core. signoff prints such a run as "met on the schematic", since not every block is drawn.
 Every held value is the charge that the SAR keeps. doc/datasheet.rst gives every row at each corner.
 
@@ -78,7 +78,7 @@ Every held value is the charge that the SAR keeps. doc/datasheet.rst gives every
 | tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.935 mV | ss_cold, 10 MS/s | core extracted | met |
 | overrange_recovery (project): after a rail-to-rail sample | at most 0.5 mV | 0.101 mV | ss_cold | core extracted | met |
 | supply_ripple (project): 10 mVpp at 50 MHz on vdda | at most 0.5 mV | 0.298 mV | ss_cold | core extracted | met |
-| device_stress (project): th_bootswitch, gate, drain and source | at most 1.65 V | 1.409 V | ff_hot, -40 C | schematic, th_caps extracted | met |
+| device_stress (project): th_bootswitch, gate, drain and source | at most 1.65 V | 1.409 V | ff_hot, -40 C | th_bootswitch, th_caps and th_switches extracted, th_drivers schematic | met |
 | transfer_bend (project): the model's static transfer against its end-point line | at most 0.5 mV | 0.035 mV | tt | core extracted | met |
 | replica_startup (project) | at most 1.15 us | 1.098 us | ss_cold | schematic | met |
 | reference_power (project) | at most 5 uW | 0.448 uW | tt | core extracted | met |
@@ -86,14 +86,18 @@ Every held value is the charge that the SAR keeps. doc/datasheet.rst gives every
 | th_ota: phase_margin, on a bench whose cells are all drawn | at least 55 deg | 59.9 deg | ff_hot | th_ota, th_cmfb, th_caps extracted | met |
 | th_cmfb: cm_gain, dm_gain | at least 0.68, within 1 mV | 0.708, 0.0053 mV | ff_hot | extracted | met |
 | th_caps: cap_p and cap_n, cap_diff | 880 to 1120 fF, at most 2 fF | 911 to 1110 fF, 0 fF | ff_hot, ss_cold | extracted | met |
+| th_switches: flip_ron over 0.35 to 0.85 V, reset_ron at vcm | at most 1 kOhm, 300 ohm | 797 ohm, 250 ohm | ss_cold | extracted | met |
+| th_bootswitch: ron_spread of the sampling switch over 0.35 to 0.85 V | at most 40% | 30.4% | ss_cold | extracted | met |
 
-DRC (the kit's KLayout deck) finds no error in th_ota, th_cmfb or th_caps, and each matches its
-schematic in LVS. The planted faults are caught: the sequencer with a nine-cycle OTA pulse
-(sequencer_bench, 16015 failures), the tail gate line's copy of the tail one digit short in th_bias
-(phase_margin, 34.9 deg at ss_cold), th_caps with its plate vias drawn on the p side only (LVS), and
-the boost capacitor's bottom plate on vssa in th_bootswitch, which moves the model's static
-parameters (transfer_bend, 52.8 mV). The open item in signoff/pending is the sampler's layout,
-later work of the specification.
+DRC (the kit's KLayout deck) finds no error in th_ota, th_cmfb, th_caps, th_switches or
+th_bootswitch, and each matches its schematic in LVS. Their areas are 10575, 1443, 5698, 943 and
+1129 um2, 20916 um2 with th_bootswitch twice (doc/datasheet.rst, Area and layout). The planted
+faults are caught: the sequencer with a nine-cycle OTA pulse (sequencer_bench, 16015 failures),
+the tail gate line's copy of the tail one digit short in th_bias (phase_margin, 34.9 deg at
+ss_cold), th_caps with its plate vias drawn on the p side only (LVS), th_switches with its loop
+over each device's contacts one short, which leaves every outermost contact off its track (LVS),
+and th_bootswitch's bottom-plate switch written and drawn from vssa instead of the input, which
+moves the model's static parameters (transfer_bend). signoff/pending holds no open item.
 
 ### CI time
 
