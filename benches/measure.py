@@ -60,11 +60,17 @@ def read_waves(path):
             values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number") from None
+        # Time points closer than the printed digits (ngspice's smallest steps at a hard edge)
+        # print alike, and the later one stands for them.
+        time = columns["time"]
+        if time and values[0] == time[-1]:
+            for name, value in zip(names, values):
+                columns[name][-1] = value
+            continue
+        if time and values[0] < time[-1]:
+            raise MeasureError(f"{path}:{number}: time does not increase")
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
     if any(not math.isfinite(value) for values in columns.values() for value in values):
         raise MeasureError(f"{path} holds a value that is not finite")
     return columns

@@ -184,6 +184,14 @@ Benches
      - In the long track of a slow or slowest frame (k = 12 to N - 8) the sampler sleeps and any
        output change fails instead, and the stimulus waits whole periods in one step: 55 s, with
        the planted nine-cycle OTA pulse still caught (16015 failures).
+   * - With th_switches and th_bootswitch extracted, one of the 60 mismatch runs of the step bench
+       (ss_cold, -40 C, sample 13) gave no value: measure.py found that time did not increase in
+       its step.dat.
+     - At the 2 ns edge where the harness hands the phases from their reset levels to the bridges,
+       ngspice took steps closer than wrdata's ten printed digits, so three rows carried the same
+       time.
+     - measure.py keeps the last of rows that print the same time and still fails on a time that
+       falls; the run reads settle 0.232 mV and offset 0.577 mV.
 
 Idle state, bias lines and output common mode
 ---------------------------------------------

@@ -133,6 +133,17 @@ class ReadWaves(unittest.TestCase):
         with self.assertRaisesRegex(measure.MeasureError, "finite"):
             measure.read_waves(path)
 
+    def test_falling_time_fails(self):
+        path = write(" time outd\n 0 1\n 2e-9 2\n 1e-9 3\n 3e-9 4\n")
+        with self.assertRaisesRegex(measure.MeasureError, "time does not increase"):
+            measure.read_waves(path)
+
+    def test_repeated_time_keeps_the_later_row(self):
+        path = write(" time outd\n 0 1\n 1.99999887e-09 2\n 1.99999887e-09 3\n 1.99999887e-09 5\n 3e-9 4\n")
+        data = measure.read_waves(path)
+        self.assertEqual(data["time"], [0.0, 1.99999887e-09, 3e-9])
+        self.assertEqual(data["outd"], [1.0, 5.0, 4.0])
+
     def test_reads_columns(self):
         path = write(" time            v(a)            outd\n 0.0e+00 1.0e+00 2.0e+00\n 1.0e-09 3.0e+00 4.0e+00\n 2.0e-09 5.0e+00 6.0e+00\n")
         data = measure.read_waves(path)
