@@ -161,10 +161,10 @@ fall of sample, that figure is named so (settle_core_mv, sfdr_core_db).
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the ``.ci/run`` on a clean clone of commit 7583979 on 2026-12-21, which
-ran signoff on every configuration and ended SIGNOFF PASS for each. In that run th_ota, th_cmfb and
-th_caps are simulated as their extracted layouts (capacitance only, with each device's parallel
-fingers merged) and th_bias, th_switches, th_drivers and th_bootswitch as schematics with estimated
+Every figure below comes from the ``.ci/run`` on a clean clone of commit 5b367f7 on 2026-12-21, which
+ran signoff on every configuration and ended SIGNOFF PASS for each. In that run th_ota, th_cmfb,
+th_caps, th_switches and th_bootswitch are simulated as their extracted layouts (capacitance only,
+with each device's parallel fingers merged) and th_bias and th_drivers as schematics with estimated
 junctions and wiring, which the table calls "core extracted". Every held value is the charge that
 the SAR of the benches keeps (Interface to the SAR).
 
@@ -179,45 +179,45 @@ the SAR of the benches keeps (Interface to the SAR).
      - Netlist
    * - settle: 0.5 V step, error of what the SAR keeps, 10 MS/s / 1.25 MS/s
      - at most 0.5 mV
-     - 0.035 / 0.043 mV
-     - 0.265 / 0.284 mV
-     - 0.055 / 0.096 mV
+     - 0.034 / 0.043 mV
+     - 0.264 / 0.283 mV
+     - 0.056 / 0.096 mV
      - core extracted
    * - sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s
      - at least 60 dB (stretch 66)
-     - 87.2 dB
-     - 85.4 dB
-     - 82.2 dB
+     - 87.5 dB
+     - 86.6 dB
+     - 82.5 dB
      - core extracted
    * - settle_mismatch: each of 30 samples at ss, 1.08 V, -40 / 85 C
      - at most 1 mV
      - 
-     - 0.190 to 0.490 / 0.116 to 0.158 mV
+     - 0.187 to 0.488 / 0.116 to 0.160 mV
      - 
      - core extracted
    * - offset_sigma: input-referred, untrimmed, -40 / 85 C
      - at most 3 mV
      - 
-     - 0.911 / 0.892 mV
+     - 0.934 / 0.906 mV
      - 
      - core extracted
    * - phase_margin: OTA, hold configuration
      - at least 55 deg
-     - 64.4 deg
+     - 64.5 deg
      - 71.7 deg
-     - 59.9 deg
+     - 60.0 deg
      - core extracted
    * - cm_phase_margin
      - at least 45 deg
-     - 139.3 deg
-     - 138.9 deg
-     - 141.4 deg
+     - 139.2 deg
+     - 138.8 deg
+     - 141.3 deg
      - core extracted
    * - function: six DC levels from power-up, largest error
      - at most 3 mV
-     - 1.51 mV
-     - 1.55 mV
-     - 1.49 mV
+     - 1.56 mV
+     - 1.60 mV
+     - 1.56 mV
      - core extracted
    * - bias_startup
      - at most 1 us
@@ -227,19 +227,19 @@ the SAR of the benches keeps (Interface to the SAR).
      - schematic
    * - power_fast: 10 MS/s
      - at most 0.8 mW
-     - 0.461 mW
+     - 0.464 mW
      - 
      - 
      - core extracted
    * - power_ratio: 1.25 MS/s over 10 MS/s
      - at most 0.35
-     - 0.300
+     - 0.299
      - 
      - 
      - core extracted
    * - model_agreement: model against transistors, 32 held values
      - at most 1 mV
-     - 0.086 mV
+     - 0.084 mV
      - 
      - 
      - model and core extracted
@@ -285,40 +285,40 @@ the SAR of the benches keeps (Interface to the SAR).
      - Netlist
    * - output_common_mode: step bench, 10 MS/s / 1.25 MS/s
      - at most 30 mV
-     - 12.08 / 12.13 mV
-     - 11.95 / 11.95 mV
-     - 13.47 / 13.57 mV
+     - 12.22 / 12.27 mV
+     - 12.26 / 12.26 mV
+     - 13.55 / 13.66 mV
      - core extracted
    * - output_common_mode_tone: sfdr bench
      - at most 30 mV
-     - 6.75 mV
-     - 10.45 mV
-     - 6.18 mV
+     - 6.89 mV
+     - 10.75 mV
+     - 6.26 mV
      - core extracted
    * - tail_gate_kick: 10 MS/s / 1.25 MS/s
      - at most 2 mV
-     - 0.44 / 0.44 mV
-     - 0.93 / 0.36 mV
-     - 0.60 / 0.60 mV
+     - 0.45 / 0.45 mV
+     - 0.94 / 0.35 mV
+     - 0.62 / 0.62 mV
      - core extracted
    * - overrange_recovery: after a rail-to-rail sample
      - at most 0.5 mV
-     - 0.0008 mV
-     - 0.101 mV
-     - 0.0002 mV
+     - 0.0039 mV
+     - 0.104 mV
+     - 0.0011 mV
      - core extracted
    * - supply_ripple: 10 mVpp at 50 MHz on vdda
      - at most 0.5 mV
      - 0.248 mV
-     - 0.298 mV
+     - 0.297 mV
      - 0.132 mV
      - core extracted
    * - device_stress: th_bootswitch, gate, drain and source, -40 / 27 / 85 C
      - at most 1.65 V
-     - 1.290 / 1.290 / 1.286 V
-     - 1.305 / 1.263 / 1.218 V
-     - 1.409 / 1.407 / 1.404 V
-     - schematic, th_caps extracted
+     - 1.305 / 1.307 / 1.305 V
+     - 1.162 / 1.167 / 1.172 V
+     - 1.437 / 1.430 / 1.426 V
+     - th_bootswitch, th_caps and th_switches extracted
    * - transfer_bend: the model's static transfer
      - at most 0.5 mV
      - 0.035 mV
@@ -333,7 +333,7 @@ the SAR of the benches keeps (Interface to the SAR).
      - schematic
    * - reference_power: vcm and vcmi at 1.25 MS/s
      - at most 5 uW
-     - 0.448 uW
+     - 0.456 uW
      - 
      - 
      - core extracted
@@ -351,8 +351,8 @@ th_caps holds 911 to 1110 fF a side with no difference between the sides (880 to
 2 fF apart). Each drawn block passes DRC and LVS.
 
 Other figures of the same run: DC gain of the OTA 56.9 dB at ff_hot and 63.1 dB at ss_cold, the
-loop's unity-gain frequency 49.9 MHz at ss_cold and 72.1 MHz at ff_hot, an input-referred offset of
--0.11 mV at tt, and an SFDR on the T/H's own output at the fall of sample of 94.9, 81.4 and 92.3 dB
+loop's unity-gain frequency 49.6 MHz at ss_cold and 71.8 MHz at ff_hot, an input-referred offset of
+-0.11 mV at tt, and an SFDR on the T/H's own output at the fall of sample of 95.0, 81.0 and 92.7 dB
 at tt, ss_cold and ff_hot. The boosted gate of th_bootswitch stands 2.02 V above its bulk at ff_hot
 (Device voltages).
 
@@ -362,7 +362,7 @@ Power by rate
 From the power and power_slowest benches at tt in the same run, with the tone at the input. The
 power counts vdda, vcm and vcmi over one whole frame. The energy per sample is the vdda energy above
 the always-on level over one OTA pulse. The 10 MS/s figures are those of the power bench; the
-power_slowest bench gives 0.461 mW and 35.53 pJ there.
+power_slowest bench gives 0.464 mW and 35.67 pJ there.
 
 .. list-table::
    :header-rows: 1
@@ -375,20 +375,20 @@ power_slowest bench gives 0.461 mW and 35.53 pJ there.
    * - 10 MS/s
      - 00
      - 16 cycles
-     - 0.461 mW
-     - 35.53 pJ
+     - 0.464 mW
+     - 35.66 pJ
    * - 1.25 MS/s
      - 01
      - 128 cycles
      - 0.139 mW
-     - 35.60 pJ
+     - 35.74 pJ
    * - 156.25 kS/s
      - 10
      - 1024 cycles
      - 0.098 mW
-     - 35.48 pJ
+     - 35.61 pJ
 
-The OTA's currents just before the hold are 485 uA at 10 MS/s and 468 uA at 1.25 MS/s. The
+The OTA's currents just before the hold are 489 uA at 10 MS/s and 473 uA at 1.25 MS/s. The
 always-on level, the bias generator and leakage, is 92.4 uW, so at 156.25 kS/s it is 94% of the
 power.
 
@@ -406,9 +406,9 @@ Model
 
 model/th_hold.sv is a real-number SystemVerilog model of the hold for simulating the ADC around
 it. Its parameters come from block runs at the corner being simulated (the model bench), and at tt
-they are a gain of 0.99704, an offset of -0.057 mV, a cubic term of -7.2e-4 /V^2, an aperture of
-0.006 ns after the fall of track_early, a slew rate of 85 V/us, a time constant of 7.30 ns and a
-noise of 250 uV rms. It agrees with the transistors within 0.086 mV over the 32 held values of the
+they are a gain of 0.99691, an offset of -0.056 mV, a cubic term of -7.2e-4 /V^2, an aperture of
+0.010 ns after the fall of track_early, a slew rate of 87 V/us, a time constant of 7.26 ns and a
+noise of 250 uV rms. It agrees with the transistors within 0.084 mV over the 32 held values of the
 sfdr record. The model's equations, parameters and long records are in doc/model.rst.
 
 Area and layout
@@ -488,16 +488,17 @@ frames at full-scale inputs (0.35 and 0.85 V, swapped halfway) and prints the la
 between any two terminals of each device. The row device_stress holds the largest voltage between
 a gate, a drain and a source to 1.65 V, the VGS rating of the SG13G2 Process Specification,
 section 2.1 (NMOS, at 125 C), at every corner and at -40, 27 and 85 C. In the run named under
-Electrical characteristics it reads at most 1.409 V (ff_hot at -40 C, on the charge device xcharge
-and the gate switch xconnect, whose wells sit on the boost capacitor's top plate; the
-gate-discharge device xdischarge reads 1.404 V), 1.305 V at ss_cold and 1.290 V at tt.
+Electrical characteristics, on the extracted th_bootswitch, it reads at most 1.437 V (ff_hot at
+-40 C, on the charge device xcharge and the gate switch xconnect, whose wells sit on the boost
+capacitor's top plate; the gate-discharge device xdischarge reads 1.377 V), 1.172 V at ss_cold and
+1.307 V at tt.
 
-The boosted gate of the sampling switch stands up to 2.02 V above its bulk at ff_hot (1.83 V at
-ss_cold, 1.93 V at tt), the bench's stress_bulk_v, which the row prints and does not judge. That is
+The boosted gate of the sampling switch stands up to 2.02 V above its bulk at ff_hot (1.82 V at
+ss_cold, 1.92 V at tt), the bench's stress_bulk_v, which the row prints and does not judge. That is
 above the 1.6 V at which the kit's device model flags gate-to-bulk and drain-to-bulk voltages, a
 flag on terminal voltages rather than on the oxide field. The gate is boosted only while the
 channel is formed, so the oxide sees the gate-to-channel voltage, which the row's gate-to-source
-and gate-to-drain pairs hold within 1.409 V, and the junctions see 2.0 V reverse against a
+and gate-to-drain pairs hold within 1.437 V, and the junctions see 2.0 V reverse against a
 breakdown of 12 V in the same section of the process specification.
 
 Curves

@@ -187,7 +187,7 @@ way, against the netlists as built (R10 to R13). The first build's own runs rais
        junction sees 2.0 V reverse, against the ratings of the SG13G2 Process Specification,
        section 2.1 (NMOS): VGS at most 1.65 V at 125 C, and a source or drain junction breakdown
        of 12 V. The first build read at most vdda + 69 mV (1.39 V) between gate, drain and source;
-       the stress bench of B4 reads more (1.409 V in the CI run named in the README).
+       the stress bench of B4 reads more (1.437 V in the CI run named in the README).
      - device_stress (stress bench, B4 below); the datasheet states the ratings.
    * - R19
      - The crossings that the locked corners leave out (ss at 85 C, ff at 1.08 V and -40 C, sf and
