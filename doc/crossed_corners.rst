@@ -12,6 +12,18 @@ which ran end to end in 3.2 minutes with eight jobs and exited 0. These runs are
 Commit 74c4f4e then removed the 1 TOhm shunt from the simulator options, which moved the figures
 at ss_cold by less than 10 uV. The crossings were not run again after it.
 
+``make crossed`` ran again on commit 6f970ab, on 2026-12-21, with th_switches and th_bootswitch
+drawn and extracted as well, in 5.9 minutes with four jobs. It exited 1: th_ota's own loop bench
+(th_ota.toml, whose bias comes from reference currents set by the supply alone) gave a phase margin
+of 53.5 deg at ff_passives_slow, under the 55 deg of the row. The whole circuit's loop bench, with
+th_bias itself, gave 59.5 deg at that crossing and at least 64.0 deg at the others, and th_ota's
+own bench at least 66.8 deg at the others. The step bench at 10 MS/s gave a settle error of at most
+0.127 mV (ss_hot), an output common-mode error of at most 23.5 mV (fs_hot) and a tail gate kick of
+at most 1.29 mV (fs_hot); the replicas settled within 1.046 us (ss_hot); th_cmfb's sense gain was
+at least 0.701 and th_caps held 910.8 to 1110.9 fF a side. The table below is still that of commit
+9572199. The miss of th_ota's own bench at ff_passives_slow is open: its reference currents do not
+follow the slow passives as th_bias's do, and this has not been looked into further.
+
 .. list-table:: Crossings
    :header-rows: 1
    :widths: 22 14 10 10 14 30
