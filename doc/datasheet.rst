@@ -504,7 +504,7 @@ breakdown of 12 V in the same section of the process specification.
 Curves
 ------
 
-The curves come from doc/plots.py on the runs of ``make sim`` at tt on commit 7583979, core
+The curves come from doc/plots.py on the runs of ``make sim`` at tt on commit 6e5d394, core
 extracted, the same runs that ``make plots`` makes.
 
 .. image:: spectrum.png

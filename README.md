@@ -131,17 +131,17 @@ they run, then one line of figures a run, one line a row with its worst value, a
 saying that this is no sign-off and which blocks are still schematics. At tt it prints, for example:
 
 ```
-step tt slow=0: settle_mv=0.035208, offset_mv=-0.11048, negative_mv=-498.46, settle_core_mv=0.031193, start_mv=30.459, cm_error_mv=12.076, vbp_kick_mv=0.43741
-sfdr tt: sfdr_db=87.216, sfdr_core_db=94.945, sum_min_v=0.026746, cm_error_mv=6.7536
-row settle, met on the schematic: 0.0425723 mV (at most 0.5) at tt slow=1; 2 values from 0.035208 to 0.042572
+step tt slow=0: settle_mv=0.034046, offset_mv=-0.1104, negative_mv=-498.4, settle_core_mv=0.030783, start_mv=32.45, cm_error_mv=12.216, vbp_kick_mv=0.44845
+sfdr tt: sfdr_db=87.523, sfdr_core_db=95.023, sum_min_v=0.028875, cm_error_mv=6.8941
+row settle, met on the schematic: 0.0430452 mV (at most 0.5) at tt slow=1; 2 values from 0.034046 to 0.043045
 Not a sign-off. Schematic of th_drivers, th_bootswitch, th_switches, th_bias; runs in build/signoff/trackhold.sim.step+sfdr+function+power+power_slowest/spec
 ```
 
-On commit 7583979 `make sim` at tt took 7.1 minutes of wall time and 22.5 CPU-minutes on the
-otherwise idle 8-core machine. Its longest run was the sfdr bench (3.5 us simulated, 7.0 minutes),
-with power_slowest at 5.0, power 4.1, the step bench 1.4 and 3.2 (10 and 1.25 MS/s) and function
-2.0 minutes. The curves of doc/ (`make plots`, doc/datasheet.rst) come from these runs. It was not
-run again after th_switches and th_bootswitch were drawn.
+On commit 6e5d394, with five blocks extracted, `make sim` at tt took 8.0 minutes of wall time and
+22.4 CPU-minutes on the otherwise idle 8-core machine. Its longest run was the sfdr bench (3.5 us
+simulated, 7.9 minutes), with power_slowest at 5.1, power 4.0, the step bench 1.3 and 2.6 (10 and
+1.25 MS/s) and function 1.8 minutes. The curves of doc/ (`make plots`, doc/datasheet.rst) come
+from these runs.
 
 ## Tools
 
