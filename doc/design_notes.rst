@@ -345,6 +345,16 @@ Drawing
        line that the patch changes lost its context with the ideal capacitors.
      - A slip made in both views, xbottom_in from vssa instead of the input, with signoff
        rebuilding the layout and its extraction: transfer_bend reads 7.07 mV at tt.
+   * - Two first tries at that slip failed: the bottom-plate trunk left short of the plate's tab made
+       the layout script stop ("trunk of bottom joins 1 point"), and the plate's via left out gave a
+       floating plate on which the transfer run found no operating point ("timestep too small").
+     - A net with no DC path, and a trunk that needs two points.
+     - The kept slip leaves the plate driven, so the run measures a figure instead of crashing.
+   * - make crossed (outside CI) missed th_ota's own phase margin at ff_passives_slow: 53.5 deg
+       against 55, while the whole circuit's loop holds 59.5 deg there.
+     - Not traced. th_ota's own bench takes its bias from reference currents set by the supply
+       alone, which do not follow slow passives as th_bias's currents do.
+     - None yet; it stays open (doc/crossed_corners.rst).
 
 Logic flow
 ----------
@@ -537,3 +547,14 @@ CI time
      - At tt the SAR's kept value still creeps by about 2 uV in 25 ns between 100 and 200 ns into
        the stretch, so the shorter stretch gives a different final value.
      - The stretch stays at 200 ns.
+   * - With the digital clock and reltol 5e-4, a maximum step of 500 ps (and a co-simulation delay
+       of 600 ps above it) moved the SFDR of the sfdr bench at ss_cold to 85.543 dB, 0.37 dB from
+       before; KLU, tried once more, had used over 5 minutes of CPU on the step bench at ss_cold when
+       it was stopped, against 93 s without it.
+     - The SFDR's spurs of about 25 uV move with any coarser integration; the KLU cost was not
+       traced.
+     - The maximum step stays at 250 ps and KLU is not used (doc/simulation_time.rst).
+   * - overrange_recovery was "not measured" at tt once the clock was digital: signoff read
+       memory_mv = 0.00084 as a figure that seems to lack its unit's prefix.
+     - The memory of a rail-to-rail sample is below a microvolt at tt, far under the 0.5 mV limit.
+     - The overrange bench lists memory_mv as printed (as_printed), which says that it is in mV.
