@@ -109,8 +109,9 @@ proc mos_row {specs xc yc gap} {
 # Wire a placed MOS. Each source and drain drops to metal2 at its lower end
 # and runs down across the guard ring, whose metal1 is closed. Gates join on
 # metal1 bars at both ends, one per run of fingers on one net, and the top
-# bar takes a metal2 stub up.
+# bar takes a metal2 stub up, or one every so many fingers (stub_every).
 proc mos_wire {placed below above} {
+    global stub_every
     upvar $below down
     upvar $above up
     lassign $placed name dev w l nf contacts gates body xc yc
@@ -144,16 +145,29 @@ proc mos_wire {placed below above} {
         set last [expr {$j - 1}]
         set g1 [expr {$x0 + ($first + 0.5) * $pitch}]
         set g2 [expr {$x0 + ($last + 0.5) * $pitch}]
-        set gv [snap [expr {($g1 + $g2) / 2.0}]]
-        foreach yg [list $ybar [expr {2 * $yc - $ybar}]] {
-            rect metal1 [expr {min($g1 - $pad / 2.0, $gv - 0.225)}] [expr {$yg - 0.105}] \
-                [expr {max($g2 + $pad / 2.0, $gv + 0.225)}] [expr {$yg + 0.105}]
+        set every [expr {[dict exists $stub_every $name] ? [dict get $stub_every $name] : 0}]
+        if {$every > 0 && ($j - $first) % $every == 0} {
+            set stubs {}
+            for {set k $first} {$k < $j} {incr k $every} {
+                lappend stubs [snap [expr {$x0 + ($k + $every / 2.0) * $pitch}]]
+            }
+        } else {
+            set stubs [list [snap [expr {($g1 + $g2) / 2.0}]]]
         }
-        via via1 $gv $ybar
-        rect metal2 [expr {$gv - 0.145}] [expr {$ybar - 0.1}] [expr {$gv + 0.145}] [expr {$ybar + 0.1}]
-        lappend up [list $net $gv $ybar 0.2]
+        foreach yg [list $ybar [expr {2 * $yc - $ybar}]] {
+            rect metal1 [expr {min($g1 - $pad / 2.0, [lindex $stubs 0] - 0.225)}] [expr {$yg - 0.105}] \
+                [expr {max($g2 + $pad / 2.0, [lindex $stubs end] + 0.225)}] [expr {$yg + 0.105}]
+        }
+        foreach gv $stubs {
+            via via1 $gv $ybar
+            rect metal2 [expr {$gv - 0.145}] [expr {$ybar - 0.1}] [expr {$gv + 0.145}] [expr {$ybar + 0.1}]
+            lappend up [list $net $gv $ybar 0.2]
+        }
     }
 }
+
+# gate stubs every so many fingers, per device, instead of one a run
+set stub_every [dict create]
 
 # Track levels are filled in this order, so that d1p and d1n see mirrored
 # neighbours; other nets follow by name.
@@ -235,6 +249,7 @@ proc tracks {pinlist ystart dir} {
 # One row of MOS gencells with its tracks. ytop is the top of its gate
 # tracks; returns the bottom of its source and drain tracks.
 proc row {specs ytop {gap 0.3}} {
+    global own_routes held_pins held_base
     set wmax 0
     foreach spec $specs {
         set wmax [expr {max($wmax, [lindex $spec 2])}]
@@ -248,10 +263,71 @@ proc row {specs ytop {gap 0.3}} {
     set up {}
     foreach p $placed { mos_wire $p down up }
     set ytrack_top [expr {$yc + $wmax / 2.0 + 0.45}]
-    tracks $up $ytrack_top 1
+    set held_pins {}
+    set shared {}
+    foreach p $up {
+        if {[lindex $p 0] in $own_routes} { lappend held_pins $p } else { lappend shared $p }
+    }
+    set held_base $ytrack_top
+    tracks $shared $ytrack_top 1
     set bottom [tracks $down [expr {$yc - $wmax / 2.0 - 0.45}] -1]
     set ring [expr {$yc - $wmax / 2.0 - ($pmos ? 1.05 : 0.74)}]
     return [expr {min($bottom, $ring)}]
+}
+
+# Gate nets left off the shared tracks and drawn by their own procedure,
+# which gets the row's pins and the base of its gate tracks.
+set own_routes {}
+set held_pins {}
+set held_base 0
+
+# The inputs share the two gate track levels above the tail's. Each takes
+# the lower level on its own side of the axis and the upper level on the
+# other, so that inp and inn see the same neighbours, and both upper levels
+# reach the outermost stub. At the axis inn crosses under inp on metal2.
+proc input_routes {pins ybase} {
+    global net_tracks trunk_x
+    set lower [snap [expr {$ybase + 0.45 + 0.6}]]
+    set upper [snap [expr {$lower + 0.6}]]
+    set reach 0
+    foreach p $pins {
+        lassign $p net x ystub width
+        set reach [expr {max($reach, abs($x))}]
+        set own_side [expr {($net eq "inp") == ($x < 0)}]
+        set y [expr {$own_side ? $lower : $upper}]
+        set hw [expr {$width / 2.0}]
+        rect metal2 [expr {$x - $hw}] $ystub [expr {$x + $hw}] [expr {$y + 0.15}]
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        via via2 $x $y
+    }
+    set edge_p [dict get $trunk_x inp]
+    set edge_n [dict get $trunk_x inn]
+    set far [expr {$reach + 0.15}]
+
+    # The crossing lies between the middle inp stubs at -1.08 and 1.08.
+    # inp: lower level, metal3 jog up at -0.4, upper level
+    rect metal3 [expr {$edge_p - 0.15}] [expr {$lower - 0.15}] -0.25 [expr {$lower + 0.15}]
+    rect metal3 -0.55 [expr {$lower - 0.15}] -0.25 [expr {$upper + 0.15}]
+    rect metal3 -0.55 [expr {$upper - 0.15}] $far [expr {$upper + 0.15}]
+
+    # inn: lower level, metal2 under the jog from 0.4 to -1.2, upper level
+    rect metal3 0.25 [expr {$lower - 0.15}] [expr {$edge_n + 0.15}] [expr {$lower + 0.15}]
+    via via2 0.4 $lower
+    rect metal2 0.25 [expr {$lower - 0.15}] 0.55 [expr {$upper + 0.15}]
+    rect metal2 -1.35 [expr {$upper - 0.15}] 0.55 [expr {$upper + 0.15}]
+    via via2 -1.2 $upper
+    rect metal3 [expr {-$far}] [expr {$upper - 0.15}] -1.05 [expr {$upper + 0.15}]
+
+    # A tail shield above the upper level gives it neighbours on both sides,
+    # as the lower level has. It is tied to the tail trunks it crosses.
+    set shield [expr {$upper + 0.6}]
+    rect metal3 [expr {-$far}] [expr {$shield - 0.15}] $far [expr {$shield + 0.15}]
+    foreach x [dict get $trunk_x tail] {
+        if {abs($x) < $far} { via via3 $x $shield }
+    }
+
+    dict lappend net_tracks inp [list $lower $edge_p -0.4]
+    dict lappend net_tracks inn [list $lower 0.4 $edge_n]
 }
 
 proc repeat {n item} { return [lrepeat $n $item] }
@@ -273,7 +349,7 @@ set trunk_x [dict create \
     outp -17.6  outn 17.6  cz_p -26.4  cz_n 26.4 \
     lp_s -7.6  ln_s 7.6  s2_sp -8.4  s2_sn 8.4 \
     ld_sp -20.4  ld_sn 20.4  stp1p -22.0  stp1n 22.0  stp2p -21.2  stp2n 21.2 \
-    vbp -12.4  on_b -13.2  cmfb 0.8  on 9.2  hold_b -9.2  vpre 10.0 \
+    vbp -12.4  on_b -13.2  cmfb 13.2  on 9.2  hold_b -9.2  vpre 10.0 \
     inp -28.5  inn 28.5]
 set edge_nets {inp inn}
 set top_ports {vdda vbp on_b cmfb outp outn}
@@ -318,8 +394,12 @@ for {set i 0} {$i < $nf} {incr i} {
 lappend contacts tail
 lappend gates tail
 # The pair's own well sits at the tail, so it is kept well clear of the vdda wells.
+dict set stub_every m_pair 2
+set own_routes {inp inn}
 set y [row [list [list m_pair sg13_lv_pmos $w $l [expr {2 * $nf + 2}] $contacts $gates tail]] \
     [expr {$y - 2.0}]]
+set own_routes {}
+input_routes $held_pins $held_base
 
 # first-stage loads: units of the three stacked segments, two fingers of
 # each, in a checkerboard over two rows with dummies at the row ends
@@ -464,14 +544,16 @@ set yk [snap [expr {$y - 1.0 - $hc}]]
 set y_onb [snap [expr {$yk - $hc - 1.5}]]
 mim ck_cm comp_cmfb 16.0 $yk 15.0 [expr {$yk + $hc + 1.2 + 1.0}] 17.5 $y_onb
 
-# The cmfb trunk runs on the axis, clear of both outputs, and meets its
-# capacitor through a metal3 jog.
+# The cmfb trunk mirrors on_b's, so that each input route crosses one of
+# them, and it keeps off the input pair, whose middle fingers are all inp.
+# It meets its capacitor through a metal3 jog.
 set yj [expr {$yk + $hc + 1.2 + 1.0}]
+set xcmfb [dict get $trunk_x cmfb]
 rect metal4 14.85 [expr {$yj - 0.3}] 15.15 [expr {$yj + 0.3}]
 via via3 15.0 $yj
-via via3 0.8 $yj
-rect metal3 0.65 [expr {$yj - 0.15}] 15.15 [expr {$yj + 0.15}]
-trunk_end cmfb 0.8 $yj
+via via3 $xcmfb $yj
+rect metal3 [expr {$xcmfb - 0.15}] [expr {$yj - 0.15}] 15.15 [expr {$yj + 0.15}]
+trunk_end cmfb $xcmfb $yj
 
 # on_b of both compensation capacitors, below them
 trunk_end on_b -13.2 $y_onb
