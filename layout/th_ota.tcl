@@ -247,9 +247,10 @@ proc tracks {pinlist ystart dir} {
 }
 
 # One row of MOS gencells with its tracks. ytop is the top of its gate
-# tracks; returns the bottom of its source and drain tracks.
-proc row {specs ytop {gap 0.3}} {
-    global own_routes held_pins held_base
+# tracks; returns the bottom of its source and drain tracks. Each entry of
+# crossed, {dir pos neg shield}, takes two nets off the shared tracks on that
+# side and draws them with crossed_routes.
+proc row {specs ytop {gap 0.3} {crossed {}}} {
     set wmax 0
     foreach spec $specs {
         set wmax [expr {max($wmax, [lindex $spec 2])}]
@@ -262,72 +263,83 @@ proc row {specs ytop {gap 0.3}} {
     set down {}
     set up {}
     foreach p $placed { mos_wire $p down up }
-    set ytrack_top [expr {$yc + $wmax / 2.0 + 0.45}]
-    set held_pins {}
-    set shared {}
-    foreach p $up {
-        if {[lindex $p 0] in $own_routes} { lappend held_pins $p } else { lappend shared $p }
+
+    set held [concat {*}[lmap c $crossed {lrange $c 1 2}]]
+    set shared_up {}
+    set shared_down {}
+    foreach p $up { if {[lindex $p 0] ni $held} { lappend shared_up $p } }
+    foreach p $down { if {[lindex $p 0] ni $held} { lappend shared_down $p } }
+    set top [tracks $shared_up [expr {$yc + $wmax / 2.0 + 0.45}] 1]
+    set bottom [tracks $shared_down [expr {$yc - $wmax / 2.0 - 0.45}] -1]
+    foreach c $crossed {
+        lassign $c dir pos neg shield
+        set pins {}
+        foreach p [expr {$dir > 0 ? $up : $down}] {
+            if {[lindex $p 0] in [list $pos $neg]} { lappend pins $p }
+        }
+        set edge [crossed_routes $pins [expr {$dir > 0 ? $top : $bottom}] $dir $pos $neg $shield]
+        if {$dir < 0} { set bottom [expr {min($bottom, $edge)}] }
     }
-    set held_base $ytrack_top
-    tracks $shared $ytrack_top 1
-    set bottom [tracks $down [expr {$yc - $wmax / 2.0 - 0.45}] -1]
     set ring [expr {$yc - $wmax / 2.0 - ($pmos ? 1.05 : 0.74)}]
     return [expr {min($bottom, $ring)}]
 }
 
-# Gate nets left off the shared tracks and drawn by their own procedure,
-# which gets the row's pins and the base of its gate tracks.
-set own_routes {}
-set held_pins {}
-set held_base 0
-
-# The inputs share the two gate track levels above the tail's. Each takes
-# the lower level on its own side of the axis and the upper level on the
-# other, so that inp and inn see the same neighbours, and both upper levels
-# reach the outermost stub. At the axis inn crosses under inp on metal2.
-proc input_routes {pins ybase} {
+# Two nets of a mirrored pair share the next two track levels beyond the edge
+# of the shared ones. Each takes the near level on its own side of the axis
+# (pos on the left) and the far level on the other, so that both see the same
+# neighbours, and both far levels reach the outermost pin. At the axis neg
+# crosses under pos on metal2. A shield net, if given, runs one level beyond.
+# Returns the outer edge of the last level.
+proc crossed_routes {pins edge dir pos neg shield} {
     global net_tracks trunk_x
-    set lower [snap [expr {$ybase + 0.45 + 0.6}]]
-    set upper [snap [expr {$lower + 0.6}]]
+    set near [snap [expr {$edge + $dir * 0.45}]]
+    set far [snap [expr {$near + $dir * 0.6}]]
     set reach 0
     foreach p $pins {
         lassign $p net x ystub width
         set reach [expr {max($reach, abs($x))}]
-        set own_side [expr {($net eq "inp") == ($x < 0)}]
-        set y [expr {$own_side ? $lower : $upper}]
+        set y [expr {($net eq $pos) == ($x < 0) ? $near : $far}]
         set hw [expr {$width / 2.0}]
-        rect metal2 [expr {$x - $hw}] $ystub [expr {$x + $hw}] [expr {$y + 0.15}]
+        rect metal2 [expr {$x - $hw}] $ystub [expr {$x + $hw}] [expr {$y + $dir * 0.15}]
         rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         via via2 $x $y
     }
-    set edge_p [dict get $trunk_x inp]
-    set edge_n [dict get $trunk_x inn]
-    set far [expr {$reach + 0.15}]
+    set end [expr {$reach + 0.15}]
+    set left [expr {-$end}]
+    set right $end
+    if {[dict exists $trunk_x $pos]} { set left [expr {min($left, [lindex [dict get $trunk_x $pos] 0])}] }
+    if {[dict exists $trunk_x $neg]} { set right [expr {max($right, [lindex [dict get $trunk_x $neg] end])}] }
 
-    # The crossing lies between the middle inp stubs at -1.08 and 1.08.
-    # inp: lower level, metal3 jog up at -0.4, upper level
-    rect metal3 [expr {$edge_p - 0.15}] [expr {$lower - 0.15}] -0.25 [expr {$lower + 0.15}]
-    rect metal3 -0.55 [expr {$lower - 0.15}] -0.25 [expr {$upper + 0.15}]
-    rect metal3 -0.55 [expr {$upper - 0.15}] $far [expr {$upper + 0.15}]
+    # pos: near level, metal3 jog at -0.4, far level with a metal2 stretch
+    # from 1.6 to 3.2 that matches neg's path under the jog
+    rect metal3 [expr {$left - 0.15}] [expr {$near - 0.15}] -0.25 [expr {$near + 0.15}]
+    rect metal3 -0.55 [expr {$near - $dir * 0.15}] -0.25 [expr {$far + $dir * 0.15}]
+    rect metal3 -0.55 [expr {$far - 0.15}] 1.75 [expr {$far + 0.15}]
+    via via2 1.6 $far
+    rect metal2 1.45 [expr {$near - $dir * 0.15}] 1.75 [expr {$far + $dir * 0.15}]
+    rect metal2 1.45 [expr {$far - 0.15}] 3.35 [expr {$far + 0.15}]
+    via via2 3.2 $far
+    rect metal3 3.05 [expr {$far - 0.15}] $end [expr {$far + 0.15}]
 
-    # inn: lower level, metal2 under the jog from 0.4 to -1.2, upper level
-    rect metal3 0.25 [expr {$lower - 0.15}] [expr {$edge_n + 0.15}] [expr {$lower + 0.15}]
-    via via2 0.4 $lower
-    rect metal2 0.25 [expr {$lower - 0.15}] 0.55 [expr {$upper + 0.15}]
-    rect metal2 -1.35 [expr {$upper - 0.15}] 0.55 [expr {$upper + 0.15}]
-    via via2 -1.2 $upper
-    rect metal3 [expr {-$far}] [expr {$upper - 0.15}] -1.05 [expr {$upper + 0.15}]
+    # neg: near level, metal2 under the jog from 0.4 to -1.2, far level
+    rect metal3 0.25 [expr {$near - 0.15}] [expr {$right + 0.15}] [expr {$near + 0.15}]
+    via via2 0.4 $near
+    rect metal2 0.25 [expr {$near - $dir * 0.15}] 0.55 [expr {$far + $dir * 0.15}]
+    rect metal2 -1.35 [expr {$far - 0.15}] 0.55 [expr {$far + 0.15}]
+    via via2 -1.2 $far
+    rect metal3 [expr {-$end}] [expr {$far - 0.15}] -1.05 [expr {$far + 0.15}]
 
-    # A tail shield above the upper level gives it neighbours on both sides,
-    # as the lower level has. It is tied to the tail trunks it crosses.
-    set shield [expr {$upper + 0.6}]
-    rect metal3 [expr {-$far}] [expr {$shield - 0.15}] $far [expr {$shield + 0.15}]
-    foreach x [dict get $trunk_x tail] {
-        if {abs($x) < $far} { via via3 $x $shield }
+    dict lappend net_tracks $pos [list $near $left -0.4]
+    dict lappend net_tracks $neg [list $near 0.4 $right]
+    if {$shield eq ""} { return [expr {$far + $dir * 0.15}] }
+
+    # The shield is tied to the trunks of its net that it crosses.
+    set ys [expr {$far + $dir * 0.6}]
+    rect metal3 [expr {-$end}] [expr {$ys - 0.15}] $end [expr {$ys + 0.15}]
+    foreach x [dict get $trunk_x $shield] {
+        if {abs($x) < $end} { via via3 $x $ys }
     }
-
-    dict lappend net_tracks inp [list $lower $edge_p -0.4]
-    dict lappend net_tracks inn [list $lower 0.4 $edge_n]
+    return [expr {$ys + $dir * 0.15}]
 }
 
 proc repeat {n item} { return [lrepeat $n $item] }
@@ -349,9 +361,7 @@ set trunk_x [dict create \
     outp -17.6  outn 17.6  cz_p -26.4  cz_n 26.4 \
     lp_s -7.6  ln_s 7.6  s2_sp -8.4  s2_sn 8.4 \
     ld_sp -20.4  ld_sn 20.4  stp1p -22.0  stp1n 22.0  stp2p -21.2  stp2n 21.2 \
-    vbp -12.4  on_b -13.2  cmfb 13.2  on 9.2  hold_b -9.2  vpre 10.0 \
-    inp -28.5  inn 28.5]
-set edge_nets {inp inn}
+    vbp -12.4  on_b -13.2  cmfb 13.2  on 9.2  hold_b -9.2  vpre 10.0]
 set top_ports {vdda vbp on_b cmfb outp outn}
 set bottom_ports {vssa on hold_b vpre}
 
@@ -395,11 +405,8 @@ lappend contacts tail
 lappend gates tail
 # The pair's own well sits at the tail, so it is kept well clear of the vdda wells.
 dict set stub_every m_pair 2
-set own_routes {inp inn}
 set y [row [list [list m_pair sg13_lv_pmos $w $l [expr {2 * $nf + 2}] $contacts $gates tail]] \
-    [expr {$y - 2.0}]]
-set own_routes {}
-input_routes $held_pins $held_base
+    [expr {$y - 2.0}] 0.3 {{1 inp inn tail} {-1 d1p d1n {}}}]
 
 # first-stage loads: units of the three stacked segments, two fingers of
 # each, in a checkerboard over two rows with dummies at the row ends
@@ -587,7 +594,6 @@ set ytop [expr {$ym + $hm + 0.5}]
 
 # trunks
 foreach net [dict keys $trunk_x] {
-    if {$net in $edge_nets} { continue }
     foreach x [dict get $trunk_x $net] {
         set ylist {}
         if {[dict exists $net_tracks $net]} {
@@ -619,7 +625,7 @@ foreach net [dict keys $trunk_x] {
     }
 }
 
-# ports, labelled where they meet the cell edge
+# ports, labelled where they meet the cell edge, but the inputs
 proc port_label {net layer x1 y1 x2 y2} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $net c $layer
@@ -633,29 +639,17 @@ foreach net $bottom_ports {
     set x [lindex [dict get $trunk_x $net] 0]
     port_label $net metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 0.3}]
 }
-foreach net $edge_nets {
-    lassign [lindex [dict get $net_tracks $net] 0] yt a b
-    if {[dict get $trunk_x $net] < 0} {
-        port_label $net metal3 [expr {$a - 0.15}] [expr {$yt - 0.15}] [expr {$a + 0.15}] [expr {$yt + 0.15}]
-    } else {
-        port_label $net metal3 [expr {$b - 0.15}] [expr {$yt - 0.15}] [expr {$b + 0.15}] [expr {$yt + 0.15}]
-    }
+# The inputs are taken from above, on metal4 pads over their near tracks.
+foreach net {inp inn} x {-6.5 6.5} {
+    set yt [lindex [dict get $net_tracks $net] 0 0]
+    via via3 $x $yt
+    rect metal4 [expr {$x - 0.3}] [expr {$yt - 0.3}] [expr {$x + 0.3}] [expr {$yt + 0.3}]
+    port_label $net metal4 [expr {$x - 0.3}] [expr {$yt - 0.3}] [expr {$x + 0.3}] [expr {$yt + 0.3}]
 }
 # The schematic leaves hold and vbn unconnected, so they are only labelled.
 foreach net {hold vbn} x {-4.0 4.0} {
     rect metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 1.0}]
     port_label $net metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 0.3}]
-}
-
-# the side ports must lie on the cell edge
-select top cell
-set bbox [box values]
-puts "th_ota bbox $bbox"
-foreach net $edge_nets {
-    lassign [lindex [dict get $net_tracks $net] 0] yt a b
-    if {abs($a - 0.15 - [lindex $bbox 0]) > 0.01 && abs($b + 0.15 - [lindex $bbox 2]) > 0.01} {
-        error "port $net is not on the cell edge; move its trunk_x out"
-    }
 }
 
 gds write build/layout/th_ota.gds
