@@ -1,39 +1,11 @@
 # th_bootswitch: the switch and its boost loop in two rows below the boost capacitor
 
+source [file join [file dirname [info script]] geometry.tcl]
+
 file delete -force build/layout/th_bootswitch
 file mkdir build/layout/th_bootswitch
 cd build/layout/th_bootswitch
 load th_bootswitch -silent
-
-# geometry helpers
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc via {layer x y {half 0.1}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# The generators centre a device on its own origin, which is the middle of its box.
-proc place {name x y} {
-    select cell $name
-    set b [box values]
-    set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
-    set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
-    move [snap $dx]um [snap $dy]um
-    select clear
-}
-
-proc finger {w ng} {
-    set wf [expr {double($w) / $ng}]
-    if {abs($wf * 200.0 - round($wf * 200.0)) > 1e-6} { error "finger of $w um in $ng is off the grid" }
-    return $wf
-}
 
 # Terminal stubs waiting for a track, by channel: {net x ystart}
 set pins [dict create]
@@ -47,10 +19,7 @@ proc pin_to {channel net x y} {
 # The ring is tapped at its right-hand corner on the body side.
 proc mos {name type w l ng xc yc side columns gate body body_side gate_channel sd_channel body_channel} {
     set wf [finger $w $ng]
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $wf l $l nf $ng guard 1 \
-        viasrc 0 viadrn 0 viagate 0
-    place $name $xc $yc
+    place $name $xc $yc 0 sg13_lv_$type w $wf l $l nf $ng guard 1 viasrc 0 viadrn 0 viagate 0
     set pitch [expr {$l + 0.38}]
     set half [expr {$ng * $pitch / 2.0}]
 
@@ -216,9 +185,7 @@ set above_top [tracks above $ptop 1]
 set cap_x [expr {$left_edge + $cap_half}]
 set cap_y [expr {$above_top + 0.6 + $cap_half}]
 set cap_low [expr {$cap_y - $cap_half}]
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim xboost w $cap l $cap
-place xboost $cap_x $cap_y
+place xboost $cap_x $cap_y 0 cap_cmim w $cap l $cap
 
 # top plate: TopMetal1 down past the plate to a TopVia1, then metal5 to the top trunk
 set xt [dict get $trunk_x top]
@@ -261,9 +228,7 @@ foreach net {in out track track_b vdda vssa} {
         lassign $t yt a
         if {$a < $left_edge + 0.2} { set y $yt }
     }
-    box values ${left_edge}um [snap [expr {$y - 0.15}]]um [snap [expr {$left_edge + 0.3}]]um [snap [expr {$y + 0.15}]]um
-    label $net c metal3
-    port make
+    pin $net metal3 $left_edge [expr {$y - 0.15}] [expr {$left_edge + 0.3}] [expr {$y + 0.15}]
 }
 
 select top cell

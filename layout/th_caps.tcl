@@ -1,5 +1,7 @@
 # Hold capacitors: 4 + 4 MIM units in common centroid inside a ring of shorted dummies
 
+source [file join [file dirname [info script]] geometry.tcl]
+
 # Top row first. Turning the map by 180 degrees must swap P and N, because the n side
 # is drawn as the p side's image through the array centre.
 set map {
@@ -13,23 +15,10 @@ set pitch 14.7
 set width [expr {5 * $pitch + $unit}]
 set height [expr {3 * $pitch + $unit}]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    paint $layer
-}
-
 proc pair {layer x1 y1 x2 y2} {
     global width height
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {$width - $x2}] [expr {$height - $y2}] [expr {$width - $x1}] [expr {$height - $y1}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 proc pins {p n layer x1 y1 x2 y2} {
@@ -54,7 +43,7 @@ foreach line $map {
     set column 0
     foreach kind $line {
         set x [expr {$column * $pitch}]
-        set corner [list [format %.3fum $x] [format %.3fum $y]]
+        set corner [list [snap $x]um [snap $y]um]
         box values {*}$corner {*}$corner
         magic::gencell sg13g2::cap_cmim unit_${kind}_${column}_${row} w 12.9 l 12.9
         incr column

@@ -1,41 +1,13 @@
 # th_cmfb: sense capacitors side by side, switches mirrored about the cmfb axis at x = 0
 
+source [file join [file dirname [info script]] geometry.tcl]
+
 file mkdir build/layout/th_cmfb
 cd build/layout/th_cmfb
 
 # A th_cmfb.mag left here would be loaded in place of a new cell.
 foreach stale [glob -nocomplain *.mag] { file delete $stale }
 load th_cmfb -silent
-snap internal
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# one cut of via1 to via4, which the GDS output centres in the square
-proc via {layer x y} {
-    paint_rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-# The generators centre each device on its own origin, and its well or plate is symmetric about it.
-proc place {name x y flip generator args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$args
-    select cell $name
-    if {$flip} { sideways }
-    set bounds [box values]
-    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    move to [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um
-    select clear
-}
 
 # rows and columns
 set nmos_y 0.0
@@ -61,59 +33,59 @@ place c_sp -$cap_x $cap_y 0 cap_cmim w $cap l $cap
 place c_sn $cap_x $cap_y 1 cap_cmim w $cap l $cap
 
 # one n-well over the PMOS row
-paint_rect nwell -6.41 [expr {$pmos_y - 3.05}] 6.41 [expr {$pmos_y + 3.05}]
+rect nwell -6.41 [expr {$pmos_y - 3.05}] 6.41 [expr {$pmos_y + 3.05}]
 
 # supply rails and control lines
-paint_rect metal1 $left -3.3 $right -2.7
-paint_rect metal2 $left -2.35 $right -2.05
-paint_rect metal4 $left 2.9 $right 3.3
-paint_rect metal4 $left 3.7 $right 4.1
-paint_rect metal2 $left 9.2 $right 9.5
-paint_rect metal1 $left 9.8 $right 10.4
+rect metal1 $left -3.3 $right -2.7
+rect metal2 $left -2.35 $right -2.05
+rect metal4 $left 2.9 $right 3.3
+rect metal4 $left 3.7 $right 4.1
+rect metal2 $left 9.2 $right 9.5
+rect metal1 $left 9.8 $right 10.4
 
 # guard rings to the rails
-paint_rect metal1 -1.47 -2.7 1.47 -1.55
-paint_rect metal1 -1.47 [expr {$pmos_y + 2.55}] 1.47 9.8
+rect metal1 -1.47 -2.7 1.47 -1.55
+rect metal1 -1.47 [expr {$pmos_y + 2.55}] 1.47 9.8
 foreach side {-1 1} {
     set x [expr {$side * $refresh_x}]
-    paint_rect metal1 [expr {$x - 1.03}] -2.7 [expr {$x + 1.03}] -1.05
-    paint_rect metal1 [expr {$x - 1.03}] [expr {$pmos_y + 1.55}] [expr {$x + 1.03}] 9.8
+    rect metal1 [expr {$x - 1.03}] -2.7 [expr {$x + 1.03}] -1.05
+    rect metal1 [expr {$x - 1.03}] [expr {$pmos_y + 1.55}] [expr {$x + 1.03}] 9.8
 }
 
 # Gate pads as the generators draw them at l = 0.5 um. Each M2 pad is joined or lengthened to
 # pass M2.d, and M1 is left alone there, because a strap along the guard ring breaks M1.e.
 
 # reset gates, fingers joined above and below
-paint_rect metal2 -0.58 1.18 0.58 1.47
-paint_rect metal2 -0.58 -1.47 0.58 -1.18
-paint_rect metal2 -0.14 -2.05 0.14 -1.18
-paint_rect metal2 -0.58 [expr {$pmos_y + 2.18}] 0.58 [expr {$pmos_y + 2.47}]
-paint_rect metal2 -0.58 [expr {$pmos_y - 2.47}] 0.58 [expr {$pmos_y - 2.18}]
-paint_rect metal2 -0.14 [expr {$pmos_y + 2.18}] 0.14 9.2
+rect metal2 -0.58 1.18 0.58 1.47
+rect metal2 -0.58 -1.47 0.58 -1.18
+rect metal2 -0.14 -2.05 0.14 -1.18
+rect metal2 -0.58 [expr {$pmos_y + 2.18}] 0.58 [expr {$pmos_y + 2.47}]
+rect metal2 -0.58 [expr {$pmos_y - 2.47}] 0.58 [expr {$pmos_y - 2.18}]
+rect metal2 -0.14 [expr {$pmos_y + 2.18}] 0.14 9.2
 
 # refresh gates
 foreach side {-1 1} {
     set x [expr {$side * $refresh_x}]
-    paint_rect metal2 [expr {$x - 0.14}] -2.05 [expr {$x + 0.14}] [expr {$nmos_y - 0.575}]
-    paint_rect metal2 [expr {$x - 0.14}] [expr {$nmos_y + 0.575}] [expr {$x + 0.14}] [expr {$nmos_y + 1.2}]
-    paint_rect metal2 [expr {$x - 0.14}] [expr {$pmos_y + 1.075}] [expr {$x + 0.14}] 9.2
-    paint_rect metal2 [expr {$x - 0.14}] [expr {$pmos_y - 1.7}] [expr {$x + 0.14}] [expr {$pmos_y - 1.075}]
+    rect metal2 [expr {$x - 0.14}] -2.05 [expr {$x + 0.14}] [expr {$nmos_y - 0.575}]
+    rect metal2 [expr {$x - 0.14}] [expr {$nmos_y + 0.575}] [expr {$x + 0.14}] [expr {$nmos_y + 1.2}]
+    rect metal2 [expr {$x - 0.14}] [expr {$pmos_y + 1.075}] [expr {$x + 0.14}] 9.2
+    rect metal2 [expr {$x - 0.14}] [expr {$pmos_y - 1.7}] [expr {$x + 0.14}] [expr {$pmos_y - 1.075}]
 }
 
 # cmfb on the axis, up to the top plates
-paint_rect metal3 -0.15 -0.5 0.15 [expr {$stack_y + 0.25}]
+rect metal3 -0.15 -0.5 0.15 [expr {$stack_y + 0.25}]
 via via2 0 $nmos_y
 via via2 0 $pmos_y
 via via3 0 $stack_y
-paint_rect metal4 -0.25 [expr {$stack_y - 0.25}] 0.25 [expr {$stack_y + 0.25}]
+rect metal4 -0.25 [expr {$stack_y - 0.25}] 0.25 [expr {$stack_y + 0.25}]
 via via4 0 $stack_y
-paint_rect metal5 -0.6 [expr {$stack_y - 0.6}] 0.6 [expr {$stack_y + 0.6}]
-paint_rect via5 -0.35 [expr {$stack_y - 0.35}] 0.35 [expr {$stack_y + 0.35}]
-paint_rect metal6 -1.9 [expr {$stack_y - 0.7}] 1.9 [expr {$cap_y + $cap / 2 + 0.6}]
+rect metal5 -0.6 [expr {$stack_y - 0.6}] 0.6 [expr {$stack_y + 0.6}]
+rect via5 -0.35 [expr {$stack_y - 0.35}] 0.35 [expr {$stack_y + 0.35}]
+rect metal6 -1.9 [expr {$stack_y - 0.7}] 1.9 [expr {$cap_y + $cap / 2 + 0.6}]
 
 # vbcm on the outer reset diffusions
 foreach x {-0.88 0.88} {
-    paint_rect metal3 [expr {$x - 0.15}] -0.8 [expr {$x + 0.15}] [expr {$pmos_y + 1.8}]
+    rect metal3 [expr {$x - 0.15}] -0.8 [expr {$x + 0.15}] [expr {$pmos_y + 1.8}]
     via via2 $x $nmos_y
     via via2 $x $pmos_y
     via via3 $x 3.1
@@ -124,15 +96,15 @@ foreach side {-1 1} {
     set drain [expr {$side * ($refresh_x + 0.44)}]
     set source [expr {$side * ($refresh_x - 0.44)}]
 
-    paint_rect metal3 [expr {$drain - 0.15}] -0.3 [expr {$drain + 0.15}] [expr {$stack_y + 0.25}]
+    rect metal3 [expr {$drain - 0.15}] -0.3 [expr {$drain + 0.15}] [expr {$stack_y + 0.25}]
     via via2 $drain $nmos_y
     via via2 $drain $pmos_y
     via via3 $drain $stack_y
-    paint_rect metal4 [expr {$drain - 0.25}] [expr {$stack_y - 0.25}] [expr {$drain + 0.25}] [expr {$stack_y + 0.25}]
+    rect metal4 [expr {$drain - 0.25}] [expr {$stack_y - 0.25}] [expr {$drain + 0.25}] [expr {$stack_y + 0.25}]
     via via4 $drain $stack_y
-    paint_rect metal5 [expr {$drain - 0.6}] [expr {$stack_y - 0.6}] [expr {$drain + 0.6}] [expr {$cap_y - $cap / 2 - 0.4}]
+    rect metal5 [expr {$drain - 0.6}] [expr {$stack_y - 0.6}] [expr {$drain + 0.6}] [expr {$cap_y - $cap / 2 - 0.4}]
 
-    paint_rect metal3 [expr {$source - 0.15}] -0.3 [expr {$source + 0.15}] [expr {$pmos_y + 0.8}]
+    rect metal3 [expr {$source - 0.15}] -0.3 [expr {$source + 0.15}] [expr {$pmos_y + 0.8}]
     via via2 $source $nmos_y
     via via2 $source $pmos_y
     via via3 $source 3.9

@@ -28,28 +28,7 @@ set min_finger 0.45
 
 set track_pitch 0.6
 
-# geometry helpers
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc via {layer x y {half 0.1}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place {inst x y} {
-    select cell $inst
-    set b [box values]
-    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
-    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
-    move [snap [expr {$x - $cx}]]um [snap [expr {$y - $cy}]]um
-    select clear
-}
+source [file join [file dirname [info script]] geometry.tcl]
 
 # Fingers wider than max_finger are split into the fewest even number of
 # fingers that keeps every finger on the 5 nm grid.
@@ -60,12 +39,12 @@ proc fingers {key} {
     set nf [dict get $d ng]
     if {$w / $nf > $max_finger} {
         set nf [expr {int(ceil($w / $max_finger))}]
-        while {$nf % 2 || abs(round($w / $nf * 200.0) - $w / $nf * 200.0) > 1e-6} { incr nf }
+        while {$nf % 2 || ![on_grid [expr {$w / $nf}]]} { incr nf }
     }
     # Narrower fingers leave source and drain islands under the metal1 minimum area.
     if {$nf > 1 && $w / $nf < $min_finger} {
         set nf [expr {int(floor($w / $min_finger))}]
-        while {$nf > 1 && abs(round($w / $nf * 200.0) - $w / $nf * 200.0) > 1e-6} { incr nf -1 }
+        while {$nf > 1 && ![on_grid [expr {$w / $nf}]]} { incr nf -1 }
     }
     return [list [snap [expr {double($w) / $nf}]] [dict get $d l] $nf]
 }
@@ -98,10 +77,7 @@ proc mos_row {specs xc yc gap} {
     }
     foreach placed $result {
         lassign $placed name dev w l nf contacts gates body x y
-        box values 0 0 0 0
-        magic::gencell sg13g2::$dev $name w $w l $l nf $nf guard 1 \
-            viasrc 0 viadrn 0 viagate 0
-        place $name $x $y
+        place $name $x $y 0 $dev w $w l $l nf $nf guard 1 viasrc 0 viadrn 0 viagate 0
     }
     return $result
 }
@@ -442,9 +418,7 @@ set y [row [list \
 
 # resistors: one straight rppd gencell per segment
 proc resistor {name w l x y} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::rppd $name w $w l $l nx 1 guard 0 bar 0
-    place $name $x $y
+    place $name $x $y 0 rppd w $w l $l nx 1 guard 0 bar 0
 }
 
 # end pad centre, +1 top or -1 bottom
@@ -496,9 +470,7 @@ proc mim {name key x y tx ty bx by} {
     global size
     set w [dict get $size $key w]
     set l [dict get $size $key l]
-    box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w $w l $l
-    place $name $x $y
+    place $name $x $y 0 cap_cmim w $w l $l
     set hx [expr {$w / 2.0 + 0.6}]
     set hy [expr {$l / 2.0 + 0.6}]
 
@@ -620,31 +592,26 @@ foreach net [dict keys $trunk_x] {
 }
 
 # ports, labelled where they meet the cell edge
-proc port_label {net layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    label $net c $layer
-    port make
-}
 foreach net $top_ports {
     set x [lindex [dict get $trunk_x $net] 0]
-    port_label $net metal4 [expr {$x - 0.15}] [expr {$ytop - 0.3}] [expr {$x + 0.15}] $ytop
+    pin $net metal4 [expr {$x - 0.15}] [expr {$ytop - 0.3}] [expr {$x + 0.15}] $ytop
 }
 foreach net $bottom_ports {
     set x [lindex [dict get $trunk_x $net] 0]
-    port_label $net metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 0.3}]
+    pin $net metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 0.3}]
 }
 foreach net $edge_nets {
     lassign [lindex [dict get $net_tracks $net] 0] yt a b
     if {[dict get $trunk_x $net] < 0} {
-        port_label $net metal3 [expr {$a - 0.15}] [expr {$yt - 0.15}] [expr {$a + 0.15}] [expr {$yt + 0.15}]
+        pin $net metal3 [expr {$a - 0.15}] [expr {$yt - 0.15}] [expr {$a + 0.15}] [expr {$yt + 0.15}]
     } else {
-        port_label $net metal3 [expr {$b - 0.15}] [expr {$yt - 0.15}] [expr {$b + 0.15}] [expr {$yt + 0.15}]
+        pin $net metal3 [expr {$b - 0.15}] [expr {$yt - 0.15}] [expr {$b + 0.15}] [expr {$yt + 0.15}]
     }
 }
 # The schematic leaves hold and vbn unconnected, so they are only labelled.
 foreach net {hold vbn} x {-4.0 4.0} {
     rect metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 1.0}]
-    port_label $net metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 0.3}]
+    pin $net metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] [expr {$ybottom + 0.3}]
 }
 
 # the side ports must lie on the cell edge

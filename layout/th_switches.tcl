@@ -1,40 +1,6 @@
 # th_switches layout, the n side drawn as the p side's mirror image about x = 0
 
-# geometry helpers
-# to the 5 nm grid, under a name that leaves Magic's snap command alone
-proc to_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [to_grid $x1]um [to_grid $y1]um [to_grid $x2]um [to_grid $y2]um
-    paint $layer
-}
-
-# one cut of via1 to via4, which the GDS output centres in the square
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# The generators centre each device on its own origin.
-proc place {name x y mirror} {
-    select cell $name
-    if {$mirror} { sideways }
-    set b [box values]
-    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
-    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
-    move [to_grid [expr {$x - $cx}]]um [to_grid [expr {$y - $cy}]]um
-    select clear
-}
-
-# Magic's w is the width of one finger.
-proc finger {w ng} { return [to_grid [expr {double($w) / $ng}]] }
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [to_grid $x1]um [to_grid $y1]um [to_grid $x2]um [to_grid $y2]um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] geometry.tcl]
 
 cellname rename (UNNAMED) th_switches
 load th_switches
@@ -54,9 +20,7 @@ proc drop {net x y} {
 # track at gate_y. The ring is strapped on metal1 to the rail at rail_y.
 proc device {name generator w l ng side u y contacts levels gate gate_y rail_y} {
     set wf [finger $w $ng]
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name w $wf l $l nf $ng guard 1
-    place $name [expr {$side * $u}] $y [expr {$side > 0}]
+    place $name [expr {$side * $u}] $y [expr {$side > 0}] $generator w $wf l $l nf $ng guard 1
 
     set pitch [expr {$l + 0.38}]
     for {set k 0} {$k <= $ng} {incr k} {
