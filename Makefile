@@ -20,7 +20,7 @@ build/rtl/th_sequencer.vvp: rtl/th_sequencer.sv
 # Magic does not fail on a script error in batch mode, so the GDS is removed first and must exist after.
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
