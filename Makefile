@@ -7,7 +7,7 @@ WHOLE := step sfdr function power power_slowest
 LAYOUTS := th_caps th_cmfb th_ota th_switches th_bootswitch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout merged png plots unit sim bench signoff test sequencer flow model records crossed ripple-sweep clean
+.PHONY: all rtl layout merged couplings png plots unit sim bench signoff test sequencer flow model records crossed ripple-sweep clean
 
 all: rtl layout merged
 
@@ -34,6 +34,10 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml cells/%.spice layout/mer
 	signoff extract signoff/$*.toml $*
 	mkdir -p build/merged
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
+# coupling of th_ota's inputs to every other net, inp's against inn's to the mirror image
+couplings: merged
+	python3 layout/couplings.py build/extracted/th_ota.spice inp inn d1p:d1n outp:outn cz_p:cz_n
 
 # pictures of the drawn blocks for doc/, with KLayout's Python module
 png: layout

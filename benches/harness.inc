@@ -40,8 +40,7 @@ aclk clk_control clk_free clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[{1/period} {1/period}] duty_cycle=0.5
 + init_phase={180 + 360*0.05n/period} rise_delay=1e-15 fall_delay=1e-15)
 vclk_stop clk_stop_s 0 pwl(0 0 {tstop} 0 {tstop+100p} {vddd} {tresume} {vddd} {tresume+100p} 0)
-aclk_stop [clk_stop_s] [clk_stop] clock_stop
-.model clock_stop adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
+aclk_stop [clk_stop_s] [clk_stop] seq_adc
 aclk_hold [clk_free clk_stop] seq_clk_d clock_hold
 .model clock_hold d_or(rise_delay=1e-15 fall_delay=1e-15)
 

@@ -5,32 +5,31 @@ xcmfb voutp voutn cmfb_s vcm vbcm clear clear_b vdda 0 th_cmfb
 xcaps sum_p plate_p sum_n plate_n 0 th_caps
 
 * bias lines
-* Each line gets the current that th_bias gives it at the corner (operating point of th_bias alone,
-* schematic) into a diode of th_bias's own size, and the corner is told apart by its supply. The
-* currents must follow the constant-gm core: with the tt currents at ss_cold, this bench gives
-* 60.9 deg instead of 71.7 deg (th_ota, th_cmfb and th_caps extracted). Only vbp keeps its
-* decoupling, since vpre and vbcm reach nothing but switches that are off in the hold.
-.func corner(slow, typical, fast) = {vdd < 1.14 ? slow : (vdd > 1.26 ? fast : typical)}
+* Each line gets the current that th_bias gives it at the corner (the corner's bias_* parameters)
+* into a diode of th_bias's own size. The currents must follow the corner: with the tt currents at
+* ss_cold this bench gives 60.9 deg instead of 71.7 deg, and with the ff_hot currents at
+* ff_passives_slow 53.5 deg instead of 59.3 deg. Only vbp keeps its decoupling, since vpre and vbcm
+* reach nothing but switches that are off in the hold.
 
 * vbn, the core diode
-ibias_n vdda vbn {corner(2.638u, 4.266u, 6.387u)}
+ibias_n vdda vbn {bias_n}
 xbias_n vbn vbn 0 0 sg13_lv_nmos w=4u l=2u
 
 * vbp, the copy of the tail and its switch
-ibias_p vbp 0 {corner(29.00u, 48.98u, 74.32u)}
+ibias_p vbp 0 {bias_p}
 xbias_p vbp vbp bias_ps vdda sg13_lv_pmos w=80u l=2u ng=10
 xbias_ps bias_ps 0 vdda vdda sg13_lv_pmos w=8u l=0.13u ng=10
 xc_bias_p vbp vdda cap_cmim w=18u l=18u
 
 * vpre, the first-stage load replica and its switch
-ipre vdda vpre {corner(2.911u, 4.943u, 7.523u)}
+ipre vdda vpre {bias_pre}
 xpre1 vpre vpre pre1 0 sg13_lv_nmos w=2.4u l=0.8u
 xpre2 pre1 vpre pre2 0 sg13_lv_nmos w=2.4u l=0.8u
 xpre3 pre2 vpre pre_s 0 sg13_lv_nmos w=2.4u l=0.8u
 xpre_s pre_s vdda 0 0 sg13_lv_nmos w=0.4u l=0.13u
 
 * vbcm, the second-stage load replica and its switch
-ibcm vbcm 0 {corner(5.549u, 9.363u, 14.00u)}
+ibcm vbcm 0 {bias_cm}
 xbcm vbcm vbcm bcm_s vdda sg13_lv_pmos w=2.4u l=0.4u
 xbcm_s bcm_s 0 vdda vdda sg13_lv_pmos w=1.2u l=0.13u
 
