@@ -22,11 +22,13 @@ run() {
     ((code > status)) && status=$code
 }
 
-# The step bench stands for the blocks that have no bench of their own (th_bootswitch,
-# th_switches, th_drivers), at the fast rate, where the off time is shortest.
+# The step bench stands for th_drivers, which has no bench of its own, at the fast rate, where the
+# off time is shortest.
 run blocks signoff/trackhold.toml startup loop
 run whole signoff/trackhold.toml step --at slow=0
 run th_ota signoff/th_ota.toml loop
 run th_cmfb signoff/th_cmfb.toml cmfb
 run th_caps signoff/th_caps.toml caps
+run th_switches signoff/th_switches.toml switches_ron
+run th_bootswitch signoff/th_bootswitch.toml ron
 exit $status
