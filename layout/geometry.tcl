@@ -45,3 +45,27 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# The lowest track level whose spans all stay more than gap from a to b, which then holds a to b.
+proc take_level {levels_name a b gap} {
+    upvar $levels_name levels
+    for {set i 0} {1} {incr i} {
+        if {$i >= [llength $levels]} { lappend levels {} }
+        set free 1
+        foreach used [lindex $levels $i] {
+            lassign $used ua ub
+            if {$a < $ub + $gap && $b > $ua - $gap} { set free 0 ; break }
+        }
+        if {$free} {
+            lset levels $i [concat [lindex $levels $i] [list [list $a $b]]]
+            return $i
+        }
+    }
+}
+
+# A metal3 track at y over a to b, at least 0.6 um long.
+proc track {y a b} {
+    set grow [expr {max(0.15, 0.3 - ($b - $a) / 2.0)}]
+    rect metal3 [expr {$a - $grow}] [expr {$y - 0.15}] [expr {$b + $grow}] [expr {$y + 0.15}]
+}
+

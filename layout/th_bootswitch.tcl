@@ -79,28 +79,13 @@ proc tracks {channel ybase dir} {
     set level_of [dict create]
     foreach net [lsort [dict keys $span]] {
         lassign [dict get $span $net] a b
-        set i 0
-        while 1 {
-            if {$i >= [llength $levels]} { lappend levels {} }
-            set free 1
-            foreach used [lindex $levels $i] {
-                lassign $used ua ub
-                if {$a - 0.3 < $ub + 0.7 && $b + 0.3 > $ua - 0.7} { set free 0 ; break }
-            }
-            if {$free} {
-                lset levels $i [concat [lindex $levels $i] [list [list $a $b]]]
-                dict set level_of $net $i
-                break
-            }
-            incr i
-        }
+        dict set level_of $net [take_level levels $a $b 1.0]
     }
 
     foreach net [dict keys $span] {
         lassign [dict get $span $net] a b
         set y [snap [expr {$ybase + $dir * (0.45 + [dict get $level_of $net] * 0.6)}]]
-        set grow [expr {max(0.15, 0.3 - ($b - $a) / 2.0)}]
-        rect metal3 [expr {$a - $grow}] [expr {$y - 0.15}] [expr {$b + $grow}] [expr {$y + 0.15}]
+        track $y $a $b
         dict lappend net_tracks $net [list $y $a $b]
     }
     foreach p [dict get $pins $channel] {

@@ -188,27 +188,12 @@ proc tracks {pinlist ystart dir} {
         lassign [dict get $span $net] a b
         set a [expr {$a - 0.3}]
         set b [expr {$b + 0.3}]
-        set i 0
-        while 1 {
-            if {$i >= [llength $levels]} { lappend levels {} }
-            set free 1
-            foreach used [lindex $levels $i] {
-                lassign $used ua ub
-                if {$a < $ub + 0.4 && $b > $ua - 0.4} { set free 0 ; break }
-            }
-            if {$free} {
-                lset levels $i [concat [lindex $levels $i] [list [list $a $b]]]
-                dict set level_of $net $i
-                break
-            }
-            incr i
-        }
+        dict set level_of $net [take_level levels $a $b 0.4]
     }
     foreach net [dict keys $span] {
         lassign [dict get $span $net] a b
         set y [snap [expr {$ystart + $dir * (0.45 + [dict get $level_of $net] * $track_pitch)}]]
-        set grow [expr {max(0.15, 0.3 - ($b - $a) / 2.0)}]
-        rect metal3 [expr {$a - $grow}] [expr {$y - 0.15}] [expr {$b + $grow}] [expr {$y + 0.15}]
+        track $y $a $b
         dict lappend net_tracks $net [list $y $a $b]
     }
     foreach p $pinlist {
