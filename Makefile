@@ -87,7 +87,8 @@ signoff: rtl layout merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The configurations run side by side, each into its own log, printed in order once all have ended.
-test: rtl layout merged unit
+# The couplings table goes first, since one of its aims is on the pending list.
+test: rtl layout merged unit couplings
 	@mkdir -p build/test; pids=""; \
 	for config in $(CONFIGS); do \
 		signoff run $$config >build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \

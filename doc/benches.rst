@@ -125,7 +125,8 @@ Blocks
      - pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db, hold_noise_uv
    * - ota_loop
      - the same loop with th_ota, th_cmfb and th_caps as its only cells: the bias lines come from
-       reference currents into diode devices of th_bias's sizes, and the hold configuration's
+       reference currents into diode devices of th_bias's sizes (the corner's bias_n, bias_p,
+       bias_pre and bias_cm, th_bias's own currents there), and the hold configuration's
        switches are kit devices of th_switches' sizes written in the deck (th_ota.toml)
      - the same
    * - stress

@@ -5,24 +5,22 @@ The three locked corners pair slow transistors with low supply, cold and slow pa
 transistors with high supply, hot and fast passives. The specification's ranges also allow the
 crossings below, and ``make crossed`` runs each block's shortest bench once at each of them
 (benches/crossings.toml, benches/crossed.sh). The step bench runs at 10 MS/s, where the off time is
-shortest, and stands for the blocks that have no bench of their own (th_bootswitch, th_switches and
-th_drivers). th_ota, th_cmfb and th_caps are simulated as their extracted layouts, the other blocks
-as schematics. The figures below come from one ``make crossed`` on commit 9572199, on 2026-12-20,
-which ran end to end in 3.2 minutes with eight jobs and exited 0. These runs are outside CI.
-Commit 74c4f4e then removed the 1 TOhm shunt from the simulator options, which moved the figures
-at ss_cold by less than 10 uV. The crossings were not run again after it.
+shortest, and stands for th_drivers, which has no bench of its own. th_ota, th_cmfb, th_caps,
+th_switches and th_bootswitch are simulated as their extracted layouts, th_bias and th_drivers as
+schematics. These runs are outside CI.
 
-``make crossed`` ran again on commit 6f970ab, on 2026-12-21, with th_switches and th_bootswitch
-drawn and extracted as well, in 5.9 minutes with four jobs. It exited 1: th_ota's own loop bench
-(th_ota.toml, whose bias comes from reference currents set by the supply alone) gave a phase margin
-of 53.5 deg at ff_passives_slow, under the 55 deg of the row. The whole circuit's loop bench, with
-th_bias itself, gave 59.5 deg at that crossing and at least 64.0 deg at the others, and th_ota's
-own bench at least 66.8 deg at the others. The step bench at 10 MS/s gave a settle error of at most
-0.127 mV (ss_hot), an output common-mode error of at most 23.5 mV (fs_hot) and a tail gate kick of
-at most 1.29 mV (fs_hot); the replicas settled within 1.046 us (ss_hot); th_cmfb's sense gain was
-at least 0.701 and th_caps held 910.8 to 1110.9 fF a side. The table below is still that of commit
-9572199. The miss of th_ota's own bench at ff_passives_slow is open: its reference currents do not
-follow the slow passives as th_bias's do, and this has not been looked into further.
+The figures below come from one ``make crossed`` on commit 85d85ed, on 2026-12-21, which ran end to
+end in 5.4 minutes with four jobs and exited 0, and from the runs of th_switches' and
+th_bootswitch's own benches that the next commit added to it, made the same way on the same
+netlists (both exited 0). Every row was met at every crossing.
+
+th_ota's own loop bench feeds its bias lines from current sources, because its configuration holds
+drawn blocks only. Each corner names the currents that th_bias gives at it (operating point of
+th_bias alone, schematic). Before commit 85d85ed the bench chose them by the supply alone, so a
+crossing got the currents of the locked corner with its supply: at ff_passives_slow the fast
+corner's 6.39 uA core current instead of th_bias's 4.96 uA, and a phase margin of 53.5 deg, under
+the row's 55 deg (make crossed on commit 6f970ab). With th_bias's own currents the bench gives
+59.3 deg there, and the whole circuit's loop bench, with th_bias itself, 59.4 deg.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -98,33 +96,38 @@ Each row gives the worst crossing and the spread over all eight.
    * - loop
      - pm_deg (phase_margin)
      - at least 55 deg
-     - 60.0 deg, ff_passives_slow
-     - 60.0 to 70.6 deg
+     - 59.4 deg, ff_passives_slow
+     - 59.4 to 68.8 deg
    * - loop
      - cm_pm_deg (cm_phase_margin)
      - at least 45 deg
-     - 135.4 deg, ss_passives_fast
-     - 135.4 to 150.0 deg
+     - 134.3 deg, ss_passives_fast
+     - 134.3 to 147.3 deg
    * - loop
      - dc_gain_db (no row; 60 dB is a target)
      -
      - 55.1 dB, sf_hot
      - 55.1 to 63.9 dB
+   * - th_ota's loop
+     - pm_deg (th_ota's phase_margin)
+     - at least 55 deg
+     - 59.3 deg, ff_passives_slow
+     - 59.3 to 68.7 deg
    * - step
      - settle_mv (settle)
      - at most 0.5 mV
-     - 0.145 mV, ss_hot
-     - 0.006 to 0.145 mV
+     - 0.128 mV, ss_hot
+     - 0.028 to 0.128 mV
    * - step
      - cm_error_mv (output_common_mode)
      - at most 30 mV
-     - 23.9 mV, ss_passives_fast
-     - 7.1 to 23.9 mV
+     - 23.2 mV, fs_hot
+     - 10.5 to 23.2 mV
    * - step
      - vbp_kick_mv (tail_gate_kick)
      - at most 2 mV
-     - 1.33 mV, fs_hot
-     - 0.39 to 1.33 mV
+     - 1.24 mV, fs_hot
+     - 0.43 to 1.24 mV
    * - cmfb
      - cm_gain (th_cmfb's cm_gain)
      - at least 0.68
@@ -145,6 +148,21 @@ Each row gives the worst crossing and the spread over all eight.
      - at most 2 fF
      - 0 fF
      - 0 fF
+   * - switches_ron
+     - flip_ron_ohm (th_switches' flip_ron)
+     - at most 1 kOhm
+     - 797 ohm, ss_passives_fast
+     - 199 to 797 ohm
+   * - switches_ron
+     - reset_ron_ohm (th_switches' reset_ron)
+     - at most 300 ohm
+     - 250 ohm, ss_passives_fast
+     - 57 to 250 ohm
+   * - ron
+     - ron_spread_pct (th_bootswitch's ron_spread)
+     - at most 40%
+     - 34.4%, ss_passives_fast
+     - 10.0 to 34.4%
 
 No block stopped working at a crossing, and every row was met.
 
@@ -156,7 +174,11 @@ and vpre sits above g1's level in the hold so that the preset meets that step (D
 "Idle state, bias lines and output common mode"). With the MIM compensation that th_ota had before commit
 53cfd8c, the tail gate line also missed at sf_cold and fs_cold (2.3 and 2.5 mV).
 
-vpre now comes within 5 mV of its level 1.046 us after the supply ramp at ss_hot, 104 ns inside
-the row replica_startup, and the worst phase margin (60.0 deg at ff_passives_slow) stands 5 degrees
-above its row. No crossing was added to the project's configuration, because the locked corners
-apply to every row and a crossing there would rerun every bench.
+vpre comes within 5 mV of its level 1.046 us after the supply ramp at ss_hot, 104 ns inside
+the row replica_startup, and the worst phase margin (59.3 deg on th_ota's own bench at
+ff_passives_slow) stands 4.3 degrees above its row. The bootstrapped switch's spread is widest
+at ss_passives_fast (34.4% against 30.4% at ss_cold), where the fast MIM corner makes the boost
+capacitor smallest at the cold threshold, so its row is now judged at every locked corner and not
+at ss_cold alone. No crossing was added to the project's
+configuration, because the locked corners apply to every row and a crossing there would rerun
+every bench.

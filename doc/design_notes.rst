@@ -352,9 +352,40 @@ Drawing
      - The kept slip leaves the plate driven, so the run measures a figure instead of crashing.
    * - make crossed (outside CI) missed th_ota's own phase margin at ff_passives_slow: 53.5 deg
        against 55, while the whole circuit's loop holds 59.5 deg there.
-     - Not traced. th_ota's own bench takes its bias from reference currents set by the supply
-       alone, which do not follow slow passives as th_bias's currents do.
-     - None yet; it stays open (doc/crossed_corners.rst).
+     - th_ota's own bench chose its bias currents by the supply alone, so the crossing (fast
+       transistors, high supply, slow passives) got the fast corner's 6.39 uA core current, where
+       th_bias gives 4.96 uA with its slower resistor.
+     - Each corner names th_bias's four line currents (signoff/corners.toml and the crossings),
+       and the bench takes them from there: 59.3 deg at ff_passives_slow (doc/crossed_corners.rst).
+   * - th_bootswitch's spread row was judged at ss_cold alone, on the reason that the spread is
+       widest there; make crossed found 34.4% at ss_passives_fast against 30.4% at ss_cold.
+     - With the fast MIM corner the boost capacitor is smallest, so at the cold threshold the
+       boost falls further.
+     - The row is judged at every locked corner; the crossings keep it in view (within 40%).
+   * - th_ota with its inputs crossed at the axis (extraction): inn coupled 0.134 fF to d1p and
+       inp nothing measurable to d1n.
+     - The d1p track lay nearest the pair, under the bottom gate bars of both inputs, with d1n
+       behind the tail track.
+     - A tail track nearest the pair. Alone, this left d1p 5.06 fF to the tail against 2.83 fF
+       for d1n, so the drains are crossed at the axis like the inputs: 3.98 and 3.98 fF.
+   * - th_ota: inp coupled 0.076 fF to on_b and inn 0.020 fF; inn 0.062 fF to cmfb and inp
+       0.018 fF (extraction).
+     - The inputs left for the cell's sides on long metal3 routes, which crossed on_b's trunk on
+       the left and cmfb's on the right.
+     - The inputs are taken from metal4 pads above their tracks, 6.5 um either side of the axis.
+   * - th_ota: vssa took 0.548 fF from inn and 0.493 fF from inp, and vbp 0.028 against 0.018 fF
+       (extraction). Swapping which input passes under the other swapped both.
+     - The crossing puts 2.8 um of inn's route on metal2, nearer the substrate than metal3.
+     - inp's far level carries a metal2 stretch of the same shape: 0.590 against 0.570 fF (3.4%).
+       The couplings under 0.035 fF (on_b, cmfb, g1, the other side's drain) still differ by 3 to
+       13 aF, from the pair's finger order, and stay on the pending list.
+   * - th_ota's tail was drawn as 14 fingers of 5.715 um (80.01 um) and its switch as 17 fingers
+       of 0.47 um, where the sizes ask for 80 um in fingers of at most 6 um and 10 fingers of
+       0.8 um. LVS passed, within its 1%.
+     - The finger procedure divided the width, an integer in the size table, by the finger count
+       in integer arithmetic, so its grid and least-width tests read 5 and 0.
+     - The width is taken as a real number: 16 fingers of 5 um and 10 of 0.8 um. th_ota's
+       configuration passes, with 59.9 deg of phase margin.
 
 Logic flow
 ----------

@@ -203,7 +203,10 @@ The built design of the third build was reviewed in turn, by reading its netlist
 benches and the waveforms of a clean-clone CI run, with a few runs of its own. Its findings carry
 the review's numbers (B1 to B6 for the design, 16 for the plan's time budget). B3 and B5 belong
 to later builds (the output common mode at its source, the OTA's input routes mirrored) and are
-not repaired here.
+not repaired here. B5 was taken up once the sampler was drawn: th_ota's inputs and first-stage
+drains now cross at the axis, and every coupling of inp and inn above 0.05 fF agrees within 3.4%
+(Wire loads, section "Input routes of th_ota"). Four couplings under 0.035 fF still differ by more
+than 5% and stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +256,7 @@ not repaired here.
      - minor
      - th_ota.toml has a loop bench of its own (ota_loop) whose cells are all drawn (th_ota,
        th_cmfb, th_caps). Its bias lines come from reference currents into diode devices of
-       th_bias's sizes, and the hold configuration's switches are kit devices of th_switches'
+       th_bias's sizes, each the current that th_bias gives at the corner, and the hold configuration's switches are kit devices of th_switches'
        sizes in the deck. The loop analysis is shared with the whole circuit's loop bench.
      - th_ota.toml's row phase_margin, which ends SIGNOFF PASS; the pending row is gone.
    * - 16

@@ -117,10 +117,11 @@ rows start first. The 60 mismatch runs of the step bench are still half of the C
 
 | Command | What it does |
 |---|---|
-| `make test` | what CI runs: builds the sequencer and the layouts, runs the unit tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | what CI runs: builds the sequencer and the layouts, runs the unit tests, prints th_ota's input couplings and runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make sim` | the whole circuit (step at both rates, sfdr, function, power, power_slowest) at CORNER (tt unless set) in one `signoff sim`, JOBS runs at a time (6 unless set) |
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
 | `make layout`, `make merged`, `make png` | the GDS of the drawn blocks, their extraction with merged fingers, their pictures in doc/ |
+| `make couplings` | th_ota's inputs' coupling to every other net from its extraction, inp's against inn's to the mirror image (doc/wire_loads.rst) |
 | `make model`, `make records` | the model's command bench at CORNER into build/model; the model over a 1024-level ramp and a 1024-point tone (doc/model.rst) |
 | `make flow` | the sequencer through the OpenROAD flow in build/flow (doc/flow.rst) |
 | `make plots` | the curves of doc/ from a fresh run at tt, outside CI, with matplotlib from PyPI in build/venv |
