@@ -161,7 +161,7 @@ fall of sample, that figure is named so (settle_core_mv, sfdr_core_db).
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the ``.ci/run`` on a clean clone of commit 5b367f7 on 2026-12-21, which
+Every figure below comes from the ``.ci/run`` on a clean clone of commit c774a19 on 2026-12-21, which
 ran signoff on every configuration and ended SIGNOFF PASS for each. In that run th_ota, th_cmfb,
 th_caps, th_switches and th_bootswitch are simulated as their extracted layouts (capacitance only,
 with each device's parallel fingers merged) and th_bias and th_drivers as schematics with estimated
@@ -179,45 +179,45 @@ the SAR of the benches keeps (Interface to the SAR).
      - Netlist
    * - settle: 0.5 V step, error of what the SAR keeps, 10 MS/s / 1.25 MS/s
      - at most 0.5 mV
-     - 0.034 / 0.043 mV
-     - 0.264 / 0.283 mV
-     - 0.056 / 0.096 mV
+     - 0.039 / 0.048 mV
+     - 0.264 / 0.284 mV
+     - 0.063 / 0.104 mV
      - core extracted
    * - sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s
      - at least 60 dB (stretch 66)
      - 87.5 dB
-     - 86.6 dB
-     - 82.5 dB
+     - 87.2 dB
+     - 82.6 dB
      - core extracted
    * - settle_mismatch: each of 30 samples at ss, 1.08 V, -40 / 85 C
      - at most 1 mV
      - 
-     - 0.187 to 0.488 / 0.116 to 0.160 mV
+     - 0.189 to 0.466 / 0.109 to 0.153 mV
      - 
      - core extracted
    * - offset_sigma: input-referred, untrimmed, -40 / 85 C
      - at most 3 mV
      - 
-     - 0.934 / 0.906 mV
+     - 0.894 / 0.974 mV
      - 
      - core extracted
    * - phase_margin: OTA, hold configuration
      - at least 55 deg
-     - 64.5 deg
-     - 71.7 deg
+     - 64.4 deg
+     - 71.6 deg
      - 60.0 deg
      - core extracted
    * - cm_phase_margin
      - at least 45 deg
-     - 139.2 deg
-     - 138.8 deg
-     - 141.3 deg
+     - 139.5 deg
+     - 139.1 deg
+     - 141.5 deg
      - core extracted
    * - function: six DC levels from power-up, largest error
      - at most 3 mV
-     - 1.56 mV
-     - 1.60 mV
-     - 1.56 mV
+     - 1.50 mV
+     - 1.26 mV
+     - 1.55 mV
      - core extracted
    * - bias_startup
      - at most 1 us
@@ -227,7 +227,7 @@ the SAR of the benches keeps (Interface to the SAR).
      - schematic
    * - power_fast: 10 MS/s
      - at most 0.8 mW
-     - 0.464 mW
+     - 0.463 mW
      - 
      - 
      - core extracted
@@ -239,7 +239,7 @@ the SAR of the benches keeps (Interface to the SAR).
      - core extracted
    * - model_agreement: model against transistors, 32 held values
      - at most 1 mV
-     - 0.084 mV
+     - 0.099 mV
      - 
      - 
      - model and core extracted
@@ -285,33 +285,33 @@ the SAR of the benches keeps (Interface to the SAR).
      - Netlist
    * - output_common_mode: step bench, 10 MS/s / 1.25 MS/s
      - at most 30 mV
-     - 12.22 / 12.27 mV
-     - 12.26 / 12.26 mV
-     - 13.55 / 13.66 mV
+     - 12.18 / 12.23 mV
+     - 12.24 / 12.25 mV
+     - 13.77 / 14.42 mV
      - core extracted
    * - output_common_mode_tone: sfdr bench
      - at most 30 mV
-     - 6.89 mV
-     - 10.75 mV
-     - 6.26 mV
+     - 7.64 mV
+     - 11.30 mV
+     - 7.21 mV
      - core extracted
    * - tail_gate_kick: 10 MS/s / 1.25 MS/s
      - at most 2 mV
-     - 0.45 / 0.45 mV
-     - 0.94 / 0.35 mV
-     - 0.62 / 0.62 mV
+     - 0.42 / 0.42 mV
+     - 0.96 / 0.35 mV
+     - 0.60 / 0.60 mV
      - core extracted
    * - overrange_recovery: after a rail-to-rail sample
      - at most 0.5 mV
-     - 0.0039 mV
+     - 0.0024 mV
      - 0.104 mV
-     - 0.0011 mV
+     - 0.0019 mV
      - core extracted
    * - supply_ripple: 10 mVpp at 50 MHz on vdda
      - at most 0.5 mV
-     - 0.248 mV
-     - 0.297 mV
-     - 0.132 mV
+     - 0.246 mV
+     - 0.295 mV
+     - 0.131 mV
      - core extracted
    * - device_stress: th_bootswitch, gate, drain and source, -40 / 27 / 85 C
      - at most 1.65 V
@@ -321,7 +321,7 @@ the SAR of the benches keeps (Interface to the SAR).
      - th_bootswitch, th_caps and th_switches extracted
    * - transfer_bend: the model's static transfer
      - at most 0.5 mV
-     - 0.035 mV
+     - 0.036 mV
      - 
      - 
      - core extracted
@@ -333,13 +333,13 @@ the SAR of the benches keeps (Interface to the SAR).
      - schematic
    * - reference_power: vcm and vcmi at 1.25 MS/s
      - at most 5 uW
-     - 0.456 uW
+     - 0.454 uW
      - 
      - 
      - core extracted
    * - ota_energy_per_sample: 1.25 MS/s / 156.25 kS/s against 10 MS/s
      - at most 5%
-     - 0.22% / 0.15%
+     - 0.28% / 0.26%
      - 
      - 
      - core extracted
@@ -351,8 +351,8 @@ th_caps holds 911 to 1110 fF a side with no difference between the sides (880 to
 2 fF apart). Each drawn block passes DRC and LVS.
 
 Other figures of the same run: DC gain of the OTA 56.9 dB at ff_hot and 63.1 dB at ss_cold, the
-loop's unity-gain frequency 49.6 MHz at ss_cold and 71.8 MHz at ff_hot, an input-referred offset of
--0.11 mV at tt, and an SFDR on the T/H's own output at the fall of sample of 95.0, 81.0 and 92.7 dB
+loop's unity-gain frequency 49.6 MHz at ss_cold and 71.6 MHz at ff_hot, an input-referred offset of
+-0.021 mV at tt, and an SFDR on the T/H's own output at the fall of sample of 95.0, 80.5 and 92.3 dB
 at tt, ss_cold and ff_hot. The boosted gate of th_bootswitch stands 2.02 V above its bulk at ff_hot
 (Device voltages).
 
@@ -375,8 +375,8 @@ power_slowest bench gives 0.464 mW and 35.67 pJ there.
    * - 10 MS/s
      - 00
      - 16 cycles
-     - 0.464 mW
-     - 35.66 pJ
+     - 0.463 mW
+     - 35.63 pJ
    * - 1.25 MS/s
      - 01
      - 128 cycles
@@ -386,7 +386,7 @@ power_slowest bench gives 0.464 mW and 35.67 pJ there.
      - 10
      - 1024 cycles
      - 0.098 mW
-     - 35.61 pJ
+     - 35.57 pJ
 
 The OTA's currents just before the hold are 489 uA at 10 MS/s and 473 uA at 1.25 MS/s. The
 always-on level, the bias generator and leakage, is 92.4 uW, so at 156.25 kS/s it is 94% of the
@@ -406,9 +406,9 @@ Model
 
 model/th_hold.sv is a real-number SystemVerilog model of the hold for simulating the ADC around
 it. Its parameters come from block runs at the corner being simulated (the model bench), and at tt
-they are a gain of 0.99691, an offset of -0.056 mV, a cubic term of -7.2e-4 /V^2, an aperture of
-0.010 ns after the fall of track_early, a slew rate of 87 V/us, a time constant of 7.26 ns and a
-noise of 250 uV rms. It agrees with the transistors within 0.084 mV over the 32 held values of the
+they are a gain of 0.99686, an offset of -0.0063 mV, a cubic term of -7.3e-4 /V^2, an aperture of
+0.009 ns after the fall of track_early, a slew rate of 87 V/us, a time constant of 7.31 ns and a
+noise of 250 uV rms. It agrees with the transistors within 0.099 mV over the 32 held values of the
 sfdr record. The model's equations, parameters and long records are in doc/model.rst.
 
 Area and layout
@@ -432,7 +432,7 @@ estimates in th_core (doc/wire_loads.rst compares them with the extraction).
      - Row on the block alone
      - How it is drawn
    * - th_ota with its power gating
-     - 10575 um2
+     - 10258 um2
      - phase margin of the hold-configuration loop, with th_ota, th_cmfb and th_caps the only
        cells of the bench
      - input pair ABBA ABBA with shorted dummies in its own n-well; first-stage load segments as
@@ -455,8 +455,8 @@ estimates in th_core (doc/wire_loads.rst compares them with the extraction).
        device in its own guard ring
    * - th_bootswitch
      - 1129 um2 (24.2 x 46.6 um)
-     - on-resistance spread of the sampling switch in track over inputs of 0.35 to 0.85 V at
-       ss_cold
+     - on-resistance spread of the sampling switch in track over inputs of 0.35 to 0.85 V, every
+       corner (30.4% at ss_cold)
      - NMOS row below, PMOS row above with xcharge and xconnect in their own n-well on the top
        plate, the boosted node in the routing channels between them, the 23 x 23 um MIM on top;
        drawn so that the two instances in the core are mirror images
@@ -466,7 +466,7 @@ estimates in th_core (doc/wire_loads.rst compares them with the extraction).
      - OpenROAD flow, sg13g2_stdcell (doc/flow.rst)
 
 The analog areas are the bounding boxes that signoff reports. The top level is not drawn, so the
-area of the whole IP is not known. The five drawn blocks take 20916 um2, with th_bootswitch twice.
+area of the whole IP is not known. The five drawn blocks take 20599 um2, with th_bootswitch twice.
 The pictures are doc/th_ota.png, doc/th_cmfb.png, doc/th_caps.png, doc/th_switches.png and
 doc/th_bootswitch.png (``make png``).
 

@@ -46,11 +46,11 @@ charge that this SAR keeps once both of its switches are open, not from the T/H'
 
 ## Results
 
-The table is the result of a `.ci/run` on a clean clone of commit 5b367f7 on 2026-12-21, beside a
+The table is the result of a `.ci/run` on a clean clone of commit c774a19 on 2026-12-21, beside a
 copy of the shared folder, with CI=true, on the otherwise idle 8-core machine. It ran `signoff run`
 on th_bootswitch.toml, th_caps.toml, th_cmfb.toml, th_ota.toml, th_switches.toml and
-trackhold.toml, and each ended SIGNOFF PASS; the run exited 0. It took 27.1 minutes of wall time
-and 184 CPU-minutes (see CI time below). In the Netlist column, "core
+trackhold.toml, and each ended SIGNOFF PASS; the run exited 0. It took 26.9 minutes of wall time
+and 183 CPU-minutes (see CI time below). In the Netlist column, "core
 extracted" means that th_ota, th_cmfb, th_caps, th_switches and th_bootswitch are simulated as
 their extracted layouts (capacitance only, parallel fingers merged) and th_bias and th_drivers as
 schematics with estimated junctions and wiring, with the routes between blocks estimated in
@@ -59,54 +59,58 @@ Every held value is the charge that the SAR keeps. doc/datasheet.rst gives every
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| settle: 0.5 V step, error of what the SAR keeps, both rates | at most 0.5 mV | 0.283 mV | ss_cold, 1.25 MS/s | core extracted | met |
-| sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 82.5 dB | ff_hot | core extracted | met (stretch 66 dB met) |
-| settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.488 mV | -40 C, sample 22 | core extracted | met |
-| offset_sigma: input-referred, from those samples | at most 3 mV | 0.934 mV | -40 C | core extracted | met |
+| settle: 0.5 V step, error of what the SAR keeps, both rates | at most 0.5 mV | 0.284 mV | ss_cold, 1.25 MS/s | core extracted | met |
+| sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 82.6 dB | ff_hot | core extracted | met (stretch 66 dB met) |
+| settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.466 mV | -40 C, sample 22 | core extracted | met |
+| offset_sigma: input-referred, from those samples | at most 3 mV | 0.974 mV | 85 C | core extracted | met |
 | phase_margin: hold configuration | at least 55 deg | 60.0 deg | ff_hot | core extracted | met |
-| cm_phase_margin | at least 45 deg | 138.8 deg | ss_cold | core extracted | met |
-| power_fast: 10 MS/s | at most 0.8 mW | 0.464 mW | tt | core extracted | met |
+| cm_phase_margin | at least 45 deg | 139.1 deg | ss_cold | core extracted | met |
+| power_fast: 10 MS/s | at most 0.8 mW | 0.463 mW | tt | core extracted | met |
 | power_ratio: 1.25 MS/s over 10 MS/s | at most 0.35 | 0.299 | tt | core extracted | met |
-| function_typical: from power-up, six DC levels from the first frame on | at most 3 mV | 1.56 mV | tt | core extracted | met |
-| function: the same at every corner | at most 3 mV | 1.60 mV | ss_cold | core extracted | met |
+| function_typical: from power-up, six DC levels from the first frame on | at most 3 mV | 1.50 mV | tt | core extracted | met |
+| function: the same at every corner | at most 3 mV | 1.55 mV | ff_hot | core extracted | met |
 | bias_startup | at most 1 us | 0.560 us | ss_cold | schematic | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
-| model_agreement: model against transistors, 32 held values | at most 1 mV | 0.084 mV | tt | model and core extracted | met |
+| model_agreement: model against transistors, 32 held values | at most 1 mV | 0.099 mV | tt | model and core extracted | met |
 | model_sfdr, model_sndr (stretch): the model's record with its noise | at least 66 dB, 58 dB | 70.7 dB, 64.4 dB | tt | model | met |
 | flow_violations and the four slacks | 0, at least 0 ns | 0 violations; setup 1.217 and 1.681 ns, hold 0.227 and 0.067 ns (slow, fast) | hold at the fast Liberty corner | routed layout | met |
-| output_common_mode (project): step bench, both rates | at most 30 mV | 13.7 mV | ff_hot, 1.25 MS/s | core extracted | met |
-| output_common_mode_tone (project): sfdr bench | at most 30 mV | 10.8 mV | ss_cold | core extracted | met |
-| tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.943 mV | ss_cold, 10 MS/s | core extracted | met |
+| output_common_mode (project): step bench, both rates | at most 30 mV | 14.4 mV | ff_hot, 1.25 MS/s | core extracted | met |
+| output_common_mode_tone (project): sfdr bench | at most 30 mV | 11.3 mV | ss_cold | core extracted | met |
+| tail_gate_kick (project): vbp at the start of each hold, both rates | at most 2 mV | 0.964 mV | ss_cold, 10 MS/s | core extracted | met |
 | overrange_recovery (project): after a rail-to-rail sample | at most 0.5 mV | 0.104 mV | ss_cold | core extracted | met |
-| supply_ripple (project): 10 mVpp at 50 MHz on vdda | at most 0.5 mV | 0.297 mV | ss_cold | core extracted | met |
+| supply_ripple (project): 10 mVpp at 50 MHz on vdda | at most 0.5 mV | 0.295 mV | ss_cold | core extracted | met |
 | device_stress (project): th_bootswitch, gate, drain and source | at most 1.65 V | 1.437 V | ff_hot, -40 C | th_bootswitch, th_caps and th_switches extracted, th_drivers schematic | met |
-| transfer_bend (project): the model's static transfer against its end-point line | at most 0.5 mV | 0.035 mV | tt | core extracted | met |
+| transfer_bend (project): the model's static transfer against its end-point line | at most 0.5 mV | 0.036 mV | tt | core extracted | met |
 | replica_startup (project) | at most 1.15 us | 1.098 us | ss_cold | schematic | met |
-| reference_power (project) | at most 5 uW | 0.456 uW | tt | core extracted | met |
-| ota_energy_per_sample, ota_energy_per_sample_slowest (project): at 1.25 MS/s and 156.25 kS/s against 10 MS/s | at most 5% | 0.22%, 0.15% | tt | core extracted | met |
+| reference_power (project) | at most 5 uW | 0.454 uW | tt | core extracted | met |
+| ota_energy_per_sample, ota_energy_per_sample_slowest (project): at 1.25 MS/s and 156.25 kS/s against 10 MS/s | at most 5% | 0.28%, 0.26% | tt | core extracted | met |
 | th_ota: phase_margin, on a bench whose cells are all drawn | at least 55 deg | 59.9 deg | ff_hot | th_ota, th_cmfb, th_caps extracted | met |
 | th_cmfb: cm_gain, dm_gain | at least 0.68, within 1 mV | 0.708, 0.0053 mV | ff_hot | extracted | met |
 | th_caps: cap_p and cap_n, cap_diff | 880 to 1120 fF, at most 2 fF | 911 to 1110 fF, 0 fF | ff_hot, ss_cold | extracted | met |
 | th_switches: flip_ron over 0.35 to 0.85 V, reset_ron at vcm | at most 1 kOhm, 300 ohm | 797 ohm, 250 ohm | ss_cold | extracted | met |
-| th_bootswitch: ron_spread of the sampling switch over 0.35 to 0.85 V | at most 40% | 30.4% | ss_cold | extracted | met |
+| th_bootswitch: ron_spread of the sampling switch over 0.35 to 0.85 V | at most 40% | 30.4% | ss_cold (judged at every corner) | extracted | met |
 
 DRC (the kit's KLayout deck) finds no error in th_ota, th_cmfb, th_caps, th_switches or
-th_bootswitch, and each matches its schematic in LVS. Their areas are 10575, 1443, 5698, 943 and
-1129 um2, 20916 um2 with th_bootswitch twice (doc/datasheet.rst, Area and layout). The planted
+th_bootswitch, and each matches its schematic in LVS. Their areas are 10258, 1443, 5698, 943 and
+1129 um2, 20599 um2 with th_bootswitch twice (doc/datasheet.rst, Area and layout). The planted
 faults are caught: the sequencer with a nine-cycle OTA pulse (sequencer_bench, 16015 failures),
 the tail gate line's copy of the tail one digit short in th_bias (phase_margin, 35.2 deg at
 ss_cold), th_caps with its plate vias drawn on the p side only (LVS), th_switches with its loop
 over each device's contacts one short, which leaves every outermost contact off its track (LVS),
 and th_bootswitch's bottom-plate switch written and drawn from vssa instead of the input, which
-moves the model's static parameters (transfer_bend, 7.07 mV). signoff/pending holds no open item.
+moves the model's static parameters (transfer_bend, 7.07 mV). signoff/pending holds one open
+item, an aim of the project's own: four couplings of th_ota's inputs under 0.035 fF that differ by
+more than 5% (doc/wire_loads.rst).
 
 ### CI time
 
-CI comes within the 30 minutes that it aims at: 27.1 minutes and 184 CPU-minutes in the run named
-above. The spec check of trackhold took 23.6 minutes, then its three planted faults 2.9 minutes,
+CI comes within the 30 minutes that it aims at: 26.9 minutes and 183 CPU-minutes in the run named
+above. The spec check of trackhold took 23.4 minutes, then its three planted faults 3.0 minutes,
 the longest of them the transfer run with th_bootswitch's planted slip, which signoff rebuilds and
-extracts first. Commit 7583979, before th_switches and th_bootswitch were drawn, took 25.9 minutes
-and 182 CPU-minutes, and commit 64cf1f6 29.5 minutes and 204 CPU-minutes, on the same idle machine.
+extracts first. An earlier run of the same commit took 30.6 minutes and 192 CPU-minutes while two
+other jobs shared the machine; commit 5b367f7 took 27.1 minutes and 184 CPU-minutes, commit 7583979,
+before th_switches and th_bootswitch were drawn, 25.9 minutes and 182 CPU-minutes, and commit
+64cf1f6 29.5 minutes and 204 CPU-minutes, on the same idle machine.
 Each whole-circuit run costs about half of what it did before 64cf1f6 (doc/simulation_time.rst):
 the clock is a digital oscillator straight into the sequencer, which sets no analog breakpoint at
 its edges, and the relative tolerance is 5e-4 instead of 1e-4. The model bench runs its five
