@@ -57,7 +57,8 @@ Ports
    * - rst_n
      - in
      - asynchronous assert, synchronous release; the input and flip switches open and the OTA off
-       while low
+       while low. Hold low for at least 1 us after vdda and vddd are up, while th_bias starts; the
+       first hold after an earlier release is wrong.
    * - rate[1:0]
      - in
      - 00 for 10 MS/s, 01 for 1.25 MS/s, 10 for 156.25 kS/s (11 runs like 10), taken at the start
@@ -150,13 +151,16 @@ k = 0 to k = 7.5. The SAR must sample with bottom-plate sampling on its DAC:
 - its input switches open after the top plates and before hold falls, 3.125 ns after sample (the
   benches' SAR opens them 0.43 to 0.62 ns after the top plates over the corners, through a delay
   line of its own inverters);
-- its DAC may enter each hold at its previous code, within its full scale.
+- its DAC may enter each hold at its previous code, within its full scale;
+- each top-plate gate opens NMOS first: its NMOS gate falls with sample and its PMOS gate follows
+  through an inverter, as in the benches' SAR. With the PMOS opening first, the SAR's own kick
+  depends on the level at ss_cold, and what it keeps is distorted far more than the figures below.
 
-The kick of the top-plate switches when they open is signal-independent, and the T/H's closed loop
-absorbs it while the input switches are still closed, so what is left of it is an offset. Every
-held-value figure of this datasheet is read from the charge that such a SAR keeps once both of its
-switches are open (doc/benches.rst), and where a bench also prints the T/H's own output at the
-fall of sample, that figure is named so (settle_core_mv, sfdr_core_db).
+With that order, the kick of the top-plate switches when they open is signal-independent, and the
+T/H's closed loop absorbs it while the input switches are still closed, so what is left of it is an
+offset. Every held-value figure of this datasheet is read from the charge that such a SAR keeps once
+both of its switches are open (doc/benches.rst), and where a bench also prints the T/H's own output
+at the fall of sample, that figure is named so (settle_core_mv, sfdr_core_db).
 
 Electrical characteristics
 --------------------------
@@ -213,7 +217,7 @@ the SAR of the benches keeps (Interface to the SAR).
      - 139.1 deg
      - 141.5 deg
      - core extracted
-   * - function: six DC levels from power-up, largest error
+   * - function: six DC levels from power-up, reset released 1 us after the supply, largest error
      - at most 3 mV
      - 1.50 mV
      - 1.26 mV

@@ -259,6 +259,12 @@ than 5% and stay on the pending list.
        th_bias's sizes, each the current that th_bias gives at the corner, and the hold configuration's switches are kit devices of th_switches'
        sizes in the deck. The loop analysis is shared with the whole circuit's loop bench.
      - th_ota.toml's row phase_margin, which ends SIGNOFF PASS; the pending row is gone.
+   * - B7
+     - ss_cold: a SAR whose top-plate PMOS opens first keeps a level-dependent kick and far less
+       SFDR than the figures.
+     - minor
+     - Datasheet and README require NMOS first, as in the benches' SAR.
+     - Datasheet, Interface to the SAR.
    * - 16
      - The plan's 0.8 to 1.6 CPU-minutes per simulated microsecond against the measured 2.5 to
        3, and CI at 42.8 to 49.9 minutes: the power bench's 8.77 us run and the model's planted

@@ -36,7 +36,10 @@ for the SAR from k = 0 to k = 7.5. The SAR samples with its own bottom-plate sch
   that the SAR keeps;
 - its input switches open after that, before hold falls 3.125 ns later (the benches' SAR opens
   them 0.43 to 0.62 ns after the top plates);
-- its DAC may start each hold from the previous code, which the T/H charges within the hold.
+- its DAC may start each hold from the previous code, which the T/H charges within the hold;
+- each top-plate gate opens NMOS first: its NMOS gate falls with sample and its PMOS gate follows
+  through an inverter, as in the benches' SAR. With the PMOS opening first, the SAR's own kick
+  depends on the level at ss_cold, and what it keeps is distorted far more than the figures below.
 
 The load that the T/H is verified with is 1 pF a side behind two transmission gates of
 24/0.5 um NMOS and 48/0.5 um PMOS (the input switch and the top-plate switch), with 20 fF on each
@@ -60,15 +63,15 @@ Every held value is the charge that the SAR keeps. doc/datasheet.rst gives every
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | settle: 0.5 V step, error of what the SAR keeps, both rates | at most 0.5 mV | 0.284 mV | ss_cold, 1.25 MS/s | core extracted | met |
-| sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 82.6 dB | ff_hot | core extracted | met (stretch 66 dB met) |
+| sfdr: 0.9 Vpp at bin 13 of 32, 10 MS/s | at least 60 dB | 82.6 dB | ff_hot | core extracted | met (stretch 66 dB met with the benches' SAR, whose top-plate NMOS opens first) |
 | settle_mismatch: 30 samples, ss at 1.08 V, -40 and 85 C | at most 1 mV | 0.466 mV | -40 C, sample 22 | core extracted | met |
 | offset_sigma: input-referred, from those samples | at most 3 mV | 0.974 mV | 85 C | core extracted | met |
 | phase_margin: hold configuration | at least 55 deg | 60.0 deg | ff_hot | core extracted | met |
 | cm_phase_margin | at least 45 deg | 139.1 deg | ss_cold | core extracted | met |
 | power_fast: 10 MS/s | at most 0.8 mW | 0.463 mW | tt | core extracted | met |
 | power_ratio: 1.25 MS/s over 10 MS/s | at most 0.35 | 0.299 | tt | core extracted | met |
-| function_typical: from power-up, six DC levels from the first frame on | at most 3 mV | 1.50 mV | tt | core extracted | met |
-| function: the same at every corner | at most 3 mV | 1.55 mV | ff_hot | core extracted | met |
+| function_typical: from power-up, reset released 1 us after the supply, six DC levels from the first frame on | at most 3 mV | 1.50 mV | tt | core extracted | met |
+| function: the same at every corner, from power-up, reset released 1 us after the supply | at most 3 mV | 1.55 mV | ff_hot | core extracted | met |
 | bias_startup | at most 1 us | 0.560 us | ss_cold | schematic | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL | met |
 | model_agreement: model against transistors, 32 held values | at most 1 mV | 0.099 mV | tt | model and core extracted | met |
